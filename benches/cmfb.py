@@ -1,0 +1,390 @@
+"""CMFB bench: loop gain of each biquad node's common-mode loop, and headroom at maximum codes.
+
+Run by signoff as a command bench, once per corner, from the project root.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+SENSE_DEVICE = "xms"
+PEAK_SWING = 0.075
+CODES = [(0, 0), (0, 63), (63, 0), (63, 63)]
+NODES = {"x1": ("x1p", "x1n"), "x2": ("x2p", "x2n"), "out": ("outp", "outn")}
+
+
+def fail(message):
+    raise SystemExit(f"cmfb: {message}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+# netlist text
+
+def logical_lines(text):
+    """Join continuation lines and drop comments and blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    found = {}
+    name = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            found[name] = [line]
+        elif name is not None:
+            found[name].append(line)
+            if keyword == ".ends":
+                name = None
+    return found
+
+
+def instance_cell(words):
+    """Cell name of an X line: the last word that is not a parameter."""
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1].lower(), plain[:-1]
+
+
+def broken_cell(lines, suffix):
+    """Copy of a cell with its sense gate moved to a new port brk_gate and its sense node made a port."""
+    header = lines[0].split()
+    body = []
+    sense_node = None
+    for line in lines[1:]:
+        words = line.split()
+        if words[0].lower() == SENSE_DEVICE:
+            sense_node = words[2]
+            words[2] = "brk_gate"
+            line = " ".join(words)
+        body.append(line)
+    if sense_node is None:
+        return None
+    if not any(sense_node in line.split()[1:] for line in body if line.split()[0].lower() != ".ends"):
+        fail(f"sense node {sense_node} of {header[1]} drives nothing but {SENSE_DEVICE}")
+    header = [header[0], header[1] + suffix] + header[2:] + ["brk_gate", sense_node]
+    return [" ".join(header)] + body
+
+
+def broken_netlist(netlist_text, biquad_text):
+    """Cells with the sense gate broken, and one biquad per node with that node's instances broken."""
+    cells = subcircuits(netlist_text)
+    for name in ("gm", "gmq", "integ"):
+        if name not in cells:
+            fail(f"cell {name} is not in the netlist")
+    lines = []
+    broken = set()
+    for name in ("gm", "gmq"):
+        copy = broken_cell(cells[name], "_brk")
+        if copy is None:
+            fail(f"no device {SENSE_DEVICE} in cell {name}")
+        lines += copy
+        broken.add(name)
+
+    # integ carries the CMFB of its gm, so its break is passed through to the gm inside
+    integ = cells["integ"]
+    header = integ[0].split()
+    body = []
+    passed = 0
+    for line in integ[1:]:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            cell, nodes = instance_cell(words)
+            if cell in broken:
+                params = [word for word in words[1:] if "=" in word]
+                line = " ".join([words[0]] + nodes + ["brk_gate", "brk_ret", cell + "_brk"] + params)
+                passed += 1
+        body.append(line)
+    if passed != 1:
+        fail(f"integ holds {passed} transconductors with a {SENSE_DEVICE} sense device, expected 1")
+    lines += [" ".join([header[0], "integ_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
+    broken.add("integ")
+
+    biquad = subcircuits(biquad_text).get("biquad")
+    if biquad is None:
+        fail("cells/biquad.spice holds no subcircuit biquad")
+    ports = biquad[0].split()[2:]
+    for node, (positive, negative) in NODES.items():
+        header = biquad[0].split()
+        body = []
+        count = 0
+        for line in biquad[1:]:
+            words = line.split()
+            if words[0].lower().startswith("x"):
+                cell, nodes = instance_cell(words)
+                if cell in broken and {positive, negative} == set(nodes[2:4]):
+                    params = [word for word in words[1:] if "=" in word]
+                    line = " ".join([words[0]] + nodes + ["brk_gate", f"brk_ret{count}",
+                                                          cell + "_brk"] + params)
+                    count += 1
+            body.append(line)
+        if count == 0:
+            fail(f"no transconductor in biquad drives node {node} ({positive}, {negative})")
+        header = [header[0], f"biquad_brk_{node}"] + header[2:] + ["brk_gate", "brk_ret0"]
+        lines += [" ".join(header)] + body
+        print(f"node {node} breaks {count} instances")
+    return "\n".join(lines) + "\n", ports
+
+
+# decks
+
+def wire_loads():
+    """Estimated wire loads of the top level on the biquad's ports."""
+    loads = []
+    for line in logical_lines((ROOT / "cells/riofil.spice").read_text()):
+        words = line.split()
+        if words[0].lower().startswith("cwire") and words[1] in ("x1p", "x1n", "outp", "outn", "vcm"):
+            loads.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    return "\n".join(loads)
+
+
+def frame(fo_code, q_code):
+    lines = ["vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
+    for prefix, code in (("fo", fo_code), ("q", q_code)):
+        for bit in range(6):
+            rail = "codehigh" if (code >> bit) & 1 else "0"
+            lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
+    lines += ["xbias ibias vdd 0 bias",
+              "xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdd 0 fodac",
+              "* data driver idle at vcm, Q reference around vcm",
+              "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
+              "rdrivep drivep inp 50", "rdriven driven inn 50",
+              "brefp refpdrv 0 v=v(vcm)+0.063", "brefn refndrv 0 v=v(vcm)-0.063",
+              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
+              "* comparators with their clock low, port driver, wires",
+              "xcomplp outp outn 0 declp vdd 0 comp_lp",
+              "xcompbp x1p x1n vrefp vrefn 0 0 decbp vdd 0 comp_bp",
+              "cportp outp 0 100f", "cportn outn 0 100f",
+              wire_loads(),
+              # The CM loop through X1 and X2 also has a latched state (X1 high,
+              # X2 low), which a failed operating point can land in.
+              "{GUESS}"]
+    return "\n".join(lines) + "\n"
+
+
+# Operating-point guesses, tried in turn until ngspice finds a DC solution
+GUESSES = [
+    ".option itl1=1000\n.nodeset v(x1p)=0.45 v(x1n)=0.45 v(xbiquad.x2p)=0.45 v(xbiquad.x2n)=0.45"
+    " v(outp)=0.45 v(outn)=0.45",
+    ".option itl1=1000 itl2=1000\n.nodeset v(vcm)=0.45 v(ibias)={vdd-0.55}",
+    ".option itl1=1000 itl2=1000\n.nodeset v(vcm)=0.5 v(x1p)=0.5 v(x1n)=0.5 v(xbiquad.x2p)=0.5"
+    " v(xbiquad.x2n)=0.5 v(outp)=0.5 v(outn)=0.5 v(ibias)={vdd-0.55}",
+]
+
+
+def run_with_guesses(directory, name, body):
+    """Run a deck with an operating point that came from DC, trying each guess in turn."""
+    for guess in GUESSES:
+        output = run_deck(directory, name, body.replace("{GUESS}", guess))
+        if "Transient op started" not in output:
+            return output
+    fail(f"{name}: no DC operating point with any guess, ngspice fell back to a transient one")
+
+
+def run_deck(directory, name, body):
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    text = f"Riofil CMFB bench, {name}\n{header}\n.include {netlist}\n{body}\n.end\n"
+    text = text.replace("$ROOT", str(ROOT))
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    log = directory / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if result.returncode != 0 or "rror" in output.replace("Errors: 0", ""):
+        sys.stdout.write(output[-3000:])
+        fail(f"ngspice failed on {name}")
+    return output
+
+
+OP_CHECK = """let cm_x1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
+let cm_x2 = (v(xbiquad.x2p) + v(xbiquad.x2n)) / 2 - v(vcm)
+let cm_out = (v(outp) + v(outn)) / 2 - v(vcm)
+echo "op_check $&cm_x1 $&cm_x2 $&cm_out"
+"""
+
+
+def operating_point(output, name):
+    """Refuse a run whose operating point came from a transient or sits off vcm."""
+    if "Transient op started" in output:
+        fail(f"{name}: no DC operating point, ngspice fell back to a transient one")
+    for line in output.splitlines():
+        if line.startswith("op_check"):
+            errors = [abs(float(word)) for word in line.split()[1:]]
+            if max(errors) > 0.15:
+                fail(f"{name}: node CM off vcm by {1000 * max(errors):.0f} mV at the operating point")
+            return
+    fail(f"{name}: no operating point check in the log")
+
+
+def loop_gain(directory, node, fo_code, q_code):
+    """Return frequency and loop gain T of one node's CM loop, broken at every sense gate on it."""
+    name = f"loop_{node}_{fo_code}_{q_code}"
+    # The inductor closes the loop at DC and the capacitor injects above a few mHz.
+    body = f""".include $ROOT/cells/biquad.spice
+.include brk.spice
+{frame(fo_code, q_code)}
+xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd 0 brk_gate brk_ret biquad_brk_{node}
+lbreak brk_ret brk_gate 1g
+cbreak brk_gate inject 1
+vinject inject 0 dc 0 ac 1
+.control
+set num_threads=1
+op
+{OP_CHECK}
+save v(brk_ret) v(brk_gate)
+ac dec 40 1 10g
+let loop = -v(brk_ret) / v(brk_gate)
+wrdata {name}.dat loop
+.endc
+"""
+    operating_point(run_with_guesses(directory, name, body.replace("{OP_CHECK}", OP_CHECK)), name)
+    table = np.loadtxt(directory / f"{name}.dat")
+    if table.ndim != 2 or table.shape[0] < 100:
+        fail(f"{name} wrote no usable loop gain")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def margin(frequency, loop):
+    """Phase margin at the last unity crossing, phase taken continuously from DC.
+
+    The X1 plant holds the positive CM loop through X2. Where that loop exceeds
+    unity at DC the plant has one right-half-plane pole, T starts at -180 deg,
+    and the loop is stable when T encircles -1 once counterclockwise, that is
+    when |T(0)| > 1 and the phase rises from -180. The margin is then read
+    against -180 as usual.
+    """
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    reference = 0.0 if loop[0].real > 0 else -180.0
+    phase -= 360 * round((phase[0] - reference) / 360)
+    if abs(phase[0] - reference) > 45:
+        fail(f"loop gain starts at {phase[0]:.0f} deg, neither 0 nor -180")
+    if magnitude[0] <= 1:
+        fail(f"loop gain at DC is {magnitude[0]:.2f}, no crossover to measure")
+    above = np.nonzero(magnitude > 1)[0][-1]
+    if above + 1 >= len(frequency):
+        fail("loop gain is still above 1 at the end of the sweep")
+    low, high = magnitude[above], magnitude[above + 1]
+    share = math.log(low) / (math.log(low) - math.log(high))
+    crossover = frequency[above] * (frequency[above + 1] / frequency[above]) ** share
+    crossing_phase = phase[above] + share * (phase[above + 1] - phase[above])
+    return 180 + crossing_phase, crossover, float(np.sign(loop[0].real) * magnitude[0])
+
+
+def headroom(directory):
+    """Least Vsd - Vdsat of the PMOS loads (less the peak swing) and of the DAC sources, codes (63, 63)."""
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    cells = subcircuits(netlist)
+    biquad = subcircuits((ROOT / "cells/biquad.spice").read_text())["biquad"]
+    loads = []
+    for line in biquad[1:]:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        cell, _ = instance_cell(words)
+        paths = {"gm": [""], "gmq": [""], "integ": []}.get(cell)
+        if paths is None:
+            continue
+        if cell == "integ":
+            for inner in cells["integ"][1:]:
+                inner_words = inner.split()
+                if inner_words[0].lower().startswith("x") and instance_cell(inner_words)[0] == "gm":
+                    paths.append(inner_words[0].lower() + ".")
+            cell = "gm"
+        for device in cells[cell][1:]:
+            device_words = device.split()
+            if device_words[0].lower().startswith("xml") and "sg13_lv_pmos" in device.lower():
+                for path in paths:
+                    loads.append(f"xbiquad.{words[0].lower()}.{path}{device_words[0].lower()}")
+    sources = []
+    for device in cells["fodac"][1:]:
+        device_words = device.split()
+        if "sg13_lv_pmos" in device.lower() and "ibias" == device_words[2] and device_words[1] != "ibias":
+            sources.append("xdac." + device_words[0].lower())
+    if not loads or not sources:
+        fail("no PMOS loads or DAC sources found for the headroom check")
+    probes = [f"@n.{device}.nsg13_lv_pmos[{quantity}]"
+              for device in loads + sources for quantity in ("vds", "vdss")]
+    prints = "\n".join(f"print {probe}" for probe in probes)
+    body = f""".include $ROOT/cells/biquad.spice
+{frame(63, 63)}
+xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd 0 biquad
+.control
+set num_threads=1
+op
+{OP_CHECK}
+{prints}
+.endc
+"""
+    output = run_with_guesses(directory, "headroom", body)
+    operating_point(output, "headroom")
+    values = {}
+    for line in output.splitlines():
+        if line.startswith("@n.") and "=" in line:
+            probe, value = line.split("=")
+            values[probe.strip()] = abs(float(value))
+    def least(devices, swing):
+        worst = None
+        for device in devices:
+            key = f"@n.{device}.nsg13_lv_pmos"
+            if f"{key}[vds]" not in values or f"{key}[vdss]" not in values:
+                fail(f"no vds or vdss printed for {device}")
+            spare = values[f"{key}[vds]"] - values[f"{key}[vdss]"] - swing
+            if worst is None or spare < worst[0]:
+                worst = (spare, device)
+        return worst
+    return least(loads, PEAK_SWING), least(sources, 0.0)
+
+
+def main():
+    directory = Path(environment("SIGNOFF_DIR"))
+    directory.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    biquad_text = (ROOT / "cells/biquad.spice").read_text()
+    text, _ = broken_netlist(netlist_text, biquad_text)
+    (directory / "brk.spice").write_text(text)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    worst = None
+    for fo_code, q_code in CODES:
+        for node in NODES:
+            frequency, loop = loop_gain(directory, node, fo_code, q_code)
+            phase_margin, crossover, dc_gain = margin(frequency, loop)
+            print(f"case {corner} fo {fo_code} q {q_code} node {node}: margin {phase_margin:.1f} deg "
+                  f"at {crossover / 1e6:.0f} MHz, DC loop gain {dc_gain:.2f}", flush=True)
+            if worst is None or phase_margin < worst:
+                worst = phase_margin
+    print(f"pm_deg = {worst:.2f}")
+
+    (load_spare, load_device), (dac_spare, dac_device) = headroom(directory)
+    print(f"headroom at codes 63 63: load {load_device}, DAC source {dac_device}")
+    print(f"headroom_load_mv = {1000 * load_spare:.1f}")
+    print(f"headroom_dac_mv = {1000 * dac_spare:.1f}")
+
+
+if __name__ == "__main__":
+    main()

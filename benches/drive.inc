@@ -1,0 +1,28 @@
+* Bench drive shared by the closed-loop decks: supplies, PRBS-7 data driver,
+* strobe, Q reference and the port driver's load. Bit 0 starts at 20 ns.
+
+.param strobe_first = {20n + 3.33n - 25p}
+
+vsupply vdd 0 {vdd}
+
+* data driver, 2 x 50 ohm, 300 mVppd, common mode from vcm
+bdrivep drivep 0 v=v(vcm)+0.075*v(datasig)
+bdriven driven 0 v=v(vcm)-0.075*v(datasig)
+rdrivep drivep inp 50
+rdriven driven inn 50
+
+* data pin and strobe at logic levels
+bdatapin datadrv 0 v={vddd}*v(databit)
+rdatapin datadrv data 50
+vstrobe strobedrv 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
+rstrobe strobedrv strobe 50
+
+* Q reference, 126 mV around vcm
+brefp refpdrv 0 v=v(vcm)+0.063
+brefn refndrv 0 v=v(vcm)-0.063
+rrefp refpdrv vrefp 1k
+rrefn refndrv vrefn 1k
+
+* port driver input
+cportp outp 0 100f
+cportn outn 0 100f

@@ -1,0 +1,192 @@
+"""Settled-code bench: acquire with the loop, freeze the codes, then .ac, HD3 and .noise.
+
+Run by signoff as a command bench, once per corner, from the project root.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from riofil import measure  # noqa: E402
+from riofil.deck import inline  # noqa: E402
+from riofil.spectrum import harmonic_dbc  # noqa: E402
+from riofil.waveform import read_table  # noqa: E402
+
+ROOT = Path.cwd()
+HD3_HZ = 10e6
+OUTPUT_VPPD = 0.3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"settled: {name} is not set; run this bench through signoff")
+    return value
+
+
+def run_deck(directory, name, body):
+    """Write a deck with signoff's header and netlist in front, run it, return its log."""
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    text = f"Riofil settled bench, {name}\n{header}\n.include {netlist}\n{body}\n.end\n"
+    text = text.replace("$ROOT", str(ROOT))
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    log = directory / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    errors = [line for line in output.splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal"))]
+    if result.returncode != 0 or errors:
+        sys.stdout.write(output[-3000:])
+        raise SystemExit(f"settled: ngspice failed on {name}")
+    return output
+
+
+def printed(output, name):
+    for line in output.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            return float(fields[1])
+    raise SystemExit(f"settled: no '{name} =' line in the ngspice output")
+
+
+ACQUIRE_CONTROL = """
+.option method=gear reltol=1e-3
+.tran 100p 8u
+.control
+set num_threads=1
+save v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+stop when v(window) > 0.5
+run
+set wr_singlescale
+set wr_vecnames
+wrdata acquire.dat v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+.endc
+"""
+
+
+def acquire(directory):
+    body = ".param start_lsb=0\n" + inline(ROOT / "benches/loop_core.inc", ROOT) + ACQUIRE_CONTROL
+    run_deck(directory, "acquire", body)
+    table = read_table(directory / "acquire.dat",
+                       ["v(settled)", "v(vddd)"] + [f"v(fo{b})" for b in range(6)]
+                       + [f"v(q{b})" for b in range(6)])
+    time = table["time"]
+    threshold = 0.5 * float(np.median(table["v(vddd)"]))
+    settled = measure.rising_edges(time, table["v(settled)"], threshold)
+    if settled.size == 0:
+        raise SystemExit("settled: the loop never parked both codes")
+    fo = measure.decode_code([table[f"v(fo{b})"] for b in range(6)], threshold)
+    q = measure.decode_code([table[f"v(q{b})"] for b in range(6)], threshold)
+    # the run stops as the window opens, 8 bits after the park, so the last
+    # sample holds the codes that the loop settled on
+    return int(fo[-1]), int(q[-1])
+
+
+def frozen(fo_code, q_code, source):
+    lines = [inline(ROOT / "cells/riofil.spice", ROOT), inline(ROOT / "cells/biquad.spice", ROOT),
+             "vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
+    for prefix, code in (("fo", fo_code), ("q", q_code)):
+        for bit in range(6):
+            rail = "codehigh" if (code >> bit) & 1 else "0"
+            lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
+    lines += [source,
+              "bdrivep drivep 0 v=v(vcm)+0.075*v(datasig)",
+              "bdriven driven 0 v=v(vcm)-0.075*v(datasig)",
+              "rdrivep drivep inp 50", "rdriven driven inn 50",
+              "rdatapin data 0 50", "rstrobe strobe 0 50",
+              "brefp refpdrv 0 v=v(vcm)+0.063", "brefn refndrv 0 v=v(vcm)-0.063",
+              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
+              "cportp outp 0 100f", "cportn outn 0 100f",
+              "xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5",
+              "+ outp outn vcm clk dec_lp dec_bp vdd 0 riofil"]
+    return "\n".join(lines) + "\n"
+
+
+def small_signal(directory, fo_code, q_code):
+    body = frozen(fo_code, q_code, "vdatasig datasig 0 dc 0 ac 1") + """
+.control
+set num_threads=1
+option sparse
+ac dec 40 1k 1g
+let gain = mag(v(outp) - v(outn))
+let bandpass = mag(v(xdut.x1p) - v(xdut.x1n))
+meas ac gain_low find gain at=1k
+meas ac bandpass_peak max bandpass
+let bandpass_half = bandpass_peak / sqrt(2)
+meas ac bandpass_low when bandpass = bandpass_half rise = 1
+meas ac bandpass_high when bandpass = bandpass_half fall = 1
+echo "bandpass_low = $&bandpass_low"
+echo "bandpass_high = $&bandpass_high"
+meas ac gain_10m find gain at=10meg
+meas ac gain_250m find gain at=250meg
+echo "gain_low = $&gain_low"
+echo "gain_10m = $&gain_10m"
+echo "gain_250m = $&gain_250m"
+noise v(outp, outn) vdatasig dec 20 1k 1g
+setplot noise2
+let total = onoise_total
+echo "onoise_total = $&total"
+.endc
+"""
+    output = run_deck(directory, "small_signal", body)
+    return {name: printed(output, name)
+            for name in ("gain_low", "gain_10m", "gain_250m", "onoise_total",
+                         "bandpass_low", "bandpass_high")}
+
+
+def distortion(directory, fo_code, q_code, gain_10m):
+    # gain_10m is output volts per volt of datasig, so this gives 300 mVppd out
+    amplitude = OUTPUT_VPPD / 2 / gain_10m
+    source = f"vdatasig datasig 0 sin(0 {amplitude:.6g} {HD3_HZ:g})"
+    body = frozen(fo_code, q_code, source) + """
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 0.05n 1.35u 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata hd3.dat v(outp) v(outn)
+.endc
+"""
+    run_deck(directory, "distortion", body)
+    table = read_table(directory / "hd3.dat", ["v(outp)", "v(outn)"])
+    output = table["v(outp)"] - table["v(outn)"]
+    keep = table["time"] > 0.3e-6
+    swing = float(output[keep].max() - output[keep].min())
+    return harmonic_dbc(table["time"][keep], output[keep], HD3_HZ, 3, periods=10), swing
+
+
+def main():
+    directory = Path(environment("SIGNOFF_DIR"))
+    fo_code, q_code = acquire(directory)
+    print(f"fo_code = {fo_code}")
+    print(f"q_code = {q_code}")
+    small = small_signal(directory, fo_code, q_code)
+    print(f"atten_250m_db = {20 * math.log10(small['gain_low'] / small['gain_250m']):.4g}")
+    # datasig drives 0.15 V differential per volt
+    print(f"dc_gain_db = {20 * math.log10(small['gain_low'] / 0.15):.4g}")
+    print(f"noise_mvrms = {1000 * small['onoise_total']:.4g}")
+
+    # a second-order bandpass is centred geometrically between its -3 dB points
+    low, high = small["bandpass_low"], small["bandpass_high"]
+    print(f"fo_mhz = {math.sqrt(low * high) / 1e6:.4g}")
+    print(f"q_settled = {math.sqrt(low * high) / (high - low):.4g}")
+    hd3, swing = distortion(directory, fo_code, q_code, small["gain_10m"])
+    print(f"hd3_dbc = {hd3:.4g}")
+    print(f"hd3_swing_mvppd = {1000 * swing:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,24 @@
+* Constant-gm reference with start-up
+
+.subckt bias ibias vdd vss
+
+* Beta multiplier, K = 4. The diode PMOS of the loop is the fodac reference
+* diode on ibias, so the DAC sees the multiplier current with no extra mirror.
+* The NMOS fingers match the input device finger, so gm tracks 1/R.
+xm1 vn vn vss vss sg13_lv_nmos w=0.675u l=0.5u ng=1 as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
+xm2 d2 vn sr vss sg13_lv_nmos w=2.7u l=0.5u ng=4 as=0.7155p ad=0.513p ps=6.98u pd=4.22u
+xrs sr vss vss rppd w=1u l=60u
+xm4 vnc ibias vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=6
+
+* Cascodes hold the drain of xm2 near vn, so supply does not change K through
+* channel-length modulation. Wide and weakly inverted to leave xm4 headroom at
+* 1.08 V.
+xmc1 vnc vnc vn vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmc2 ibias vnc d2 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* start-up: a weak pull-up holds su high until vn rises, and su pulls ibias low
+xms1 su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xms2 su vn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms3 ibias su vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+.ends bias

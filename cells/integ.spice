@@ -1,0 +1,16 @@
+* Integrator core: gm with its two integrating capacitors
+
+.subckt integ inp inn outp outn vcm vdd vss
+
+xgm inp inn outp outn vcm vdd vss gm
+
+* one capacitor per side to vss, so each side also sets the CM pole
+xcp outp vss cap_cmim w=23.5u l=23.5u
+xcn outn vss cap_cmim w=23.5u l=23.5u
+
+* Weak bleeders pull the outputs down when the loads are off. Without them the
+* CM loop through X1 and X2 has a second state with X2 high and X1 low.
+xmbp outp vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmbn outn vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+.ends integ

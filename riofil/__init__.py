@@ -1,0 +1,1 @@
+"""Riofil measurement and stimulus code."""

@@ -1,0 +1,142 @@
+"""Measurements on the loop bench's waveforms: delay, settling and code wander."""
+
+import numpy as np
+
+from .prbs import PERIOD_BITS
+
+WRONG_PARK = 9999
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def crossings(time, value, level=0.0, hysteresis=0.0):
+    """Times and directions (+1 rising, -1 falling) where value crosses level.
+
+    A crossing counts only once the signal has gone past level +- hysteresis,
+    and its time is the last linear-interpolated crossing before that.
+    """
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(value, dtype=float) - level
+    if time.shape != offset.shape or time.size < 2:
+        raise MeasureError("crossings need two arrays of equal length, at least two samples")
+    state = 0
+    last_raw = None
+    times, directions = [], []
+    for index in range(1, time.size):
+        before, after = offset[index - 1], offset[index]
+        if (before < 0 <= after) or (before > 0 >= after):
+            span = after - before
+            fraction = 0.0 if span == 0 else -before / span
+            last_raw = time[index - 1] + fraction * (time[index] - time[index - 1])
+        if after > hysteresis and state <= 0:
+            if state < 0 and last_raw is not None:
+                times.append(last_raw)
+                directions.append(+1)
+            state = +1
+        elif after < -hysteresis and state >= 0:
+            if state > 0 and last_raw is not None:
+                times.append(last_raw)
+                directions.append(-1)
+            state = -1
+    return np.array(times), np.array(directions, dtype=int)
+
+
+def rising_edges(time, value, threshold):
+    times, directions = crossings(time, value, threshold, 0.0)
+    return times[directions > 0]
+
+
+def window_span(time, flag, threshold=0.5):
+    """Start and end of the single high stretch of a flag waveform."""
+    times, directions = crossings(time, flag, threshold, 0.0)
+    starts = times[directions > 0]
+    ends = times[directions < 0]
+    if starts.size != 1:
+        raise MeasureError(f"window rises {starts.size} times, expected once")
+    end = ends[ends > starts[0]]
+    if end.size == 0:
+        raise MeasureError("window never falls")
+    return starts[0], end[0]
+
+
+def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.01):
+    """Mean zero-crossing delay of the output against the strobe, in ps.
+
+    The strobe's rising edges inside the window mark the target instants.
+    Each output crossing is paired with its nearest target. Delay is the mean
+    of the rising and the falling crossings' mean, which needs whole PRBS-7
+    periods, so equal counts of each are demanded.
+    """
+    start, end = window
+    targets = rising_edges(time, strobe, strobe_threshold)
+    targets = targets[(targets > start) & (targets < end)]
+    if targets.size % PERIOD_BITS:
+        raise MeasureError(f"window holds {targets.size} strobes, not whole PRBS-7 periods")
+    cross_times, directions = crossings(time, output, 0.0, hysteresis)
+    errors = {+1: [], -1: []}
+    for cross, direction in zip(cross_times, directions):
+        nearest = targets[np.argmin(np.abs(targets - cross))] if targets.size else None
+        if nearest is None or abs(cross - nearest) > 5e-9:
+            continue
+        errors[int(direction)].append(cross - nearest)
+    rise, fall = errors[+1], errors[-1]
+    periods = targets.size // PERIOD_BITS
+    expected = 32 * periods
+    if periods == 0 or len(rise) != expected or len(fall) != expected:
+        raise MeasureError(f"{len(rise)} rising and {len(fall)} falling crossings, "
+                           f"expected {expected} of each")
+    rise_ps = 1e12 * float(np.mean(rise))
+    fall_ps = 1e12 * float(np.mean(fall))
+    return {"delay_ps": (rise_ps + fall_ps) / 2, "rise_ps": rise_ps,
+            "fall_ps": fall_ps, "crossings": len(rise) + len(fall)}
+
+
+def decode_code(bits, threshold):
+    """Integer code from its bit waveforms, LSB first."""
+    code = np.zeros(np.asarray(bits[0]).shape, dtype=int)
+    for weight, bit in enumerate(bits):
+        code += (np.asarray(bit) > threshold).astype(int) << weight
+    return code
+
+
+def value_before(time, values, instant):
+    index = np.searchsorted(time, instant, side="left") - 1
+    if index < 0:
+        raise MeasureError("no sample before the requested instant")
+    return values[index]
+
+
+def value_after(time, values, instant, delay=1e-9):
+    index = np.searchsorted(time, instant + delay, side="left")
+    if index >= len(time):
+        raise MeasureError("no sample after the requested instant")
+    return values[index]
+
+
+def count_transitions(time, data, threshold, start, end):
+    times, _ = crossings(time, data, threshold, 0.0)
+    return int(np.count_nonzero((times > start) & (times <= end)))
+
+
+def settle_transitions(time, data, data_threshold, restart, done, fo, q, tolerance=1):
+    """Transitions from the preset to the re-park, and each code's distance from its first park.
+
+    The count is WRONG_PARK when either code re-parks more than tolerance
+    LSB from the code that it had parked at before the preset.
+    """
+    count = count_transitions(time, data, data_threshold, restart, done)
+    fo_error = int(value_after(time, fo, done) - value_before(time, fo, restart))
+    q_error = int(value_after(time, q, done) - value_before(time, q, restart))
+    figure = count if max(abs(fo_error), abs(q_error)) <= tolerance else WRONG_PARK
+    return {"settle_transitions": figure, "transitions": count,
+            "fo_error_lsb": fo_error, "q_error_lsb": q_error}
+
+
+def code_wander(codes):
+    """Peak-to-peak wander of a code record after parking, in LSB."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise MeasureError("empty code record")
+    return int(codes.max() - codes.min())

@@ -1,0 +1,120 @@
+`timescale 1ns / 1ps
+
+// fo and Q adaptation from the two comparator decisions, clocked on the falling strobe edge.
+// Every data transition yields one fo and one Q decision, tagged with its class (new bit,
+// and whether the previous bit followed a transition), and each code runs its own dead-band
+// search. fo takes its low edge only while q is parked, holds while q searches, and ends its
+// search in CHECK, where both codes track by single steps until each sees its decisions both
+// ways. Only then does fo park, so a parked pair sits inside both spans.
+module adapt #(
+    parameter int CONFIRM = 1,
+    parameter int RESUME = 2
+) (
+    input  logic       strobe,
+    input  logic       rst_n,
+    input  logic       data,
+    input  logic       dec_lp,
+    input  logic       dec_bp,
+    input  logic       preset,
+    input  logic [5:0] preset_fo,
+    input  logic [5:0] preset_q,
+    output logic [5:0] fo_code,
+    output logic [5:0] q_code,
+    output logic       fo_parked,
+    output logic       q_parked,
+    output logic       fo_rail,
+    output logic       q_rail
+);
+
+  localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, PARK = 2'd2, CHECK = 2'd3;
+  localparam logic [5:0] MID_SCALE = 6'd32;
+
+  logic       data_last, transition_last;
+  logic [1:0] primed;
+  logic       transition, valid;
+  logic [1:0] cls;
+  logic       fo_up, q_up;
+  logic [5:0] fo_next, q_next;
+  logic [1:0] fo_state, fo_state_next, q_state, q_state_next;
+  logic       fo_step, q_step;
+  logic [5:0] q_ref;
+  logic [3:0] seen, seen_next;
+  logic       q_settled, q_far, fo_searching;
+  logic       fo_disarm, fo_hold, fo_reopen, fo_track, fo_promote, q_track;
+
+  // decision and class
+  assign transition = data ^ data_last;
+  assign valid = transition && primed == 2'd2 && !preset;
+  assign cls = {data, transition_last};
+  assign fo_up = dec_lp != data;
+  assign q_up = dec_bp == data;
+
+  // interlocks
+  assign q_track = fo_state == CHECK && q_state == PARK;
+  assign q_settled = q_state_next == PARK && (q_next == q_code || q_step);
+  assign q_far = (q_next > q_ref) ? (q_next - q_ref > 6'd1) : (q_ref - q_next > 6'd1);
+  assign fo_searching = fo_state == LOW || fo_state == HIGH;
+  assign fo_disarm = fo_state == LOW && !q_settled;
+  assign fo_hold = !fo_searching && !q_settled;
+  assign fo_reopen = !fo_searching && q_settled && q_far;
+  assign fo_track = fo_state == CHECK;
+
+  adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) q_search (
+      .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(q_up),
+      .load(preset), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
+      .hold(1'b0), .reopen(1'b0), .promote(1'b0), .clear_run(fo_next != fo_code),
+      .code(q_code), .code_next(q_next), .state(q_state), .state_next(q_state_next),
+      .step(q_step), .rail(q_rail));
+
+  adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) fo_search (
+      .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(fo_up),
+      .load(preset), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
+      .hold(fo_hold), .reopen(fo_reopen), .promote(fo_promote), .clear_run(1'b0),
+      .code(fo_code), .code_next(fo_next), .state(fo_state), .state_next(fo_state_next),
+      .step(fo_step), .rail(fo_rail));
+
+  // park once both codes have seen their decisions both ways at one code pair
+  always_comb begin
+    seen_next = seen;
+    fo_promote = 1'b0;
+    if (fo_searching) begin
+      if (fo_state_next == CHECK) seen_next = 4'd0;
+    end else if (!q_settled) begin
+      seen_next = 4'd0;
+    end else if (!q_far) begin
+      if (fo_step || q_step) begin
+        seen_next = 4'd0;
+      end else if (fo_state == CHECK && fo_state_next == CHECK && valid) begin
+        seen_next[{fo_up, 1'b0}] = 1'b1;
+        seen_next[{q_up, 1'b1}] = 1'b1;
+        fo_promote = &seen_next;
+      end
+    end
+  end
+
+  assign fo_parked = fo_state == PARK;
+  assign q_parked = q_state == PARK;
+
+  // data history, the q code of fo's span, and the seen flags
+  always_ff @(negedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      data_last <= 1'b0;
+      transition_last <= 1'b0;
+      primed <= 2'd0;
+      q_ref <= MID_SCALE;
+      seen <= 4'd0;
+    end else begin
+      data_last <= data;
+      transition_last <= transition;
+      if (primed != 2'd2) primed <= primed + 2'd1;
+      if (preset) begin
+        q_ref <= preset_q;
+        seen <= 4'd0;
+      end else begin
+        if (fo_state == LOW && fo_state_next == HIGH) q_ref <= q_next;
+        seen <= seen_next;
+      end
+    end
+  end
+
+endmodule

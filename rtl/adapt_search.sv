@@ -1,0 +1,215 @@
+`timescale 1ns / 1ps
+
+// Dead-band search for one 6-bit code. In LOW the code walks up one LSB per agreeing
+// decision until a decision asks down, then steps down on every down decision until all
+// four classes agree up at one code, which becomes the low edge. In HIGH it steps up on
+// every up decision until all four classes agree down, and the code moves to the midpoint
+// of the two edges, parked or held in CHECK. A parked code restarts LOW after RESUME
+// agreeing decisions in every class, and a tracking code steps one LSB after CONFIRM.
+module adapt_search #(
+    parameter int CONFIRM = 1,
+    parameter int RESUME = 2
+) (
+    input  logic       strobe,
+    input  logic       rst_n,
+    input  logic       valid,
+    input  logic [1:0] cls,
+    input  logic       up,
+    input  logic       load,
+    input  logic [5:0] load_code,
+    input  logic       may_park,
+    input  logic       track,
+    input  logic       disarm,
+    input  logic       hold,
+    input  logic       reopen,
+    input  logic       promote,
+    input  logic       clear_run,
+    output logic [5:0] code,
+    output logic [5:0] code_next,
+    output logic [1:0] state,
+    output logic [1:0] state_next,
+    output logic       step,
+    output logic       rail
+);
+
+  localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, PARK = 2'd2, CHECK = 2'd3;
+  localparam logic [5:0] MID_SCALE = 6'd32;
+
+  logic       armed, armed_now, armed_next;
+  logic [3:0][2:0] marks, marks_now, marks_next, marks_mark;
+  logic       run_up, run_up_next;
+  logic [5:0] edge_code, edge_next;
+  logic       edge_rail, edge_rail_next;
+  logic       rail_next;
+  logic       finish;
+  logic       parked;
+  logic [6:0] edge_sum;
+  logic [2:0] limit;
+  logic       all_marked;
+
+  // disarm drops the low-edge marks before this decision is seen
+  assign armed_now = armed && !disarm;
+  assign marks_now = disarm ? '0 : marks;
+  assign parked = state == PARK || state == CHECK;
+
+  // class marks with this decision counted
+  always_comb begin
+    if (parked) limit = track ? 3'(CONFIRM) : 3'(RESUME);
+    else limit = 3'(CONFIRM);
+    all_marked = 1'b1;
+    for (int k = 0; k < 4; k++) begin
+      marks_mark[k] = marks_now[k];
+      if (parked && up != run_up) marks_mark[k] = 3'd0;
+      if (cls == 2'(k) && marks_mark[k] < limit) marks_mark[k] = marks_mark[k] + 3'd1;
+      if (marks_mark[k] < limit) all_marked = 1'b0;
+    end
+  end
+
+  // next state
+  always_comb begin
+    code_next = code;
+    state_next = state;
+    armed_next = armed_now;
+    marks_next = marks_now;
+    run_up_next = run_up;
+    edge_next = edge_code;
+    edge_rail_next = edge_rail;
+    rail_next = rail;
+    finish = 1'b0;
+    step = 1'b0;
+    edge_sum = 7'd0;
+
+    if (hold) begin
+      state_next = CHECK;
+      marks_next = '0;
+    end else if (reopen) begin
+      state_next = LOW;
+      armed_next = 1'b0;
+      marks_next = '0;
+    end else if (valid) begin
+      case (state)
+        LOW: begin
+          if (up && !armed_now) begin
+            if (code == 6'd63) begin
+              edge_next = code;
+              edge_rail_next = 1'b1;
+              state_next = HIGH;
+              marks_next = '0;
+            end else begin
+              code_next = code + 6'd1;
+            end
+          end else if (!up) begin
+            // a class that agreed one code up agrees here too, so only the dissenting class restarts
+            if (!armed_now) marks_next = '0;
+            marks_next[cls] = 3'd0;
+            armed_next = 1'b1;
+            if (code == 6'd0) begin
+              edge_next = code;
+              edge_rail_next = 1'b1;
+              state_next = HIGH;
+              marks_next = '0;
+            end else begin
+              code_next = code - 6'd1;
+            end
+          end else begin
+            marks_next = marks_mark;
+            if (all_marked) begin
+              edge_next = code;
+              edge_rail_next = 1'b0;
+              state_next = HIGH;
+              marks_next = '0;
+              if (code == 6'd63) begin
+                finish = 1'b1;
+                edge_sum = {1'b0, code} + 7'd64;
+                rail_next = 1'b1;
+              end else begin
+                code_next = code + 6'd1;
+              end
+            end
+          end
+        end
+
+        HIGH: begin
+          if (up) begin
+            marks_next[cls] = 3'd0;
+            if (code == 6'd63) begin
+              finish = 1'b1;
+              edge_sum = {1'b0, edge_code} + 7'd64;
+              rail_next = 1'b1;
+            end else begin
+              code_next = code + 6'd1;
+            end
+          end else begin
+            marks_next = marks_mark;
+            if (all_marked) begin
+              finish = 1'b1;
+              edge_sum = {1'b0, edge_code} + {1'b0, code} + 7'd1;
+              rail_next = edge_rail;
+            end
+          end
+        end
+
+        default: begin
+          marks_next = marks_mark;
+          run_up_next = up;
+          if (all_marked && track) begin
+            marks_next = '0;
+            if (!(up ? (code == 6'd63) : (code == 6'd0))) begin
+              code_next = up ? code + 6'd1 : code - 6'd1;
+              step = 1'b1;
+            end
+          end else if (all_marked && !(up ? (code == 6'd63) : (code == 6'd0))) begin
+            code_next = up ? code + 6'd1 : code - 6'd1;
+            state_next = LOW;
+            armed_next = !up;
+            run_up_next = 1'b0;
+            edge_next = 6'd0;
+            edge_rail_next = 1'b0;
+            marks_next = '0;
+          end
+        end
+      endcase
+    end
+
+    // the rail edge case above folds 63 + 1 into edge_sum, so one shift serves both
+    if (finish) begin
+      code_next = 6'(edge_sum >> 1);
+      marks_next = '0;
+      state_next = may_park ? PARK : CHECK;
+      run_up_next = 1'b0;
+    end
+  end
+
+  // registers, with the promotion to PARK and the run clear from the other code
+  always_ff @(negedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= MID_SCALE;
+      state <= LOW;
+      armed <= 1'b0;
+      marks <= '0;
+      run_up <= 1'b0;
+      edge_code <= 6'd0;
+      edge_rail <= 1'b0;
+      rail <= 1'b0;
+    end else if (load) begin
+      code <= load_code;
+      state <= LOW;
+      armed <= 1'b0;
+      marks <= '0;
+      run_up <= 1'b0;
+      edge_code <= 6'd0;
+      edge_rail <= 1'b0;
+      rail <= 1'b0;
+    end else begin
+      code <= code_next;
+      state <= promote ? PARK : state_next;
+      armed <= armed_next;
+      marks <= (promote || (clear_run && state_next == PARK)) ? '0 : marks_next;
+      run_up <= run_up_next;
+      edge_code <= edge_next;
+      edge_rail <= edge_rail_next;
+      rail <= rail_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,114 @@
+`timescale 1ns / 1ps
+
+// Loop deck wrapper around adapt, with one input and one output vector for d_cosim.
+// It acquires from reset and records the first codes at which both searches park. With a
+// zero start offset it then marks one PRBS-7 period for the delay measurement, otherwise it
+// presets both codes to the recorded codes plus the offset and waits for both to park again.
+module loop_bench (
+    input  wire [10:0] din,
+    output wire [19:0] dout
+);
+
+  localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
+                         RESETTLE = 3'd4, DONE = 3'd5;
+  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127;
+
+  wire              strobe = din[0];
+  wire              rst_n = din[1];
+  wire signed [6:0] offset = {din[10], din[10:5]};
+
+  logic [5:0] fo_code, q_code;
+  logic       fo_parked, q_parked, fo_rail, q_rail;
+  logic       preset;
+  logic [5:0] preset_fo, preset_q;
+  logic [2:0] phase;
+  logic [7:0] count;
+  logic [5:0] settled_fo, settled_q;
+  logic       settled, restarted, window, done, clipped;
+
+  adapt logic_core (
+      .strobe(strobe), .rst_n(rst_n), .data(din[2]), .dec_lp(din[3]), .dec_bp(din[4]),
+      .preset(preset), .preset_fo(preset_fo), .preset_q(preset_q),
+      .fo_code(fo_code), .q_code(q_code), .fo_parked(fo_parked), .q_parked(q_parked),
+      .fo_rail(fo_rail), .q_rail(q_rail));
+
+  function automatic logic [6:0] shifted(input logic [5:0] code, input logic signed [6:0] step);
+    logic signed [7:0] sum;
+    sum = $signed({2'b00, code}) + 8'(step);
+    if (sum < 0) shifted = {1'b1, 6'd0};
+    else if (sum > 63) shifted = {1'b1, 6'd63};
+    else shifted = {1'b0, sum[5:0]};
+  endfunction
+
+  logic [6:0] start_fo, start_q;
+  assign start_fo = shifted(settled_fo, offset);
+  assign start_q = shifted(settled_q, offset);
+
+  // run sequence
+  always_ff @(negedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= ACQUIRE;
+      count <= 8'd0;
+      settled_fo <= 6'd0;
+      settled_q <= 6'd0;
+      settled <= 1'b0;
+      restarted <= 1'b0;
+      window <= 1'b0;
+      done <= 1'b0;
+      clipped <= 1'b0;
+      preset <= 1'b0;
+      preset_fo <= 6'd0;
+      preset_q <= 6'd0;
+    end else begin
+      preset <= 1'b0;
+      case (phase)
+        ACQUIRE:
+          if (fo_parked && q_parked) begin
+            settled <= 1'b1;
+            settled_fo <= fo_code;
+            settled_q <= q_code;
+            count <= 8'd1;
+            phase <= WAIT;
+          end
+        WAIT:
+          if (count == WAIT_BITS) begin
+            count <= 8'd1;
+            if (offset == 0) begin
+              window <= 1'b1;
+              phase <= WINDOW;
+            end else begin
+              preset_fo <= start_fo[5:0];
+              preset_q <= start_q[5:0];
+              clipped <= start_fo[6] || start_q[6];
+              preset <= 1'b1;
+              phase <= PRESET;
+            end
+          end else begin
+            count <= count + 8'd1;
+          end
+        WINDOW:
+          if (count == PERIOD_BITS) begin
+            window <= 1'b0;
+            done <= 1'b1;
+            phase <= DONE;
+          end else begin
+            count <= count + 8'd1;
+          end
+        PRESET: begin
+          restarted <= 1'b1;
+          phase <= RESETTLE;
+        end
+        RESETTLE:
+          if (fo_parked && q_parked) begin
+            done <= 1'b1;
+            phase <= DONE;
+          end
+        default: ;
+      endcase
+    end
+  end
+
+  assign dout = {1'b0, done, window, restarted, settled, fo_rail || q_rail || clipped,
+                 q_parked, fo_parked, q_code, fo_code};
+
+endmodule

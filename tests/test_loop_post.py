@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from riofil import loop_post
+from riofil.measure import MeasureError
+from riofil.waveform import WaveformError
+from synthetic import VDD, loop_waveforms, ramp_wave
+
+
+def write_run(folder, waves, fo_code=35, q_code=30, restart=False):
+    time = waves["time"]
+    columns = {"v(outp)": waves["output"] / 2 + 0.45, "v(outn)": -waves["output"] / 2 + 0.45,
+               "v(strobe)": waves["strobe"], "v(data)": waves["data"],
+               "v(vddd)": np.full(time.shape, VDD), "v(vcm)": np.full(time.shape, 0.45)}
+    for bit in range(6):
+        columns[f"v(fo{bit})"] = np.full(time.shape, VDD * ((fo_code >> bit) & 1))
+        columns[f"v(q{bit})"] = np.full(time.shape, VDD * ((q_code >> bit) & 1))
+    settle = ramp_wave(time, [(50e-9, 1)], 0.0, VDD, 0.1e-9)
+    done = ramp_wave(time, [(time[-1] - 5e-9, 1)], 0.0, VDD, 0.1e-9)
+    columns["v(settled)"] = settle
+    columns["v(restarted)"] = settle if restart else np.zeros(time.shape)
+    columns["v(window)"] = np.zeros(time.shape) if restart else waves["window"]
+    columns["v(done)"] = done
+    names = ["time", *columns]
+    table = np.column_stack([time, *columns.values()])
+    np.savetxt(folder / "loop.dat", table, header=" ".join(names), comments="")
+    (folder / "rusage.txt").write_text("Total analysis time (seconds) = 12.5\n")
+
+
+def test_figures_of_a_delay_run(tmp_path):
+    write_run(tmp_path, loop_waveforms(rise_ps=30.0, fall_ps=50.0, step_ns=0.02))
+    figures = loop_post.figures(tmp_path)
+    assert figures["delay_ps"] == pytest.approx(40.0, abs=1.5)
+    assert figures["settled_fo_code"] == 35
+    assert figures["settled_q_code"] == 30
+    assert figures["fo_code_wander_lsb"] == 0
+    assert figures["cpu_s"] == 12.5
+    assert "settle_transitions" not in figures
+
+
+def test_restart_run_reports_settling_not_delay(tmp_path):
+    write_run(tmp_path, loop_waveforms(rise_ps=0.0, fall_ps=0.0, step_ns=0.02), restart=True)
+    figures = loop_post.figures(tmp_path)
+    assert "delay_ps" not in figures
+    assert figures["fo_error_lsb"] == 0
+    assert figures["settle_transitions"] == figures["transitions"] > 0
+
+
+def test_missing_rusage_fails(tmp_path):
+    write_run(tmp_path, loop_waveforms(rise_ps=0.0, fall_ps=0.0, step_ns=0.02))
+    (tmp_path / "rusage.txt").write_text("nothing here\n")
+    with pytest.raises(MeasureError):
+        loop_post.figures(tmp_path)
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(WaveformError):
+        loop_post.figures(tmp_path)

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from riofil import measure
+from riofil.waveform import WaveformError, read_table
+from synthetic import VDD, loop_waveforms
+
+
+def delay_of(waves):
+    span = measure.window_span(waves["time"], waves["window"], VDD / 2)
+    return measure.settled_delay(waves["time"], waves["output"], waves["strobe"], VDD / 2, span)
+
+
+def test_delay_known_answer():
+    result = delay_of(loop_waveforms(rise_ps=40.0, fall_ps=20.0))
+    assert result["rise_ps"] == pytest.approx(40.0, abs=1.0)
+    assert result["fall_ps"] == pytest.approx(20.0, abs=1.0)
+    assert result["delay_ps"] == pytest.approx(30.0, abs=1.0)
+    assert result["crossings"] == 64
+
+
+def test_delay_sign_and_edges():
+    early = delay_of(loop_waveforms(rise_ps=-70.0, fall_ps=-10.0))
+    assert early["delay_ps"] == pytest.approx(-40.0, abs=1.0)
+    assert early["rise_ps"] == pytest.approx(-70.0, abs=1.0)
+    assert early["fall_ps"] == pytest.approx(-10.0, abs=1.0)
+
+
+def test_delay_needs_whole_periods():
+    waves = loop_waveforms(rise_ps=0.0, fall_ps=0.0, window_bits=100)
+    with pytest.raises(measure.MeasureError):
+        delay_of(waves)
+
+
+def test_crossings_hysteresis_ignores_glitch():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, -0.1, 0.1)
+    value[200:203] = 0.002
+    times, directions = measure.crossings(time, value, 0.0, 0.01)
+    assert list(directions) == [1]
+    assert times[0] == pytest.approx(5e-9, abs=0.02e-9)
+
+
+def code_bits(codes):
+    return [np.array([(code >> bit) & 1 for code in codes], dtype=float) * VDD for bit in range(6)]
+
+
+def settle_case(fo_final, q_final):
+    time = np.arange(0, 100) * 1e-9
+    fo = np.where(time < 20e-9, 30, np.where(time < 60e-9, 38, fo_final))
+    q = np.where(time < 20e-9, 33, np.where(time < 60e-9, 41, q_final))
+    data = np.where((np.arange(100) // 5) % 2 == 0, 0.0, VDD)
+    fo_code = measure.decode_code(code_bits(fo), VDD / 2)
+    q_code = measure.decode_code(code_bits(q), VDD / 2)
+    return measure.settle_transitions(time, data, VDD / 2, 20e-9, 80e-9, fo_code, q_code)
+
+
+def test_settle_counts_transitions_between_preset_and_park():
+    result = settle_case(31, 33)
+    assert result["transitions"] == 12
+    assert result["settle_transitions"] == 12
+    assert result["fo_error_lsb"] == 1
+    assert result["q_error_lsb"] == 0
+
+
+@pytest.mark.parametrize("fo_final,q_final", [(33, 33), (30, 36)])
+def test_settle_wrong_park_fails_for_either_code(fo_final, q_final):
+    result = settle_case(fo_final, q_final)
+    assert result["settle_transitions"] == measure.WRONG_PARK
+
+
+def test_code_wander_both_orders():
+    assert measure.code_wander([30, 31, 32, 31]) == 2
+    assert measure.code_wander([32, 31, 30, 31]) == 2
+    assert measure.code_wander([31]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.code_wander([])
+
+
+def test_decode_code_lsb_first():
+    codes = measure.decode_code(code_bits([1, 32, 45]), VDD / 2)
+    assert list(codes) == [1, 32, 45]
+
+
+def test_missing_waveform_file(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_waveform_file(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("time v(out)\n0 0.1\n1e-9 abc\n2e-9 0.3\n")
+    with pytest.raises(WaveformError):
+        read_table(path)
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("time v(out)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    with pytest.raises(WaveformError, match="missing"):
+        read_table(path, required=["v(strobe)"])
