@@ -18,15 +18,19 @@ $(STIM): riofil/prbs.py
 
 include rtl/build.mk
 
+# gm/ID tables, then the sizes that the cells carry
 sizing:
-	$(MAKE) -C sizing
+	@mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	cd build/sizing && PDK=ihp-sg13g2 ngspice -b -D outdir=. ../../sizing/gmid.sp > gmid.log
+	$(PYTHON) sizing/size.py build/sizing
 
 # closed loop at the typical corner: acquisition and delay, then both restarts
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 study:
-	$(PYTHON) model/study.py
+	$(PYTHON) model/study.py --rtl --folder build/study
 
 test:
 	$(PYTHON) -m pytest -q
