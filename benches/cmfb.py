@@ -1,7 +1,4 @@
-"""CMFB bench: loop gain of each biquad node's common-mode loop, and headroom at maximum codes.
-
-Run by signoff as a command bench, once per corner, from the project root.
-"""
+"""CMFB bench: loop gain of each biquad node's CM loop, and headroom at maximum codes."""
 
 import math
 import os
@@ -124,7 +121,6 @@ def broken_netlist(netlist_text, biquad_text):
     biquad = subcircuits(biquad_text).get("biquad")
     if biquad is None:
         fail("cells/biquad.spice holds no subcircuit biquad")
-    ports = biquad[0].split()[2:]
     for node, (positive, negative) in NODES.items():
         header = biquad[0].split()
         body = []
@@ -144,7 +140,7 @@ def broken_netlist(netlist_text, biquad_text):
         header = [header[0], f"biquad_brk_{node}"] + header[2:] + ["brk_gate", "brk_ret0"]
         lines += [" ".join(header)] + body
         print(f"node {node} breaks {count} instances")
-    return "\n".join(lines) + "\n", ports
+    return "\n".join(lines) + "\n"
 
 
 # decks
@@ -157,6 +153,29 @@ def wire_loads():
         if words[0].lower().startswith("cwire") and words[1] in ("x1p", "x1n", "outp", "outn", "vcm"):
             loads.append(f"{words[0]} {words[1]} 0 {words[3]}")
     return "\n".join(loads)
+
+
+# comparator ports by name, clock low; the reference pairs sit on the Q reference
+COMPARATORS = {
+    "comp_lp": {"inp": "outp", "inn": "outn", "refp": "vrefp", "refn": "vrefn", "pol": "0",
+                "clk": "0", "dec": "declp", "vdd": "vdd", "vss": "0"},
+    "comp_bp": {"inp": "x1p", "inn": "x1n", "refp": "vrefp", "refn": "vrefn", "pol": "0",
+                "clk": "0", "dec": "decbp", "vdd": "vdd", "vss": "0"},
+}
+
+
+def comparator_loads():
+    cells = subcircuits(Path(environment("SIGNOFF_NETLIST")).read_text())
+    lines = []
+    for cell, wiring in COMPARATORS.items():
+        if cell not in cells:
+            fail(f"cell {cell} is not in the netlist")
+        ports = cells[cell][0].split()[2:]
+        unknown = [port for port in ports if port not in wiring]
+        if unknown:
+            fail(f"{cell} has ports {unknown} that the bench does not wire")
+        lines.append(" ".join([f"x{cell.replace('_', '')}"] + [wiring[port] for port in ports] + [cell]))
+    return "\n".join(lines)
 
 
 def frame(fo_code, q_code):
@@ -173,8 +192,7 @@ def frame(fo_code, q_code):
               "brefp refpdrv 0 v=v(vcm)+0.063", "brefn refndrv 0 v=v(vcm)-0.063",
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "* comparators with their clock low, port driver, wires",
-              "xcomplp outp outn 0 declp vdd 0 comp_lp",
-              "xcompbp x1p x1n vrefp vrefn 0 0 decbp vdd 0 comp_bp",
+              comparator_loads(),
               "cportp outp 0 100f", "cportn outn 0 100f",
               wire_loads(),
               # The CM loop through X1 and X2 also has a latched state (X1 high,
@@ -347,6 +365,7 @@ op
         if line.startswith("@n.") and "=" in line:
             probe, value = line.split("=")
             values[probe.strip()] = abs(float(value))
+
     def least(devices, swing):
         worst = None
         for device in devices:
@@ -365,7 +384,7 @@ def main():
     directory.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(environment("SIGNOFF_NETLIST")).read_text()
     biquad_text = (ROOT / "cells/biquad.spice").read_text()
-    text, _ = broken_netlist(netlist_text, biquad_text)
+    text = broken_netlist(netlist_text, biquad_text)
     (directory / "brk.spice").write_text(text)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 

@@ -3,84 +3,120 @@ Riofil comparators: offset, reference error, lag and clock to output
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../cells/strobebuf.spice
-.include ../cells/comp_lp.spice
-.include ../cells/comp_bp.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/fodac.spice
+.include $ROOT/cells/strobebuf.spice
+.include $ROOT/cells/comp_lp.spice
+.include $ROOT/cells/comp_bp.spice
 
 .param vdd=1.2 vddd=1.2
-.param vcm=0.65 vref=0.126
+.param vref=0.126
 
 * timing
-* Strobe edge k is at tstart + k*tper at the source. Cycle k owns the window
-* from 3 ns before its edge to 3 ns before the next, so every input step falls
-* in the reset phase.
-.param tper=10n tstart=5n tpre=3n
-.param ncal=100 nlag=100 ndummy=2
-.param ka=2 kb={ka+ncal} kc={kb+ncal} kd={kc+ndummy+nlag} kend={kd+ndummy+nlag+1}
+* Strobe edge k is at tstart + k*tper at the source. Four phases of ncyc cycles
+* follow nsettle settling cycles, and every phase change falls 3 ns before a strobe.
+.param tper=10n tstart=5n tpre=3n tpol=3.33n
+.param nsettle=2 ncyc=10
+.param k1={nsettle} k2={nsettle+ncyc} k3={nsettle+2*ncyc} k4={nsettle+3*ncyc} kend={nsettle+4*ncyc}
 
 * stimulus
-* Offset ramps span +-15 mV (lp) and +-20 mV around -VREF then +VREF (bp).
-* Lag cycles cross at 57 mV/ns, the crossing stepped by dstep from dmin after the strobe.
-.param rlp=15m rbp=20m amp=0.15 ampbp=0.1 slope=57e6 tret=4.5n tfall=2n
-.param dmin=-100p dstep=5p
-.param rsrc=2.3k cx1=1p
-.csparam vdd_m={vdd} vref_m={vref} tper_m={tper} tstart_m={tstart} tpre_m={tpre}
-.csparam ka_m={ka} kb_m={kb} kc_m={kc} kd_m={kd} ncal_m={ncal} ndummy_m={ndummy}
-.csparam tstop_m={tstart+kend*tper} rlp_m={rlp} rbp_m={rbp} dmin_m={dmin} dstep_m={dstep}
+* Every cycle crosses zero at slope through the strobe, rising or falling, on
+* top of a level that a successive approximation walks to the threshold. The
+* phases are rising with pol high, falling with pol low, rising with pol low and
+* falling with pol high. Each level starts at the expected threshold and moves
+* by step0*ratio^n after decision n, against the decision, so it reaches
+* +-step0/(1 - ratio) around the start.
+.param slope=57e6 amp=75m step0=24m ratio=0.6
+.param vsnom=10m laglp=180p lagbp=150p
+.param rsrc=2.3k clp=100f cx1=1p cq=1p
 
-.func kidx(t) floor((t - tstart + tpre)/tper)
-.func tau(t) t - tstart - kidx(t)*tper
-.func before(t, k) u(k - 0.5 - kidx(t))
-.func dlag(t) dmin + dstep*max(0, kidx(t) - kc - ndummy - (kd - kc)*u(kidx(t) - kd + 0.5))
-.func ramp(t, a) max(-a, min(min(a, slope*(tau(t) - dlag(t))), a - 2*a/tfall*(tau(t) - tret)))
-.func dramp(t, a) slope*u(a - abs(slope*(tau(t) - dlag(t))))*u(tret - tau(t)) - 2*a/tfall*u(tau(t) - tret)*u(tret + tfall - tau(t))
-.func calramp(t, r, k0) max(-r, min(r, -r + 2*r*(t - tstart + tpre - k0*tper)/(ncal*tper)))
-.func lagwave(t, a) ramp(t, a)*(2*before(t, kd) - 1)
-.func lpwave(t) before(t, kb)*calramp(t, rlp, ka) - (before(t, kc) - before(t, kb))*calramp(t, rlp, kb) + (1 - before(t, kc))*lagwave(t, amp)
-.func bpwave(t) before(t, kb)*(calramp(t, rbp, ka) - vref) + (before(t, kc) - before(t, kb))*(calramp(t, rbp, kb) + vref) + (1 - before(t, kc))*(vref + lagwave(t, ampbp))
-.func bpslope(t) (1 - before(t, kc))*dramp(t, ampbp)*(2*before(t, kd) - 1)
+.func tk(k) {tstart + k*tper}
+.param lp1={vsnom - slope*laglp} lp2={-vsnom + slope*laglp}
+.param lp3={-vsnom - slope*laglp} lp4={vsnom + slope*laglp}
+.param bp1={vref - slope*lagbp} bp2={-vref + slope*lagbp}
+.param bp3={-vref - slope*lagbp} bp4={vref + slope*lagbp}
+.param tb1={tk(k2) - tpre} ta2={tb1 + 0.5n}
+.param tb2={tk(k3) - tpre} ta3={tb2 + 0.5n}
+.param tb3={tk(k4) - tpre} ta4={tb3 + 0.5n}
+.param tb4={tk(kend) - tpre}
+.csparam vdd_m={vdd} vref_m={vref} tper_m={tper} tstart_m={tstart} ncyc_m={ncyc}
+.csparam k1_m={k1} k2_m={k2} k3_m={k3} k4_m={k4} tstop_m={tk(kend)}
+.csparam slope_m={slope} span_m={step0/(1 - ratio)}
 
 * supplies
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vvcm cm 0 {vcm}
+vcomp vdd 0 {vdd}
+vbias vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* common mode from the real bias and DAC at fo code 32
+xbias ibias vdda 0 bias
+xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdda 0 fodac
+rfo0 0 fo0 1k
+rfo1 0 fo1 1k
+rfo2 0 fo2 1k
+rfo3 0 fo3 1k
+rfo4 0 fo4 1k
+rfo5 vddd fo5 1k
 
 * strobe pin
 vstb stbsrc 0 pulse(0 {vdd} {tstart-25p} 50p 50p {tper/2-50p} {tper})
 rstb stbsrc strobe 50
 * estimated pad and route at the strobe pin
 cstb strobe 0 50f
-xbuf strobe clk vdd vss strobebuf
+xbuf strobe clk vdd 0 strobebuf
+
+* phase levels, slope sign and the fast crossing
+vclp clp0 0 pwl(0 {lp1} {tb1} {lp1} {ta2} {lp2} {tb2} {lp2} {ta3} {lp3} {tb3} {lp3} {ta4} {lp4})
+vcbp cbp0 0 pwl(0 {bp1} {tb1} {bp1} {ta2} {bp2} {tb2} {bp2} {ta3} {bp3} {tb3} {bp3} {ta4} {bp4})
+vkph kph 0 pwl(0 {k1} {tb1} {k1} {ta2} {k2} {tb2} {k2} {ta3} {k3} {tb3} {k3} {ta4} {k4})
+vsign sign 0 pwl(0 1 {tb1} 1 {ta2} -1 {tb2} -1 {ta3} 1 {tb3} 1 {ta4} -1)
+vfast fast 0 pulse({-amp} {amp} {tstart - amp/slope} {2*amp/slope} 1n {5.5n - amp/slope} {tper})
+
+* successive approximation
+* The walk integrates 1 ns windows that start 3 ns after each strobe, once dec
+* has settled, and clears at every phase change.
+vwin win 0 pulse(0 1 {tstart + 3n} 50p 50p 0.95n {tper})
+vclr clr 0 pwl(0 0 {tb1} 0 {tb1 + 10p} 1 {ta2 - 10p} 1 {ta2} 0 {tb2} 0 {tb2 + 10p} 1 {ta3 - 10p} 1 {ta3} 0
++ {tb3} 0 {tb3 + 10p} 1 {ta4 - 10p} 1 {ta4} 0)
+bqlp 0 qlp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*({vdd/2} - v(declp))/{vdd/2}
++ - 0.1*v(clr)*v(qlp)
+bqbp 0 qbp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*({vdd/2} - v(decbp))/{vdd/2}
++ - 0.1*v(clr)*v(qbp)
+cqlp qlp 0 {cq}
+cqbp qbp 0 {cq}
+btlp tlp 0 v = v(clp0) + v(qlp) + v(sign)*v(fast)
+btbp tbp 0 v = v(cbp0) + v(qbp) + v(sign)*v(fast)
 
 * lowpass outputs, Gmo load and port load
-blpp lpsp 0 v = v(cm) + 0.5*lpwave(time)
-blpn lpsn 0 v = v(cm) - 0.5*lpwave(time)
+* Each source leads its target by the node time constant, so the node itself
+* carries the crossing at slope.
+blpp lpsp 0 v = v(vcm) + 0.5*(v(tlp) + {rsrc*clp}*ddt(v(tlp)))
+blpn lpsn 0 v = v(vcm) - 0.5*(v(tlp) + {rsrc*clp}*ddt(v(tlp)))
 rlpp lpsp lpp {rsrc}
 rlpn lpsn lpn {rsrc}
-clpp lpp 0 100f
-clpn lpn 0 100f
-xlp lpp lpn clk declp vdd vss comp_lp
+clpp lpp 0 {clp}
+clpn lpn 0 {clp}
+xlp lpp lpn refp refn pol clk declp vdd 0 comp_lp
 
 * X1 node, 1 pF with the damping conductance
-* Each source leads its target by rsrc*cx1 times the slope, so the node itself
-* carries the 57 mV/ns crossing.
-bbpp bpsp 0 v = v(cm) + 0.5*(bpwave(time) + rsrc*cx1*bpslope(time))
-bbpn bpsn 0 v = v(cm) - 0.5*(bpwave(time) + rsrc*cx1*bpslope(time))
+bbpp bpsp 0 v = v(vcm) + 0.5*(v(tbp) + {rsrc*cx1}*ddt(v(tbp)))
+bbpn bpsn 0 v = v(vcm) - 0.5*(v(tbp) + {rsrc*cx1}*ddt(v(tbp)))
 rbpp bpsp bpp {rsrc}
 rbpn bpsn bpn {rsrc}
 cbpp bpp 0 {cx1}
 cbpn bpn 0 {cx1}
+xbp bpp bpn refp refn pol clk decbp vdd 0 comp_bp
 
-* reference, 1 kOhm divider outputs
-vrefp refsp 0 {vcm+vref/2}
-vrefn refsn 0 {vcm-vref/2}
+* reference, 1 kOhm divider outputs around vcm
+brefp refsp 0 v = v(vcm) + {vref/2}
+brefn refsn 0 v = v(vcm) - {vref/2}
 rrefp refsp refp 1k
 rrefn refsn refn 1k
 
-* reference polarity, a logic output
-vpol polsrc 0 pwl(0 0 {tstart+(kb-1)*tper+tper/2} 0 {tstart+(kb-1)*tper+tper/2+100p} {vddd})
+* reference polarity, a logic output that changes one bit time ahead of a strobe
+vpol polsrc 0 pwl(0 {vddd} {tk(k2)-tpol} {vddd} {tk(k2)-tpol+100p} 0
++ {tk(k4)-tpol} 0 {tk(k4)-tpol+100p} {vddd})
 rpol polsrc pol 200
-xbp bpp bpn refp refn pol clk decbp vdd vss comp_bp
 
 * logic inputs behind the bridges
 cdeclp declp 0 5f
@@ -91,115 +127,122 @@ cdecbp decbp 0 5f
 
 .control
 set num_threads=1
-save i(vvdd) v(strobe) v(declp) v(decbp) v(lpp) v(lpn) v(bpp) v(bpn)
-tran 1n $&tstop_m
+save i(vcomp) v(strobe) v(declp) v(decbp) v(lpp) v(lpn) v(bpp) v(bpn) v(vcm) v(qlp) v(qbp)
+tran 0.1n $&tstop_m 0 1n
 
 rusage time > cpu.txt
 let cpu_s = `tr -dc 0-9. < cpu.txt`
 let points = length(time)
 let half = vdd_m/2
 let failed = 0
+let dlp = v(lpp) - v(lpn)
+let dbp = v(bpp) - v(bpn)
 
 * strobe pin delay from the source edge
 let tpin = -1
-meas tran tpin when v(strobe)=$&half rise=3
+meas tran tpin when v(strobe)=$&half rise=3 > /dev/null
 if tpin < 0
+  echo "error: no strobe edge at the pin"
   let failed = failed + 1
 end
 let dpin = tpin - tstart_m - 2*tper_m
 
-* flip cycles of the offset ramps
-let ta = tstart_m + ka_m*tper_m - tpre_m
-let tb = tstart_m + kb_m*tper_m - tpre_m
-let tc = tstart_m + kc_m*tper_m - tpre_m
-let td = tstart_m + kd_m*tper_m - tpre_m
-let tb3 = tb + 3*tper_m
-let flip_lp_up = -1
-let flip_lp_dn = -1
-let flip_bp_0 = -1
-let flip_bp_1 = -1
-meas tran flip_lp_up when v(declp)=$&half rise=1 from=$&ta to=$&tb
-meas tran flip_lp_dn when v(declp)=$&half fall=1 from=$&tb to=$&tc
-meas tran flip_bp_0 when v(decbp)=$&half rise=1 from=$&ta to=$&tb
-meas tran flip_bp_1 when v(decbp)=$&half rise=1 from=$&tb3 to=$&tc
-if flip_lp_up < 0 | flip_lp_dn < 0 | flip_bp_0 < 0 | flip_bp_1 < 0
+* vcm at the end of settling
+let vcm_v = -1
+let t1 = tstart_m + k1_m*tper_m
+meas tran vcm_v find v(vcm) at=$&t1 > /dev/null
+if vcm_v < 0
+  echo "error: no common mode"
   let failed = failed + 1
 end
 
-* input at the strobe that decided, from the ramp
-let k = floor((flip_lp_up - tstart_m)/tper_m)
-let th_lp_up = -rlp_m + 2*rlp_m*(k - ka_m)/ncal_m + tpre_m*2*rlp_m/(ncal_m*tper_m)
-let c2q_lp_ns = (flip_lp_up - tstart_m - k*tper_m - dpin)*1e9
-let k = floor((flip_lp_dn - tstart_m)/tper_m)
-let th_lp_dn = rlp_m - 2*rlp_m*(k - kb_m)/ncal_m - tpre_m*2*rlp_m/(ncal_m*tper_m)
-let k = floor((flip_bp_0 - tstart_m)/tper_m)
-let th_bp_0 = -vref_m - rbp_m + 2*rbp_m*(k - ka_m)/ncal_m + tpre_m*2*rbp_m/(ncal_m*tper_m)
-let c2q_bp_ns = (flip_bp_0 - tstart_m - k*tper_m - dpin)*1e9
-let k = floor((flip_bp_1 - tstart_m)/tper_m)
-let th_bp_1 = vref_m - rbp_m + 2*rbp_m*(k - kb_m)/ncal_m + tpre_m*2*rbp_m/(ncal_m*tper_m)
-
-let offset_lp_mv = 1e3*(th_lp_up + th_lp_dn)/2
-let hyst_lp_mv = 1e3*(th_lp_up - th_lp_dn)
-let offset_bp_mv = 1e3*(th_bp_1 + th_bp_0)/2
-let vref_err_bp_mv = 1e3*((th_bp_1 - th_bp_0)/2 - vref_m)
-
-* lag: flip cycle of each staircase, then the crossing at the pins in that cycle
-let tc1 = tc + (ndummy_m - 0.5)*tper_m
-let td1 = td + (ndummy_m - 0.5)*tper_m
-let flip_lp_r = -1
-let flip_lp_f = -1
-let flip_bp_r = -1
-let flip_bp_f = -1
-meas tran flip_lp_r when v(declp)=$&half fall=1 from=$&tc1 to=$&td
-meas tran flip_lp_f when v(declp)=$&half rise=1 from=$&td1
-meas tran flip_bp_r when v(decbp)=$&half fall=1 from=$&tc1 to=$&td
-meas tran flip_bp_f when v(decbp)=$&half rise=1 from=$&td1
-if flip_lp_r < 0 | flip_lp_f < 0 | flip_bp_r < 0 | flip_bp_f < 0
-  let failed = failed + 1
+* Threshold of each phase
+* The node input at the last strobe of a phase, corrected by the last step of
+* the walk. A level at the end of its range means the threshold is outside it.
+let th_lp = vector(4)
+let th_bp = vector(4)
+let kp = vector(5)
+let kp[0] = k1_m
+let kp[1] = k2_m
+let kp[2] = k3_m
+let kp[3] = k4_m
+let kp[4] = k4_m + ncyc_m
+let ph = 0
+while ph < 4
+  let tnow = tstart_m + (kp[ph+1] - 1)*tper_m + dpin
+  let tend = tstart_m + kp[ph+1]*tper_m - 3.05n
+  let cmp = 0
+  while cmp < 2
+    let qend = -9
+    let qnow = -9
+    let vnow = -9
+    if cmp = 0
+      meas tran qend find v(qlp) at=$&tend > /dev/null
+      meas tran qnow find v(qlp) at=$&tnow > /dev/null
+      meas tran vnow find dlp at=$&tnow > /dev/null
+      let th_lp[ph] = vnow + qend - qnow
+    else
+      meas tran qend find v(qbp) at=$&tend > /dev/null
+      meas tran qnow find v(qbp) at=$&tnow > /dev/null
+      meas tran vnow find dbp at=$&tnow > /dev/null
+      let th_bp[ph] = vnow + qend - qnow
+    end
+    if qend < -1 | qnow < -1 | vnow < -1
+      echo "error: no level at the end of a phase, comparator $&cmp phase $&ph"
+      let failed = failed + 1
+    end
+    if abs(qend) > 0.95*span_m
+      echo "error: threshold outside the walk, comparator $&cmp phase $&ph"
+      let failed = failed + 1
+    end
+    let cmp = cmp + 1
+  end
+  let ph = ph + 1
 end
 
-let dlp = v(lpp) - v(lpn)
-let dbp = v(bpp) - v(bpn) - vref_m
-
-let k = floor((flip_lp_r - tstart_m)/tper_m)
-let t1 = tstart_m + k*tper_m - 1n
-let t2 = t1 + 2n
-let x_lp_r = -1
-meas tran x_lp_r when dlp=0 rise=1 from=$&t1 to=$&t2
-let lag_lp_r = x_lp_r - tstart_m - k*tper_m - dpin - dstep_m/2
-
-let k = floor((flip_lp_f - tstart_m)/tper_m)
-let t1 = tstart_m + k*tper_m - 1n
-let t2 = t1 + 2n
-let x_lp_f = -1
-meas tran x_lp_f when dlp=0 fall=1 from=$&t1 to=$&t2
-let lag_lp_f = x_lp_f - tstart_m - k*tper_m - dpin - dstep_m/2
-
-let k = floor((flip_bp_r - tstart_m)/tper_m)
-let t1 = tstart_m + k*tper_m - 1n
-let t2 = t1 + 2n
-let x_bp_r = -1
-meas tran x_bp_r when dbp=0 rise=1 from=$&t1 to=$&t2
-let lag_bp_r = x_bp_r - tstart_m - k*tper_m - dpin - dstep_m/2
-
-let k = floor((flip_bp_f - tstart_m)/tper_m)
-let t1 = tstart_m + k*tper_m - 1n
-let t2 = t1 + 2n
-let x_bp_f = -1
-meas tran x_bp_f when dbp=0 fall=1 from=$&t1 to=$&t2
-let lag_bp_f = x_bp_f - tstart_m - k*tper_m - dpin - dstep_m/2
-
-if x_lp_r < 0 | x_lp_f < 0 | x_bp_r < 0 | x_bp_f < 0
-  let failed = failed + 1
+* clock to output at the first flip of each comparator
+let ta = tstart_m + k1_m*tper_m - 3n
+let tb = tstart_m + k2_m*tper_m - 3n
+let c2q = vector(2)
+let cmp = 0
+while cmp < 2
+  let tf = -1
+  if cmp = 0
+    meas tran tf when v(declp)=$&half cross=1 from=$&ta to=$&tb > /dev/null
+  else
+    meas tran tf when v(decbp)=$&half cross=1 from=$&ta to=$&tb > /dev/null
+  end
+  if tf < 0
+    echo "error: no decision flips, comparator $&cmp"
+    let failed = failed + 1
+  end
+  let k = floor((tf - tstart_m)/tper_m)
+  let c2q[cmp] = tf - tstart_m - k*tper_m - dpin
+  let cmp = cmp + 1
 end
 
-let lag_lp_ps = 1e12*(lag_lp_r + lag_lp_f)/2
-let lag_bp_ps = 1e12*(lag_bp_r + lag_bp_f)/2
+* Figures
+* With T the static threshold and L the lag from the pin, the four phases give
+* T(pol) - slope*L for rising and T(pol) + slope*L for falling crossings.
+let offset_lp_mv = 1e3*mean(th_lp)
+let vs_lp_mv = 1e3*(th_lp[0] + th_lp[3] - th_lp[1] - th_lp[2])/4
+let lag_lp_raw_ps = 1e12*(th_lp[1] + th_lp[3] - th_lp[0] - th_lp[2])/(4*slope_m)
+let lag_lp_ps = 1e12*(th_lp[1] - th_lp[0])/(2*slope_m)
+let offset_bp_mv = 1e3*mean(th_bp)
+let vref_err_bp_mv = 1e3*(th_bp[0] + th_bp[3] - th_bp[1] - th_bp[2])/4 - 1e3*$&vref_m
+let lag_bp_ps = 1e12*(th_bp[1] + th_bp[3] - th_bp[0] - th_bp[2])/(4*slope_m)
+let c2q_lp_ns = 1e9*c2q[0]
+let c2q_bp_ns = 1e9*c2q[1]
+let dpin_ps = 1e12*dpin
+let vcm_mv = 1e3*vcm_v
 
-* supply current while both comparators decide every cycle
+* comparator and strobe buffer supply current
 let idd_avg = 1
-meas tran idd_avg avg i(vvdd) from=$&tc to=$&td
+let t1 = tstart_m + k1_m*tper_m - 3n
+let t2 = tstart_m + (k4_m + ncyc_m)*tper_m - 3n
+meas tran idd_avg avg i(vcomp) from=$&t1 to=$&t2 > /dev/null
 if idd_avg >= 0
+  echo "error: no comparator supply current"
   let failed = failed + 1
 end
 let idd_ua = -1e6*idd_avg
@@ -213,10 +256,13 @@ print offset_lp_mv
 print offset_bp_mv
 print vref_err_bp_mv
 print lag_lp_ps
+print lag_lp_raw_ps
 print lag_bp_ps
-print hyst_lp_mv
+print vs_lp_mv
 print c2q_lp_ns
 print c2q_bp_ns
+print dpin_ps
+print vcm_mv
 print idd_ua
 print cpu_s
 print points

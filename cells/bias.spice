@@ -12,9 +12,10 @@ xm4 vnc ibias vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u
 
 * Cascodes hold the drain of xm2 near vn, so supply does not change K through
 * channel-length modulation. Wide and weakly inverted to leave xm4 headroom at
-* 1.08 V.
-xmc1 vnc vnc vn vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmc2 ibias vnc d2 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 1.08 V. Even so xm4 runs near triode at ss_cold (vsd 0.22 V), and its
+* current error lowers gm*R there by about 3%.
+xmc1 vnc vnc vn vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmc2 ibias vnc d2 vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * start-up: a weak pull-up holds su high until vn rises, and su pulls ibias low
 xms1 su vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -6,8 +6,8 @@
 xgmi inp inn x1p x1n vcm vdd vss gm
 
 * C1 at X1
-xc1p x1p vss cap_cmim w=21.5u l=21.5u
-xc1n x1n vss cap_cmim w=21.5u l=21.5u
+xc1p x1p vss cap_cmim w=20.8u l=20.8u
+xc1n x1n vss cap_cmim w=20.8u l=20.8u
 
 * GmQ damping, output fed back on its own input
 xgmq x1p x1n x1n x1p q0 q1 q2 q3 q4 q5 vcm vdd vss gmq

@@ -1,28 +1,40 @@
-* Bandpass comparator, StrongARM with a signal pair and a swapped reference pair
+* Bandpass comparator, PMOS-input StrongARM with a signal pair and a steered reference pair
 
 .subckt comp_bp inp inn refp refn pol clk dec vdd vss
 
+* clock inverter
+* The tail is a PMOS switch, so it takes the inverted clock. The NMOS is
+* the wider one because the falling clkb starts the evaluation.
+xckn clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
+
 * tail
-* carries both pairs
-xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
+xtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * signal pair
-* W*L of 8 um2 each, because every input device adds to the offset
-xsigp dsp inp tail vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.48p ad=3.04p ps=21.1u pd=18.9u
-xsign dsn inn tail vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.48p ad=3.04p ps=21.1u pd=18.9u
+* PMOS for the low common mode at X1, W*L of 8 um2 each for the offset
+xsigp dsp inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xsign dsn inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * signal cascodes
 * always on, they copy the drain stack of the steered reference pair
-xcsp xn vdd dsp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
-xcsn xp vdd dsn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
+xcsp xn onb dsp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+xcsn xp onb dsn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 * off dummies, they give the signal drains the load of the idle steering switch
-xdsp xp vss dsp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
-xdsn xn vss dsn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
+xdsp xp offb dsp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+xdsn xn offb dsn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+* Their gates get drivers equal to the polarity drivers, because the drain
+* edges lift the steering gates through their driver's resistance and a gate
+* on a rail would not follow, which gave a VREF error.
+xonn onb vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xonp onb vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoffn offb vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoffp offb vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference pair
-* same size as the signal pair so the threshold is VREF
-xrefn drn refn tail vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.48p ad=3.04p ps=21.1u pd=18.9u
-xrefp drp refp tail vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.48p ad=3.04p ps=21.1u pd=18.9u
+* same size as the signal pair, so the threshold is VREF
+xrefn drn refn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xrefp drp refp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * reference decoupling
 * About 1 pF per pin holds the reference gates against the kickback of the
@@ -32,49 +44,50 @@ xcrefn refn vss cap_cmim w=26u l=26u
 
 * reference steering
 * The swap is made at the drains, because switched gates take the kickback
-* through the switch resistance. pol high puts refn on the inp side (+VREF).
-xsnn xn pols drn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
-xsnp xp polb drn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
-xspp xp pols drp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
-xspn xn polb drp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.98p ad=1.52p ps=10.68u pd=8.76u
+* through the switch resistance. pol high puts refn on the xn side (+VREF).
+xsnn xn polb drn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+xspp xp polb drp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+xsnp xp pols drn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
+xspn xn pols drp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 
 * polarity drivers
-* Two equal inverters drive the steering gates, sized to hold them against
-* the coupling from the falling drains during evaluation.
 xpinvn polb pol vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpinvp polb pol vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=6.68u pd=4.76u
+xpinvp polb pol vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpbufn pols polb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpbufp pols polb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=6.68u pd=4.76u
+xpbufp pols polb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * regenerative latch
-xlnp latn latp xn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnn latp latn xp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpp latn latp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlpn latp latn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L above minimum, because their offset is divided only by the gain of the
+* short integration phase
+xlpn latn latp xn vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
+xlpp latp latn xp vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
+xlnn latn latp vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlnp latp latn vss vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reset
-xrlp latp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrln latn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrxp xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrxn xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset to ground
+* minimum size, five ns of reset is ample
+xrxn xn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrxp xp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrlatn latn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrlatp latp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output buffers
 * equal, state-independent loads on both latch nodes, because an SR latch
 * input loads the node by the state it holds and gives a sticky offset
-xbpn setb latn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbpp setb latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbnn rstb latp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbnp rstb latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsn setb latp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsp setb latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbrn rstb latn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbrp rstb latn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output SR latch
-* NOR pair holds dec through the reset phase, minimum size
-xsn1 decb setb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn2 decb dec vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp1 sp setb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp2 decb dec sp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrn1 dec rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrn2 dec decb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrp1 rp rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrp2 dec decb rp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NAND pair holds dec through the reset phase, minimum size
+xsp1 dec setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp2 dec decb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn1 dec setb sn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn2 sn decb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrp1 decb rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp2 decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn1 decb rstb rn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrn2 rn dec vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comp_bp

@@ -5,8 +5,8 @@
 xgm inp inn outp outn vcm vdd vss gm
 
 * one capacitor per side to vss, so each side also sets the CM pole
-xcp outp vss cap_cmim w=23.5u l=23.5u
-xcn outn vss cap_cmim w=23.5u l=23.5u
+xcp outp vss cap_cmim w=22.7u l=22.7u
+xcn outn vss cap_cmim w=22.7u l=22.7u
 
 * Weak bleeders pull the outputs down when the loads are off. Without them the
 * CM loop through X1 and X2 has a second state with X2 high and X1 low.

@@ -13,7 +13,7 @@ xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd vss biquad
 
 * sampling
 xstrobe strobe clk vdd vss strobebuf
-xcomplp outp outn clk dec_lp vdd vss comp_lp
+xcomplp outp outn vrefp vrefn data clk dec_lp vdd vss comp_lp
 xcompbp x1p x1n vrefp vrefn data clk dec_bp vdd vss comp_bp
 
 * wire load estimates: comparator taps, vcm trunk to five CMFBs

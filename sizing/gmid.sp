@@ -14,6 +14,7 @@ egp gp 0 g 0 -1
 xn013 dn g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn018 dn g 0 0 sg13_lv_nmos w=1u l=0.18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn026 dn g 0 0 sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn035 dn g 0 0 sg13_lv_nmos w=1u l=0.35u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn050 dn g 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn100 dn g 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn120 dn g 0 0 sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -33,7 +34,7 @@ else
 end
 shell mkdir -p $outdir
 
-foreach dev n013 n018 n026 n050 n100 n120 n200
+foreach dev n013 n018 n026 n035 n050 n100 n120 n200
   save @n.x{$dev}.nsg13_lv_nmos[ids] @n.x{$dev}.nsg13_lv_nmos[gm] @n.x{$dev}.nsg13_lv_nmos[gds] @n.x{$dev}.nsg13_lv_nmos[cgg]
 end
 foreach dev p013 p018 p026 p050 p100 p200
@@ -41,7 +42,7 @@ foreach dev p013 p018 p026 p050 p100 p200
 end
 dc vgs 0.1 1.2 0.01
 
-foreach dev n013 n018 n026 n050 n100 n120 n200
+foreach dev n013 n018 n026 n035 n050 n100 n120 n200
   let id = abs(@n.x{$dev}.nsg13_lv_nmos[ids])
   let gm = abs(@n.x{$dev}.nsg13_lv_nmos[gm])
   let gds = abs(@n.x{$dev}.nsg13_lv_nmos[gds])

@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 
 # design targets at the typical corner
-FO = 75e6           # bare biquad fo near code 32 (the loop settles about 7% above)
+FO = 75e6           # bare biquad fo at the typical settled code (the loop settles about 7% above)
 C_NODE = 1e-12      # integrating capacitance per node side, gates and wiring included
 GMID_IN = 10.5      # input pairs, for headroom and linearity
 CODE_MID = 32
-BASE_LSB = 17
+BASE_LSB = 13       # 17 left the ss_hot and ff_cold settled codes 11 LSB from the rails
+MATCH_UNITS = 48    # DAC units at which the replica runs at the density of xm1 (8 x 6 units)
+CAP_SCALE = 0.93    # centres the ss_hot and ff_cold settled codes, from the corner sweep
 K_CMFB = 5          # load to CMFB-diode ratio
 Q_STEP = 0.02       # damping step per q LSB
 Q_BARE = 0.735
@@ -45,7 +47,7 @@ def at_gmid(table, gmid):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/sizing"
     tables = {name: load(folder, name) for name in
-              ("n050", "n120", "n200", "p018", "p200")}
+              ("n035", "n050", "n120", "n200", "p018", "p200")}
     rows = []
 
     def row(block, device, w, l, ng, gmid, current, reason):
@@ -69,11 +71,11 @@ def main():
     i_ref = i_in / K_CMFB
     row("gm", "xmd", round(w_load / K_CMFB, 2), 0.18, 1, gmid_load, i_ref,
         f"CMFB diode, loads are {K_CMFB}x")
-    gmid_pair = 22.5
-    op_pair = at_gmid(tables["n050"], gmid_pair) if gmid_pair <= tables["n050"]["gmid"].max() else None
-    idw_pair = op_pair["idw"] if op_pair else 0.7
-    row("gm", "xms, xmref", round(i_ref / idw_pair), 0.5, 1, gmid_pair, i_ref,
-        f"low vgs ({op_pair['vgs'] if op_pair else 0.28:.2f} V) leaves the tail its vds; "
+    l_pair = 0.35
+    w_pair = 24 * l_pair
+    gmid_pair = float(np.interp(i_ref / w_pair, tables["n035"]["id"], tables["n035"]["gmid"]))
+    row("gm", "xms, xmref", w_pair, l_pair, 1, gmid_pair, i_ref,
+        f"W/L 24 in weak inversion for a low vgs; short L keeps the pole at cs high; "
         f"Gcm about {gmid_pair / (2 * GMID_IN):.2f} gm")
     w_tail = 1.2 * 2 * i_ref / op_in["idw"]
     row("gm", "xmt", round(w_tail, 2), 0.5, 1, GMID_IN, 2 * i_ref,
@@ -93,13 +95,19 @@ def main():
         "base, so that q = 32 gives Q 0.735 with about 30% of the damping from output conductance")
 
     # fodac
-    i_lsb = i_in / (BASE_LSB + CODE_MID)
+    i_lsb = i_in / MATCH_UNITS
     gmid_dac = 10.0
     op_dac = at_gmid(tables["p200"], gmid_dac)
     w_unit = round(i_lsb / op_dac["idw"], 1)
     row("fodac", "unit source", w_unit, 2.0, 1, gmid_dac, i_lsb,
-        f"LSB = replica current / {BASE_LSB + CODE_MID}; long L for matching, vsg {op_dac['vgs']:.2f} V")
+        f"LSB = replica current at the density of xm1 / {MATCH_UNITS} (code {MATCH_UNITS - BASE_LSB}); "
+        f"long L for matching, vsg {op_dac['vgs']:.2f} V")
+    row("fodac", "xmpb (m)", BASE_LSB, 2.0, 1, gmid_dac, BASE_LSB * i_lsb, "base current in LSB")
+    row("fodac", "xmw, xmd", 0.5, 0.13, 1, 0, i_lsb,
+        "steering switch per unit, one drop either way so the source drain stays put")
     row("fodac", "xmr", w_in, 0.5, fingers, GMID_IN, i_in, "replica of one input device, 1/gm drives vcm")
+    row("fodac", "xmrd", w_in, 0.5, fingers, 0, (63 - CODE_MID) * i_lsb,
+        "dump diode, a copy of the replica")
 
     # bias
     i_bias = 6 * i_lsb
@@ -109,15 +117,18 @@ def main():
     r_bias = gm_r / gm1
     row("bias", "xm1", w_m1, 0.5, 1, GMID_IN, i_bias, "same density as the input finger, 6 DAC units")
     row("bias", "xm2", 4 * w_m1, 0.5, 4, GMID_IN, i_bias, "K = 4")
+    row("bias", "xmc1, xmc2", 24.0, 0.5, 4, 0, i_bias,
+        "cascodes in weak inversion, wide for xm4 headroom at 1.08 V")
     row("bias", "xrs", r_bias, 0, 0, 0, i_bias,
         f"rppd {r_bias / 1e3:.1f} kOhm = {gm_r}/gm1, l = {r_bias / R_SHEET_RPPD:.0f} um at w = 1 um")
 
     # capacitors and the output load
     c_parasitic = {"X1": 0.3e-12, "X2": 0.17e-12}
     for node, cpar in c_parasitic.items():
-        side = math.sqrt((C_NODE - cpar) / C_MIM)
+        side = round(math.sqrt(CAP_SCALE * (C_NODE - cpar) / C_MIM), 1)
         row("biquad" if node == "X1" else "integ", f"cap_cmim {node}", side, side, 0, 0, 0,
-            f"{(C_NODE - cpar) * 1e15:.0f} fF plus about {cpar * 1e15:.0f} fF of devices and wiring")
+            f"{CAP_SCALE * (C_NODE - cpar) * 1e15:.0f} fF plus about {cpar * 1e15:.0f} fF of devices "
+            f"and wiring")
     r_out = 2 / gm * 1.1
     row("biquad", "xro", r_out, 0, 0, 0, 0,
         f"2/gm differential, 10% up for the output conductance; l = {r_out / R_SHEET_RPPD:.0f} um at w = 1 um")
