@@ -2,11 +2,14 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from riofil import bench  # noqa: E402
 
 ROOT = Path.cwd()
 SENSE_DEVICE = "xms"
@@ -17,13 +20,6 @@ NODES = {"x1": ("x1p", "x1n"), "x2": ("x2p", "x2n"), "out": ("outp", "outn")}
 
 def fail(message):
     raise SystemExit(f"cmfb: {message}")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 # netlist text
@@ -165,7 +161,7 @@ COMPARATORS = {
 
 
 def comparator_loads():
-    cells = subcircuits(Path(environment("SIGNOFF_NETLIST")).read_text())
+    cells = subcircuits(Path(bench.environment("SIGNOFF_NETLIST", "cmfb")).read_text())
     lines = []
     for cell, wiring in COMPARATORS.items():
         if cell not in cells:
@@ -221,21 +217,7 @@ def run_with_guesses(directory, name, body):
 
 
 def run_deck(directory, name, body):
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = environment("SIGNOFF_NETLIST")
-    text = f"Riofil CMFB bench, {name}\n{header}\n.include {netlist}\n{body}\n.end\n"
-    text = text.replace("$ROOT", str(ROOT))
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or "rror" in output.replace("Errors: 0", ""):
-        sys.stdout.write(output[-3000:])
-        fail(f"ngspice failed on {name}")
-    return output
+    return bench.run_deck("CMFB", directory, name, body, ROOT)
 
 
 OP_CHECK = """let cm_x1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
@@ -315,7 +297,7 @@ def margin(frequency, loop):
 
 def headroom(directory):
     """Least Vsd - Vdsat of the PMOS loads (less the peak swing) and of the DAC sources, codes (63, 63)."""
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    netlist = Path(bench.environment("SIGNOFF_NETLIST", "cmfb")).read_text()
     cells = subcircuits(netlist)
     biquad = subcircuits((ROOT / "cells/biquad.spice").read_text())["biquad"]
     loads = []
@@ -380,9 +362,9 @@ op
 
 
 def main():
-    directory = Path(environment("SIGNOFF_DIR"))
+    directory = Path(bench.environment("SIGNOFF_DIR", "cmfb"))
     directory.mkdir(parents=True, exist_ok=True)
-    netlist_text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    netlist_text = Path(bench.environment("SIGNOFF_NETLIST", "cmfb")).read_text()
     biquad_text = (ROOT / "cells/biquad.spice").read_text()
     text = broken_netlist(netlist_text, biquad_text)
     (directory / "brk.spice").write_text(text)

@@ -4,8 +4,6 @@ Run by signoff as a command bench, once per corner, from the project root.
 """
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from riofil import measure  # noqa: E402
+from riofil import bench, measure  # noqa: E402
 from riofil.deck import inline  # noqa: E402
 from riofil.spectrum import harmonic_dbc  # noqa: E402
 from riofil.waveform import read_table  # noqa: E402
@@ -23,32 +21,8 @@ HD3_HZ = 10e6
 OUTPUT_VPPD = 0.3
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"settled: {name} is not set; run this bench through signoff")
-    return value
-
-
 def run_deck(directory, name, body):
-    """Write a deck with signoff's header and netlist in front, run it, return its log."""
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = environment("SIGNOFF_NETLIST")
-    text = f"Riofil settled bench, {name}\n{header}\n.include {netlist}\n{body}\n.end\n"
-    text = text.replace("$ROOT", str(ROOT))
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    errors = [line for line in output.splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        sys.stdout.write(output[-3000:])
-        raise SystemExit(f"settled: ngspice failed on {name}")
-    return output
+    return bench.run_deck("settled", directory, name, body, ROOT)
 
 
 def printed(output, name):
@@ -169,7 +143,7 @@ wrdata hd3.dat v(outp) v(outn)
 
 
 def main():
-    directory = Path(environment("SIGNOFF_DIR"))
+    directory = Path(bench.environment("SIGNOFF_DIR", "settled"))
     fo_code, q_code = acquire(directory)
     print(f"fo_code = {fo_code}")
     print(f"q_code = {q_code}")

@@ -126,9 +126,11 @@ def settle_transitions(time, data, data_threshold, restart, done, fo, q, toleran
     The count is WRONG_PARK when either code re-parks more than tolerance
     LSB from the code that it had parked at before the preset.
     """
+    # the run stops at done, which the wrapper raises a strobe period after
+    # both codes parked, so the codes just before it are the parked ones
     count = count_transitions(time, data, data_threshold, restart, done)
-    fo_error = int(value_after(time, fo, done) - value_before(time, fo, restart))
-    q_error = int(value_after(time, q, done) - value_before(time, q, restart))
+    fo_error = int(value_before(time, fo, done) - value_before(time, fo, restart))
+    q_error = int(value_before(time, q, done) - value_before(time, q, restart))
     figure = count if max(abs(fo_error), abs(q_error)) <= tolerance else WRONG_PARK
     return {"settle_transitions": figure, "transitions": count,
             "fo_error_lsb": fo_error, "q_error_lsb": q_error}
