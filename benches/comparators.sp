@@ -24,10 +24,10 @@ Riofil comparators: offset, reference error, lag and clock to output
 * top of a level that a successive approximation walks to the threshold. The
 * phases are rising with pol high, falling with pol low, rising with pol low and
 * falling with pol high. Each level starts at the expected threshold and moves
-* by step0*ratio^n after decision n, against the decision, so it reaches
-* +-step0/(1 - ratio) around the start.
-.param slope=57e6 amp=75m step0=24m ratio=0.6
-.param vsnom=10m laglp=180p lagbp=150p
+* by step0*ratio^n after decision n, against the decision, so in ten cycles it
+* reaches about +-40 mV around the start and ends on a step of 0.16 mV.
+.param slope=57e6 amp=75m step0=16m ratio=0.6
+.param vsnom=7m laglp=130p lagbp=150p
 .param rsrc=2.3k clp=100f cx1=1p cq=1p
 
 .func tk(k) {tstart + k*tper}
@@ -41,7 +41,7 @@ Riofil comparators: offset, reference error, lag and clock to output
 .param tb4={tk(kend) - tpre}
 .csparam vdd_m={vdd} vref_m={vref} tper_m={tper} tstart_m={tstart} ncyc_m={ncyc}
 .csparam k1_m={k1} k2_m={k2} k3_m={k3} k4_m={k4} tstop_m={tk(kend)}
-.csparam slope_m={slope} span_m={step0/(1 - ratio)}
+.csparam slope_m={slope} step0_m={step0} ratio_m={ratio}
 
 * supplies
 vcomp vdd 0 {vdd}
@@ -73,14 +73,15 @@ vsign sign 0 pwl(0 1 {tb1} 1 {ta2} -1 {tb2} -1 {ta3} 1 {tb3} 1 {ta4} -1)
 vfast fast 0 pulse({-amp} {amp} {tstart - amp/slope} {2*amp/slope} 1n {5.5n - amp/slope} {tper})
 
 * successive approximation
-* The walk integrates 1 ns windows that start 3 ns after each strobe, once dec
-* has settled, and clears at every phase change.
-vwin win 0 pulse(0 1 {tstart + 3n} 50p 50p 0.95n {tper})
+* The walk integrates 1 ns windows that start 5.5 ns after each strobe, so a
+* slow decision at the slow corners has settled, and it clears at every phase
+* change 7 ns after a strobe. dec holds through the reset phase.
+vwin win 0 pulse(0 1 {tstart + 5.5n} 50p 50p 0.95n {tper})
 vclr clr 0 pwl(0 0 {tb1} 0 {tb1 + 10p} 1 {ta2 - 10p} 1 {ta2} 0 {tb2} 0 {tb2 + 10p} 1 {ta3 - 10p} 1 {ta3} 0
 + {tb3} 0 {tb3 + 10p} 1 {ta4 - 10p} 1 {ta4} 0)
-bqlp 0 qlp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*({vdd/2} - v(declp))/{vdd/2}
+bqlp 0 qlp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*(1 - 2*v(declp)/{vdd})
 + - 0.1*v(clr)*v(qlp)
-bqbp 0 qbp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*({vdd/2} - v(decbp))/{vdd/2}
+bqbp 0 qbp i = {cq*step0/1n}*v(win)*pow({ratio}, floor((time - {tstart})/{tper}) - v(kph))*(1 - 2*v(decbp)/{vdd})
 + - 0.1*v(clr)*v(qbp)
 cqlp qlp 0 {cq}
 cqbp qbp 0 {cq}
@@ -89,9 +90,12 @@ btbp tbp 0 v = v(cbp0) + v(qbp) + v(sign)*v(fast)
 
 * lowpass outputs, Gmo load and port load
 * Each source leads its target by the node time constant, so the node itself
-* carries the crossing at slope.
-blpp lpsp 0 v = v(vcm) + 0.5*(v(tlp) + {rsrc*clp}*ddt(v(tlp)))
-blpn lpsn 0 v = v(vcm) - 0.5*(v(tlp) + {rsrc*clp}*ddt(v(tlp)))
+* carries the crossing at slope. The lead is the current of a copy of the node
+* capacitor, because it then follows the same integration formula as the node.
+caux_lp tlp dlpamm {clp}
+vdlp dlpamm 0 0
+blpp lpsp 0 v = v(vcm) + 0.5*(v(tlp) + {rsrc}*i(vdlp))
+blpn lpsn 0 v = v(vcm) - 0.5*(v(tlp) + {rsrc}*i(vdlp))
 rlpp lpsp lpp {rsrc}
 rlpn lpsn lpn {rsrc}
 clpp lpp 0 {clp}
@@ -99,8 +103,10 @@ clpn lpn 0 {clp}
 xlp lpp lpn refp refn pol clk declp vdd 0 comp_lp
 
 * X1 node, 1 pF with the damping conductance
-bbpp bpsp 0 v = v(vcm) + 0.5*(v(tbp) + {rsrc*cx1}*ddt(v(tbp)))
-bbpn bpsn 0 v = v(vcm) - 0.5*(v(tbp) + {rsrc*cx1}*ddt(v(tbp)))
+caux_bp tbp dbpamm {cx1}
+vdbp dbpamm 0 0
+bbpp bpsp 0 v = v(vcm) + 0.5*(v(tbp) + {rsrc}*i(vdbp))
+bbpn bpsn 0 v = v(vcm) - 0.5*(v(tbp) + {rsrc}*i(vdbp))
 rbpp bpsp bpp {rsrc}
 rbpn bpsn bpn {rsrc}
 cbpp bpp 0 {cx1}
@@ -158,7 +164,8 @@ end
 
 * Threshold of each phase
 * The node input at the last strobe of a phase, corrected by the last step of
-* the walk. A level at the end of its range means the threshold is outside it.
+* the walk. A level within one step of the end of its reach means the threshold
+* is outside it.
 let th_lp = vector(4)
 let th_bp = vector(4)
 let kp = vector(5)
@@ -167,6 +174,7 @@ let kp[1] = k2_m
 let kp[2] = k3_m
 let kp[3] = k4_m
 let kp[4] = k4_m + ncyc_m
+let reach = step0_m*(1 - ratio_m^ncyc_m)/(1 - ratio_m) - step0_m*ratio_m^(ncyc_m - 1)
 let ph = 0
 while ph < 4
   let tnow = tstart_m + (kp[ph+1] - 1)*tper_m + dpin
@@ -191,7 +199,7 @@ while ph < 4
       echo "error: no level at the end of a phase, comparator $&cmp phase $&ph"
       let failed = failed + 1
     end
-    if abs(qend) > 0.95*span_m
+    if abs(qend) > reach
       echo "error: threshold outside the walk, comparator $&cmp phase $&ph"
       let failed = failed + 1
     end

@@ -5,10 +5,11 @@
 * clock inverter
 * The tail is a PMOS switch, so it takes the inverted clock. The NMOS is
 * the wider one because the falling clkb starts the evaluation.
-xckn clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xckn clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
 
 * tail
+* wide, so the tail rises to vdd early in the integration
 xtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * signal pair
@@ -25,7 +26,7 @@ xdsp xp offb dsp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u 
 xdsn xn offb dsn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 * Their gates get drivers equal to the polarity drivers, because the drain
 * edges lift the steering gates through their driver's resistance and a gate
-* on a rail would not follow, which gave a VREF error.
+* on a rail would not follow and would give a VREF error.
 xonn onb vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xonp onb vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xoffn offb vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,12 +46,14 @@ xcrefn refn vss cap_cmim w=26u l=26u
 * reference steering
 * The swap is made at the drains, because switched gates take the kickback
 * through the switch resistance. pol high puts refn on the xn side (+VREF).
+* Same size as the cascodes, so both pairs see the same drain stack.
 xsnn xn polb drn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 xspp xp polb drp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 xsnp xp pols drn vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 xspn xn pols drp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
 
 * polarity drivers
+* sized to hold the steering gates against the coupling from the drains
 xpinvn polb pol vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpinvp polb pol vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpbufn pols polb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -68,3 +68,97 @@ These were met in the study while the rule above was built.
   when q was just outside its span. Single-step tracking in CHECK, with q
   allowed 1 LSB from the code at fo's low edge, took the worst case from 94
   to 63 transitions from +-8.
+
+vcm took 30 ns to settle after a code step
+------------------------------------------
+
+The first fodac switched each bit's source off at its drain. The drain steps
+kicked the DAC's gate line, and vcm overshot a 1-LSB step by 14% and took
+about 30 ns to settle within 1%, against 5 ns from a code change to the next
+sample. Each bit now steers its current between the replica and a dump
+diode, so the sources never switch off, the bit inverters scale with the bit
+weight, and the vcm filter is gone. vcm now settles within 1% in 2.1 to 3.7
+ns (schematic, 1-LSB and 31-to-32 steps at tt, ss_cold and ff_cold). The
+loop bench prints cm_unsettled_mv, vcm's move between each sample and the
+next code change, over the delay window.
+
+CMFB phase margin below 50 degrees at the output node
+-----------------------------------------------------
+
+The output node's CM loop had 45.9 to 49.4 degrees at ff_cold and ss_cold,
+and X2 had 46.3 degrees at ss_hot with codes (63, 0). The CMFB pair's
+capacitance set a pole at its source node. The pair went from 12/0.5 um to
+8.4/0.35 um at the same W/L, and the tail gate now sits on vcm directly. The
+cmfb bench gives at least 53.2 degrees on every node at the four code
+extremes and four corners (schematic). Larger sense capacitors (6x6 um)
+helped X2 but pulled the output pole from 480 to 400 MHz, so they stay 4x4.
+
+Measuring the CM loop by a test signal on vcm read 28 degrees
+--------------------------------------------------------------
+
+A first cmfb bench injected its test signal on the CMFB reference (vcm) and
+took the loop gain as H/(1 - H). The CMFB pair is not symmetric in its two
+inputs (one drain is the load diode, the other goes to vdd, and the tail
+follows vcm), so that formula does not hold, and it read 28 degrees where a
+loop break read 46. The bench now breaks every instance on a node at its
+sense gate with an L/C break built from the netlist text. The loop gain of
+X1 then starts at -180 degrees at DC, because with that node's CMFB broken
+the positive CM loop through X1 and X2 exceeds unity. The bench reads the
+margin against -180 degrees there (Nyquist with one right-half-plane pole).
+
+A 1 kH break inductor shorted the loop at 1 Hz
+----------------------------------------------
+
+The first L/C break used 1 kH, which still closed the loop at the bottom of
+the sweep, and the DC loop gain read -1.0. The break now uses 1 GH and 1 F.
+
+DC operating point found the latched CM state
+---------------------------------------------
+
+At ss_cold with codes (63, 0) and (0, 0) the DC operating point failed, and
+ngspice fell back to a transient one that landed in the latched state (X1 at
+0.92 V, X2 at 0.04 V), so the loop gain read zero. The cmfb bench now refuses
+an operating point that came from a transient or sits more than 150 mV off
+vcm, and tries three start guesses in turn. The second DC state still exists
+in the circuit. The startup bench shows that a supply ramp avoids it.
+
+fo codes too close to the rails at the corners
+----------------------------------------------
+
+With a DAC base of 17 LSB the estimated settled fo codes were 11 at ff_cold
+and 53 at ss_hot, inside the 12 LSB that a start of +-8 and half a span need.
+About 1.49 of the 1.69 to 1 corner spread is the rppd and cap_cmim corners,
+and about 10% is gm times R of the constant-gm bias moving with the corner.
+The base went to 13 LSB and the capacitors were trimmed, which puts the
+settled codes at 12.5 (ff_cold) to 49.9 (ss_hot), 12.5 LSB from either rail
+(schematic, bare biquad fo interpolated to 74.9 MHz). The cost is a 2.4% fo
+step at ff_cold's settled code.
+
+Comparator SR latch gave a sticky offset
+----------------------------------------
+
+The first comparators fed a NAND SR latch straight from the StrongARM's
+output nodes. The latch loaded each node according to the state it held,
+which gave about 8 mV of offset whose sign followed the last decision. Equal
+inverters now buffer both nodes before the latch.
+
+comp_bp's reference swap
+------------------------
+
+Three ways of swapping comp_bp's reference failed before the swap at the
+drains. Switching the reference gates let kickback through the switch
+resistance pull the gates down by about 250 mV. Selecting one of two pairs by
+its tail let the unused pair conduct between the sides. A weak driver on the
+inverted pol made the two thresholds asymmetric. Kickback into refp and refn
+is held by 1 pF MIM capacitors on those pins, which never switch.
+
+The NMOS-input comparators were slow at the real common mode
+-------------------------------------------------------------
+
+The first comparators had NMOS input pairs, checked at an input common mode
+of 0.65 V, where their lag from the strobe pin was 135 ps (lp) and 159 ps
+(bp) at tt. The real common mode is vcm, 0.44 V at tt, where the pair is
+barely on, and the closed loop settled its output crossing 286 ps after the
+strobe (schematic loop run at tt). The comparators now have PMOS input pairs,
+and comp_lp has the data-signed reference pair that moves its sampling point
+earlier (see the comparators section of the README for the lag figures).
