@@ -33,5 +33,12 @@ run
 meas tran idd_a avg i(vsupply) from=220n to=420n
 let idd_ma = -1000*idd_a
 echo "idd_ma = $&idd_ma"
+rusage time > cpu.txt
+let cpu_s = `tr -dc 0-9. < cpu.txt`
+let points = length(time)
+echo "cpu_s = $&cpu_s"
+echo "points = $&points"
+let points_per_bit = points / 42
+echo "points_per_bit = $&points_per_bit"
 .endc
 .end

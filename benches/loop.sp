@@ -4,7 +4,7 @@ Riofil closed loop: acquisition from reset, settled delay, settling from start_l
 .include $ROOT/benches/loop_core.inc
 
 .option method=gear reltol=1e-3
-.tran 100p 14.5u
+.tran 200p 14.5u
 
 .control
 set num_threads=1
@@ -12,7 +12,8 @@ save v(outp) v(outn) v(strobe) v(data) v(vddd) v(vcm)
 + v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 + v(fopark) v(qpark) v(rail) v(settled) v(restarted) v(window) v(done)
 + v(xdut.x1p) v(xdut.x1n)
-stop when v(done) > 0.5
+* stop above the measurement's threshold (vddd/2), so the last sample shows done
+stop when v(done) > 1.0
 run
 set wr_singlescale
 set wr_vecnames

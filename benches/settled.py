@@ -35,12 +35,12 @@ def printed(output, name):
 
 ACQUIRE_CONTROL = """
 .option method=gear reltol=1e-3
-.tran 100p 8u
+.tran 200p 8u
 .control
 set num_threads=1
 save v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-stop when v(window) > 0.5
+stop when v(window) > 1.0
 run
 set wr_singlescale
 set wr_vecnames

@@ -61,5 +61,10 @@ let idd_ua = -1e6*idd_a
 echo "cm_err_mv = $&worst"
 echo "vcm_v = $&vcm_v"
 echo "idd_start_ua = $&idd_ua"
+rusage time > cpu.txt
+let cpu_s = `tr -dc 0-9. < cpu.txt`
+let points = length(time)
+echo "cpu_s = $&cpu_s"
+echo "points = $&points"
 .endc
 .end

@@ -159,6 +159,61 @@ The first comparators had NMOS input pairs, checked at an input common mode
 of 0.65 V, where their lag from the strobe pin was 135 ps (lp) and 159 ps
 (bp) at tt. The real common mode is vcm, 0.44 V at tt, where the pair is
 barely on, and the closed loop settled its output crossing 286 ps after the
-strobe (schematic loop run at tt). The comparators now have PMOS input pairs,
-and comp_lp has the data-signed reference pair that moves its sampling point
-earlier (see the comparators section of the README for the lag figures).
+strobe (schematic loop run at tt). The comparators now have PMOS input pairs.
+
+A PMOS StrongARM alone still lagged 115 ps (ff_cold) to 464 ps (ss_cold),
+because its pair is near threshold at the slow corners. NMOS sampling
+switches (20 um, gate on the inverted clock) now hold the inputs on the
+pair's gates, so the sampling instant follows the clock path, and comp_lp
+carries a small data-signed reference pair (0.3/0.7 um, steered at the
+drains by pol, about 5 mV) that moves its sampling point earlier for both
+polarities. The comparators bench gave these figures (schematic, seed 1
+except where noted, one run per corner with the comparators deck):
+
+=========  ============  ========  =======  ==========  ===========
+corner     lp effective  lp raw    bp lag   VREF error  clock to
+           lag (ps)      lag (ps)  (ps)     (mV)        output (ns)
+=========  ============  ========  =======  ==========  ===========
+tt         0.8 (11       89        97       -1.47       0.76
+           seeds, sigma
+           6.7)
+ss_hot     50.5          112       263      +0.08       1.33
+ss_cold    13.0          73        355      +0.97       1.44
+ff_cold    -30.2         67        15       -3.75       0.47
+=========  ============  ========  =======  ==========  ===========
+
+comp_bp has no data-signed reference, so its lag is its raw lag, and it
+reaches 355 ps at ss_cold. That moves the Q loop's sampling point, not the
+delay directly.
+
+The comparator offsets are still over budget. At tt over 11 seeds comp_bp
+gave a sigma of 4.38 mV against 2.67 mV, and comp_lp 5.41 mV against 4 mV.
+comp_lp's figure changed by a factor of about 1.8 between two versions of
+the bench's search while comp_bp's did not, which points to an input-history
+effect through the sampling switches that is not found yet, so the comp_lp
+offset figure is not trusted.
+
+comp_bp's VREF error was -10 mV
+-------------------------------
+
+The first comp_bp's reference pair was weaker than its signal pair, an error
+of -10 mV (8% of VREF) at tt and -12.6 mV at ss_cold, which moves the settled
+Q. The signal pair's cascodes and dummies now have gate drivers identical to
+the pol drivers, and the error is -1.5 mV on average at tt.
+
+A ddt() lead in the comparators bench depended on the time step
+---------------------------------------------------------------
+
+The bench first shaped the X1 source with ddt() so that the 1 pF node itself
+carried the 57 mV/ns crossing. Lag and VREF error then moved with the solver
+tolerance (lag_bp 38 ps against 175 ps between reltol 1e-4 and 3e-5). The
+lead now comes from the current of a copy capacitor, and both tolerances
+agree within about 1 ps and 0.06 mV.
+
+A B-source expression evaluated wrong
+-------------------------------------
+
+In ngspice, ``({vdd/2} - v(x))/{vdd/2}`` inside a B-source evaluated to 0.25
+instead of 1. That shrank the comparators bench's search to +-15 mV and hid
+its range check. The expression is now written as ``1 - 2*v(x)/{vdd}``, and a
+run forced out of range fails visibly.
