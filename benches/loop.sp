@@ -4,7 +4,7 @@ Riofil closed loop: acquisition from reset, settled delay, settling from start_l
 .include $ROOT/benches/loop_core.inc
 
 .option method=gear reltol=1e-3
-.tran 200p 14.5u
+.tran 200p 6.02u
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ def printed(output, name):
 
 ACQUIRE_CONTROL = """
 .option method=gear reltol=1e-3
-.tran 200p 8u
+.tran 200p 4.02u
 .control
 set num_threads=1
 save v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)

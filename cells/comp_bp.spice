@@ -8,42 +8,14 @@
 xckn clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
 
-* switch clocks
-* The sampling switches get their own inverters, so the tail is on and the
-* pair's channel has formed before they open. Opened first, they leave the held
-* difference on the small off-state gate capacitance, and the channel takes
-* two thirds of it when the tail rises. clkp opens the PMOS halves last.
-xswn clks clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xswp clks clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
-xsqn clkp clks vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=0.76u
-xsqp clkp clks vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=10.12u pd=1.52u
-
 * tail
 * wide, so the tail rises to vdd early in the integration
 xtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
-* sampling switches
-* The inputs are held on the pair's gates, so the sampling instant follows the
-* clock path as in comp_lp. Driven directly, the pair is near threshold at the
-* slow corners and the instant moved late by up to 250 ps.
-* Transmission gates, because at ss_cold an NMOS alone has almost no overdrive
-* at the X1 common mode and its slow track moves the instant early.
-xsmp inp clks gp vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xsmn inn clks gn vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xtsp inp clkp gp vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xtsn inn clkp gn vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-* The reference gates are held by equal switches, because the tail edge and the
-* switch charge then move both pairs' gates alike and the gm ratio of the two
-* pairs, which sets VREF, does not change.
-xsrp refp clks grp vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xsrn refn clks grn vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xtrp refp clkp grp vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-xtrn refn clkp grn vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=12.4u pd=3.8u
-
 * signal pair
 * PMOS for the low common mode at X1, W*L of 8 um2 each for the offset
-xsigp dsp gp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
-xsign dsn gn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xsigp dsp inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xsign dsn inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * signal cascodes
 * always on, they copy the drain stack of the steered reference pair
@@ -62,12 +34,12 @@ xoffp offb vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 
 * reference pair
 * same size as the signal pair, so the threshold is VREF
-xrefn drn grn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
-xrefp drp grp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xrefn drn refn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
+xrefp drp refp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=11.64u pd=3.04u
 
 * reference decoupling
-* About 1 pF per pin takes the charge of the reference switches, which a plain
-* resistive VREF source does not hold.
+* About 1 pF per pin holds the reference gates against the kickback of the
+* tail edge, which a plain resistive VREF source does not.
 xcrefp refp vss cap_cmim w=26u l=26u
 xcrefn refn vss cap_cmim w=26u l=26u
 
@@ -101,14 +73,6 @@ xrxn xn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xrxp xp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrlatn latn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrlatp latp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The pair drains sit behind PMOS cascodes and steering switches, which cannot
-* pull them below a threshold, so they are reset here. Left floating, they keep
-* a charge set by the input during the reset phase, and the threshold then
-* differs by 20 mV between rising and falling crossings.
-xrdsp dsp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdsn dsn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdrn drn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdrp drp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output buffers
 * equal, state-independent loads on both latch nodes, because an SR latch

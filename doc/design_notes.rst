@@ -217,3 +217,39 @@ In ngspice, ``({vdd/2} - v(x))/{vdd/2}`` inside a B-source evaluated to 0.25
 instead of 1. That shrank the comparators bench's search to +-15 mV and hid
 its range check. The expression is now written as ``1 - 2*v(x)/{vdd}``, and a
 run forced out of range fails visibly.
+
+comp_bp's lag drove q_code up at the slow corners
+-------------------------------------------------
+
+Without sampling switches comp_bp's PMOS pair is near threshold at the slow
+corners, and its lag from the strobe pin was 263 ps at ss_hot and 355 ps at
+ss_cold against 97 ps at tt (comparators bench, schematic, seed 1). The Q
+loop parks where X1 at the effective sampling instant equals VREF, and X1 is
+still rising there, so a late sample reads Q too high. In the closed loop
+(schematic, full sign-off run) ss_hot settled at q_code 55 and fo_code 60,
+225 ps late, and ss_cold at q_code 48 to 51 and fo_code 56 to 59.
+
+A version of comp_bp that sampled through transmission gates on all four
+gates, clocked by its own inverters so that the tail turns on before the
+switches open, and that reset the pair drains behind its cascodes and
+steering switches, held the bench's lag to 48 to 132 ps over the four corners
+(VREF error -2.2 to +0.5 mV, offset sigma 3.20 mV over 11 seeds at tt). In
+the closed loop at ss_hot it failed: its clock to output at a 13 mV overdrive
+grew to 3 to 5 ns (the earlier version resolves in 1 to 2 ns), so the logic,
+which registers the decision at the falling strobe 5 ns after the sample,
+read the previous decision. At a transition that is the other polarity's
+answer, so dec_bp always equalled the new bit, q_code ran to 62 and fo_code
+to 63, and the delay was 297 ps late (schematic loop run at ss_hot, seed 2,
+and a comp_bp deck with X1 at +113 mV and pol toggling 3.33 ns before each
+strobe). The drain resets add the pair drains' capacitance to what the
+integration phase must charge. comp_bp is back to the version without
+switches, and the slow-corner lag of comp_bp stays open.
+
+Three other things failed on the way to that version. NMOS switches alone
+tracked X1 about 240 ps behind at ss_cold, where they have almost no
+overdrive at 0.49 V, which made the sample early (-57 ps). Switches opened on
+the clock before the tail turned on, and the held gate difference shrank to
+about 0.35 of its value once the pair's channel formed, which tripled every
+later mismatch at the input. Without the drain resets the floating drains
+kept a charge set by the input, which gave 20 mV between rising and falling
+thresholds and a lag of -131 ps at tt.
