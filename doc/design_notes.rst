@@ -253,3 +253,21 @@ about 0.35 of its value once the pair's channel formed, which tripled every
 later mismatch at the input. Without the drain resets the floating drains
 kept a charge set by the input, which gave 20 mV between rising and falling
 thresholds and a lag of -131 ps at tt.
+
+Loop run stopped with a time step too small at ss_cold
+------------------------------------------------------
+
+In CI the loop run at ss_cold with mismatch seed 2 stopped at 1.12 us with
+"Timestep too small" (gear integration, reltol 1e-3, 200 ps time step), so
+delay_corners has no figure for that sample. The loop decks run at reltol
+1e-3 to keep a run near 8 minutes of CPU. Tighter tolerance (1e-4) has cured
+such stops on sg13_lv devices before and is the next thing to try, at the
+cost of CPU time.
+
+Restart runs stopped at the edge of done
+----------------------------------------
+
+The loop deck stopped when done rose past 0.5 V, below the measurement's
+threshold of vddd/2, so a run could end with done at 0.52 V and the
+measurement saw no rising edge ("the run ended before the bench wrapper
+raised done"). The deck now stops at 1.0 V.

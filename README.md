@@ -24,7 +24,45 @@ limit cycle.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematics (no layout is drawn yet), with
+the logic co-simulated as RTL, in the `signoff run signoff/riofil.toml` of CI
+on the commit that returned comp_bp to its version without sampling switches
+(run in a fresh clone, 2026-12-20), unless a row names another run. The
+study figures come from the behavioural model (`make study`).
+
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|
+| settled delay, typical (within +-100 ps) | +0.7 ps | | | | schematic, loop bench |
+| settled delay, corners with 2 mismatch seeds (within +-200 ps) | +27.0, -9.6 ps | +228.7 ps (seed 2), seed 1 did not park | -125.7 ps (seed 1), seed 2 stopped with a time step too small at 1.12 us | -50.6, -46.9 ps | schematic, loop bench |
+| settling from +8 / -8 LSB (at most 64 transitions, re-park within 1 LSB) | 41 / 41 | did not park again | 33 / 29, fo_code on the rail at 63 | 49 / 49 | schematic, loop bench |
+| settled codes (fo, q) | 33, 33 | 60, 55 | 59 to 63, 45 to 48 | 12 to 16, 24 to 28 | schematic, loop bench |
+| response at 250 MHz below DC (at least 18 dB) | 21.4 dB | no park | 20.8 dB | 21.5 dB | schematic, settled bench |
+| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.3 dBc | no park | -43.4 dBc | -33.2 dBc | schematic, settled bench |
+| output noise, 1 kHz to 1 GHz (stretch, at most 0.8 mVrms) | 0.47 mV | no park | 0.49 mV | 0.34 mV | schematic, .noise estimate |
+| CMFB phase margin, worst node and code extreme (at least 50 deg) | 54.3 deg | 54.9 deg | 55.2 deg | 53.3 deg | schematic, cmfb bench |
+| start-up, worst CM error (at most 50 mV) | 10.9 mV | 22.4 mV | 11.7 mV | 5.8 mV | schematic, startup bench |
+| supply current at codes 63, 63 (at most 2.2 mA) | 1.18 mA | | | | schematic, idd bench |
+| comparator offset sigma, 30 seeds (stretch) | lp 4.6 mV, bp 4.4 mV | | | | schematic, comparators bench |
+| park error over 576 cases, offsets 0 and 3 sigma, lag 0 and 30 ps | -30 to +50 ps, none beyond +-100 ps | | | | model, `make study` |
+| settling from +-8, zero offset, 128 restarts | 40 to 63 transitions, median 47 to 49 | | | | model, `make study` |
+| fo code wander after the park, 635 bits | 0 LSB in all 576 cases | | | | model, `make study` |
+
+The settled bench at tt also gives the settled filter: fo 80.8 MHz and Q
+0.70 (bare biquad, from the bandpass -3 dB points), DC gain -0.93 dB.
+
+What is not met stands in signoff/pending, with its figure and reason: the
+slow corners, where comp_bp's lag reads Q too high (ss_hot does not park,
+and ss_cold parks with fo_code on the rail), HD3 at ff_cold, the model, the
+logic's own bench and flow, the drawn integrator and the datasheet.
+
+### Simulation cost
+
+A closed-loop run simulates about 210 MOSFETs with the logic co-simulated.
+At tt the delay run takes 217 bits at 191 accepted points per bit, 454 s of
+CPU, and each restart run 175 bits and 305 s, measured in CI with 8 runs
+sharing the 8 cores (the loop bench prints cpu_s and points_per_bit). A run
+alone on the machine is about a quarter faster. The whole CI run took
+28.7 minutes (1722 s) on 8 cores.
 
 ## Running it
 
