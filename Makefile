@@ -29,8 +29,11 @@ sizing:
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
+# the park study's tables, kept in doc/ with the line that names their generator
 study:
-	$(PYTHON) model/study.py --rtl --folder build/study
+	@mkdir -p build/study
+	{ echo "Behavioural study of the park rule (model), written by 'python3 model/study.py --rtl' (make study)."; \
+	  echo; $(PYTHON) model/study.py --rtl --folder build/study; } > doc/park_study.txt
 
 test:
 	$(PYTHON) -m pytest -q

@@ -75,7 +75,8 @@ On a fresh machine of this kind, from the repository root:
 
 `make check` builds the stimulus and the co-simulated logic from source, runs
 the unit tests (`python3 -m pytest`), then `signoff run signoff/riofil.toml`,
-whole. `make study` runs the behavioural study of the park rule, and
+whole. `make study` runs the behavioural study of the park rule and rewrites its
+tables in doc/park_study.txt, and
 `make pending` prints what is not met yet.
 
 The project needs the machine's `signoff` command (it is the project's
