@@ -129,8 +129,10 @@ signoff/pending.
      - comp_lp is aimed at 4.5 mV at 3 sigma, which halves the span. The
        study's drift case (fo ramped +-4% after the park) gives at most
        122 ps while parked at 4.5 mV, and a code that holds through the
-       whole ramp at 12 mV. A transistor bench that parks and then moves
-       supply and temperature is not built.
+       whole ramp at 12 mV. The comparators bench measures a comp_lp
+       sigma of 4.6 mV over 30 seeds (about 14 mV at 3 sigma), so the aim
+       is not met yet, and a transistor bench that parks and then moves
+       supply and temperature is not built. The case stays open.
      - ``make study`` (drift table); pending (drift_bench)
    * - S2
      - Stepping on every transition passes the first edge before the class
