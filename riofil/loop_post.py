@@ -73,8 +73,6 @@ def figures(directory):
     else:
         results.update(measure.settle_transitions(
             time, table["v(data)"], threshold, restart, done, fo, q))
-        results["final_fo_code"] = int(measure.value_before(time, fo, done))
-        results["final_q_code"] = int(measure.value_before(time, q, done))
 
     results["bits"] = time[-1] * 1e9 / BIT_NS
     results["points_per_bit"] = time.size / results["bits"]

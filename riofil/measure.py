@@ -129,11 +129,14 @@ def settle_transitions(time, data, data_threshold, restart, done, fo, q, toleran
     # the run stops at done, which the wrapper raises a strobe period after
     # both codes parked, so the codes just before it are the parked ones
     count = count_transitions(time, data, data_threshold, restart, done)
-    fo_error = int(value_before(time, fo, done) - value_before(time, fo, restart))
-    q_error = int(value_before(time, q, done) - value_before(time, q, restart))
+    final_fo = int(value_before(time, fo, done))
+    final_q = int(value_before(time, q, done))
+    fo_error = final_fo - int(value_before(time, fo, restart))
+    q_error = final_q - int(value_before(time, q, restart))
     figure = count if max(abs(fo_error), abs(q_error)) <= tolerance else WRONG_PARK
     return {"settle_transitions": figure, "transitions": count,
-            "fo_error_lsb": fo_error, "q_error_lsb": q_error}
+            "fo_error_lsb": fo_error, "q_error_lsb": q_error,
+            "final_fo_code": final_fo, "final_q_code": final_q}
 
 
 def code_wander(codes):
