@@ -8,7 +8,7 @@ Riofil closed loop: acquisition from reset, settled delay, settling from start_l
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(strobe) v(data) v(vddd) v(vcm)
+save v(outp) v(outn) v(strobe) v(clk) v(rstn) v(data) v(vddd) v(vcm)
 + v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 + v(fopark) v(qpark) v(rail) v(settled) v(restarted) v(window) v(done)
 + v(xdut.x1p) v(xdut.x1n)
@@ -17,7 +17,7 @@ stop when v(done) > 1.0
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(outp) v(outn) v(strobe) v(data) v(vddd) v(vcm)
+wrdata loop.dat v(outp) v(outn) v(strobe) v(clk) v(rstn) v(data) v(vddd) v(vcm)
 + v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 + v(settled) v(restarted) v(window) v(done) v(rail) v(xdut.x1p) v(xdut.x1n)
 rusage all > rusage.txt

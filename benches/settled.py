@@ -7,11 +7,10 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from riofil import bench, measure  # noqa: E402
+from riofil import bench  # noqa: E402
+from riofil.acquire import acquire  # noqa: E402
 from riofil.deck import inline  # noqa: E402
 from riofil.spectrum import harmonic_dbc  # noqa: E402
 from riofil.waveform import read_table  # noqa: E402
@@ -31,41 +30,6 @@ def printed(output, name):
         if len(fields) == 2 and fields[0].strip() == name:
             return float(fields[1])
     raise SystemExit(f"settled: no '{name} =' line in the ngspice output")
-
-
-ACQUIRE_CONTROL = """
-.option method=gear reltol=1e-3
-.tran 200p 4.02u
-.control
-set num_threads=1
-save v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-stop when v(window) > 1.0
-run
-set wr_singlescale
-set wr_vecnames
-wrdata acquire.dat v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-.endc
-"""
-
-
-def acquire(directory):
-    body = ".param start_lsb=0\n" + inline(ROOT / "benches/loop_core.inc", ROOT) + ACQUIRE_CONTROL
-    run_deck(directory, "acquire", body)
-    table = read_table(directory / "acquire.dat",
-                       ["v(settled)", "v(vddd)"] + [f"v(fo{b})" for b in range(6)]
-                       + [f"v(q{b})" for b in range(6)])
-    time = table["time"]
-    threshold = 0.5 * float(np.median(table["v(vddd)"]))
-    settled = measure.rising_edges(time, table["v(settled)"], threshold)
-    if settled.size == 0:
-        raise SystemExit("settled: the loop never parked both codes")
-    fo = measure.decode_code([table[f"v(fo{b})"] for b in range(6)], threshold)
-    q = measure.decode_code([table[f"v(q{b})"] for b in range(6)], threshold)
-    # the run stops as the window opens, 8 bits after the park, so the last
-    # sample holds the codes that the loop settled on
-    return int(fo[-1]), int(q[-1])
 
 
 def frozen(fo_code, q_code, source):
@@ -144,7 +108,7 @@ wrdata hd3.dat v(outp) v(outn)
 
 def main():
     directory = Path(bench.environment("SIGNOFF_DIR", "settled"))
-    fo_code, q_code = acquire(directory)
+    fo_code, q_code = acquire("settled", directory, ROOT)
     print(f"fo_code = {fo_code}")
     print(f"q_code = {q_code}")
     small = small_signal(directory, fo_code, q_code)

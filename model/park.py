@@ -16,9 +16,9 @@ class Search:
         self.restart(code)
         self.rail = False
 
-    def restart(self, code):
+    def restart(self, code, parked=False):
         self.code = code
-        self.state = LOW
+        self.state = PARK if parked else LOW
         self.armed = False
         self.marks = [0, 0, 0, 0]
         self.run_up = False
@@ -123,9 +123,9 @@ class Adapt:
         self.primed = 0
         self.preset(MID_SCALE, MID_SCALE)
 
-    def preset(self, fo_code, q_code):
-        self.fo.restart(fo_code)
-        self.q.restart(q_code)
+    def preset(self, fo_code, q_code, parked=False):
+        self.fo.restart(fo_code, parked)
+        self.q.restart(q_code, parked)
         self.fo.rail = False
         self.q.rail = False
         self.q_ref = q_code

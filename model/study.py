@@ -402,7 +402,7 @@ module compare;
   integer n, out;
 
   adapt #(.CONFIRM(%(confirm)d), .RESUME(%(resume)d)) dut (.strobe(strobe), .rst_n(rst_n), .data(data), .dec_lp(dec_lp), .dec_bp(dec_bp),
-             .preset(preset), .preset_fo(preset_fo), .preset_q(preset_q),
+             .preset(preset), .preset_park(1'b0), .preset_fo(preset_fo), .preset_q(preset_q),
              .fo_code(fo_code), .q_code(q_code), .fo_parked(fo_parked), .q_parked(q_parked),
              .fo_rail(fo_rail), .q_rail(q_rail));
 

@@ -13,7 +13,8 @@ from .waveform import read_table
 
 BITS = [f"v(fo{bit})" for bit in range(6)], [f"v(q{bit})" for bit in range(6)]
 FLAGS = ["v(settled)", "v(restarted)", "v(window)", "v(done)"]
-REQUIRED = ["v(outp)", "v(outn)", "v(strobe)", "v(data)", "v(vddd)", "v(vcm)",
+NODES = ["v(outp)", "v(outn)", "v(xdut.x1p)", "v(xdut.x1n)"]
+REQUIRED = [*NODES, "v(strobe)", "v(clk)", "v(rstn)", "v(data)", "v(vddd)", "v(vcm)",
             *BITS[0], *BITS[1], *FLAGS]
 
 
@@ -55,8 +56,11 @@ def figures(directory):
     settled = first_rise(time, table["v(settled)"], threshold)
     if settled is None:
         raise measure.MeasureError("the loop never parked both codes")
+    release = first_rise(time, table["v(rstn)"], threshold)
+    if release is None or release > settled:
+        raise measure.MeasureError("reset is not released before the park")
     results["acquire_transitions"] = measure.count_transitions(
-        time, table["v(data)"], threshold, 0.0, settled)
+        time, table["v(data)"], threshold, release, settled)
     results["settled_fo_code"] = int(measure.value_after(time, fo, settled))
     results["settled_q_code"] = int(measure.value_after(time, q, settled))
 
@@ -70,6 +74,10 @@ def figures(directory):
         results.update(delay)
         results["fo_code_wander_lsb"] = measure.code_wander(fo[(time > window[0]) & (time < window[1])])
         results["cm_unsettled_mv"] = cm_unsettled_mv(table, threshold, window)
+        edges = measure.clock_edges(time, table["v(clk)"], threshold, window)
+        x1 = table["v(xdut.x1p)"] - table["v(xdut.x1n)"]
+        results["kick_out_mv"] = measure.kick_mv(time, output, edges)
+        results["kick_x1_mv"] = measure.kick_mv(time, x1, edges)
     else:
         results.update(measure.settle_transitions(
             time, table["v(data)"], threshold, restart, done, fo, q))

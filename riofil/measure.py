@@ -2,7 +2,9 @@
 
 import numpy as np
 
-from .prbs import PERIOD_BITS
+from .prbs import BIT_NS, PERIOD_BITS
+
+BIT_S = BIT_NS * 1e-9
 
 WRONG_PARK = 9999
 
@@ -67,7 +69,8 @@ def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.0
     The strobe's rising edges inside the window mark the target instants.
     Each output crossing is paired with its nearest target. Delay is the mean
     of the rising and the falling crossings' mean, which needs whole PRBS-7
-    periods, so equal counts of each are demanded.
+    periods, so equal counts of each are demanded. The crossings that end a
+    single-bit run and the others are also averaged apart (the pattern split).
     """
     start, end = window
     targets = rising_edges(time, strobe, strobe_threshold)
@@ -76,11 +79,15 @@ def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.0
         raise MeasureError(f"window holds {targets.size} strobes, not whole PRBS-7 periods")
     cross_times, directions = crossings(time, output, 0.0, hysteresis)
     errors = {+1: [], -1: []}
-    for cross, direction in zip(cross_times, directions):
+    runs = {"single": [], "long": []}
+    for index, (cross, direction) in enumerate(zip(cross_times, directions)):
         nearest = targets[np.argmin(np.abs(targets - cross))] if targets.size else None
         if nearest is None or abs(cross - nearest) > 5e-9:
             continue
         errors[int(direction)].append(cross - nearest)
+        # a crossing one bit after the previous one ends a single-bit run
+        single = index > 0 and cross - cross_times[index - 1] < 1.5 * BIT_S
+        runs["single" if single else "long"].append(cross - nearest)
     rise, fall = errors[+1], errors[-1]
     periods = targets.size // PERIOD_BITS
     expected = 32 * periods
@@ -89,8 +96,11 @@ def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.0
                            f"expected {expected} of each")
     rise_ps = 1e12 * float(np.mean(rise))
     fall_ps = 1e12 * float(np.mean(fall))
+    single_ps = 1e12 * float(np.mean(runs["single"]))
+    long_ps = 1e12 * float(np.mean(runs["long"]))
     return {"delay_ps": (rise_ps + fall_ps) / 2, "rise_ps": rise_ps,
-            "fall_ps": fall_ps, "crossings": len(rise) + len(fall)}
+            "fall_ps": fall_ps, "crossings": len(rise) + len(fall),
+            "single_run_ps": single_ps, "long_run_ps": long_ps}
 
 
 def decode_code(bits, threshold):
@@ -145,3 +155,44 @@ def code_wander(codes):
     if codes.size == 0:
         raise MeasureError("empty code record")
     return int(codes.max() - codes.min())
+
+
+def kick_mv(time, value, edges, fit_ns=1.0, guard_ns=0.02, span_ns=0.5):
+    """Largest deviation of value from its smooth course within span_ns after each edge, in mV.
+
+    The smooth course is a cubic fitted to the fit_ns before each edge (less
+    guard_ns) and carried over the span. A step left on an integrating node
+    counts in full, since the node keeps it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("kick needs two arrays of equal length")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasureError("no clock edges to measure a kick at")
+    worst = 0.0
+    for edge in edges:
+        fit = (time >= edge - fit_ns * 1e-9) & (time <= edge - guard_ns * 1e-9)
+        span = (time >= edge) & (time <= edge + span_ns * 1e-9)
+        if np.count_nonzero(fit) < 4 or np.count_nonzero(span) < 2:
+            raise MeasureError(f"too few samples around the clock edge at {edge * 1e9:.3f} ns")
+        scale = 1e-9
+        course = np.polyfit((time[fit] - edge) / scale, value[fit], 3)
+        deviation = value[span] - np.polyval(course, (time[span] - edge) / scale)
+        worst = max(worst, float(np.max(np.abs(deviation))))
+    return 1000 * worst
+
+
+def clock_edges(time, clock, threshold, window):
+    """Rising and falling clock edges inside the window, in time order."""
+    times, _ = crossings(time, clock, threshold, 0.0)
+    return times[(times > window[0]) & (times < window[1])]
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    return max(values, key=abs)

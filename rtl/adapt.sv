@@ -5,7 +5,8 @@
 // and whether the previous bit followed a transition), and each code runs its own dead-band
 // search. fo takes its low edge only while q is parked, holds while q searches, and ends its
 // search in CHECK, where both codes track by single steps until each sees its decisions both
-// ways. Only then does fo park, so a parked pair sits inside both spans.
+// ways. Only then does fo park, so a parked pair sits inside both spans. A preset with
+// preset_park restores saved codes as parked, and they resume only as a parked pair would.
 module adapt #(
     parameter int CONFIRM = 1,
     parameter int RESUME = 2
@@ -16,6 +17,7 @@ module adapt #(
     input  logic       dec_lp,
     input  logic       dec_bp,
     input  logic       preset,
+    input  logic       preset_park,
     input  logic [5:0] preset_fo,
     input  logic [5:0] preset_q,
     output logic [5:0] fo_code,
@@ -61,14 +63,14 @@ module adapt #(
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) q_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(q_up),
-      .load(preset), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
+      .load(preset), .load_park(preset_park), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
       .hold(1'b0), .reopen(1'b0), .promote(1'b0), .clear_run(fo_next != fo_code),
       .code(q_code), .code_next(q_next), .state(q_state), .state_next(q_state_next),
       .step(q_step), .rail(q_rail));
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) fo_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(fo_up),
-      .load(preset), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
+      .load(preset), .load_park(preset_park), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
       .hold(fo_hold), .reopen(fo_reopen), .promote(fo_promote), .clear_run(1'b0),
       .code(fo_code), .code_next(fo_next), .state(fo_state), .state_next(fo_state_next),
       .step(fo_step), .rail(fo_rail));

@@ -16,6 +16,7 @@ module adapt_search #(
     input  logic [1:0] cls,
     input  logic       up,
     input  logic       load,
+    input  logic       load_park,
     input  logic [5:0] load_code,
     input  logic       may_park,
     input  logic       track,
@@ -193,7 +194,7 @@ module adapt_search #(
       rail <= 1'b0;
     end else if (load) begin
       code <= load_code;
-      state <= LOW;
+      state <= load_park ? PARK : LOW;
       armed <= 1'b0;
       marks <= '0;
       run_up <= 1'b0;

@@ -4,8 +4,10 @@
 // It acquires from reset and records the first codes at which both searches park. With a
 // zero start offset it then marks one PRBS-7 period for the delay measurement, otherwise it
 // presets both codes to the recorded codes plus the offset and waits for both to park again.
+// With hold_park set it skips the acquisition, loads the given codes as parked, marks one
+// period, and if a code left its park in that period, waits for both to park again.
 module loop_bench (
-    input  wire [10:0] din,
+    input  wire [23:0] din,
     output wire [19:0] dout
 );
 
@@ -16,19 +18,22 @@ module loop_bench (
   wire              strobe = din[0];
   wire              rst_n = din[1];
   wire signed [6:0] offset = {din[10], din[10:5]};
+  wire              hold_park = din[11];
+  wire        [5:0] hold_fo = din[17:12];
+  wire        [5:0] hold_q = din[23:18];
 
   logic [5:0] fo_code, q_code;
   logic       fo_parked, q_parked, fo_rail, q_rail;
-  logic       preset;
+  logic       preset, preset_park;
   logic [5:0] preset_fo, preset_q;
   logic [2:0] phase;
   logic [7:0] count;
   logic [5:0] settled_fo, settled_q;
-  logic       settled, restarted, window, done, clipped;
+  logic       settled, restarted, window, done, clipped, resumed;
 
   adapt logic_core (
       .strobe(strobe), .rst_n(rst_n), .data(din[2]), .dec_lp(din[3]), .dec_bp(din[4]),
-      .preset(preset), .preset_fo(preset_fo), .preset_q(preset_q),
+      .preset(preset), .preset_park(preset_park), .preset_fo(preset_fo), .preset_q(preset_q),
       .fo_code(fo_code), .q_code(q_code), .fo_parked(fo_parked), .q_parked(q_parked),
       .fo_rail(fo_rail), .q_rail(q_rail));
 
@@ -56,14 +61,27 @@ module loop_bench (
       window <= 1'b0;
       done <= 1'b0;
       clipped <= 1'b0;
+      resumed <= 1'b0;
       preset <= 1'b0;
+      preset_park <= 1'b0;
       preset_fo <= 6'd0;
       preset_q <= 6'd0;
     end else begin
       preset <= 1'b0;
+      preset_park <= 1'b0;
       case (phase)
         ACQUIRE:
-          if (fo_parked && q_parked) begin
+          if (hold_park) begin
+            preset_fo <= hold_fo;
+            preset_q <= hold_q;
+            preset <= 1'b1;
+            preset_park <= 1'b1;
+            settled <= 1'b1;
+            settled_fo <= hold_fo;
+            settled_q <= hold_q;
+            count <= 8'd1;
+            phase <= WAIT;
+          end else if (fo_parked && q_parked) begin
             settled <= 1'b1;
             settled_fo <= fo_code;
             settled_q <= q_code;
@@ -86,14 +104,20 @@ module loop_bench (
           end else begin
             count <= count + 8'd1;
           end
-        WINDOW:
+        WINDOW: begin
+          if (!(fo_parked && q_parked)) resumed <= 1'b1;
           if (count == PERIOD_BITS) begin
             window <= 1'b0;
-            done <= 1'b1;
-            phase <= DONE;
+            if (resumed && !(fo_parked && q_parked)) begin
+              phase <= RESETTLE;
+            end else begin
+              done <= 1'b1;
+              phase <= DONE;
+            end
           end else begin
             count <= count + 8'd1;
           end
+        end
         PRESET: begin
           restarted <= 1'b1;
           phase <= RESETTLE;
@@ -108,7 +132,7 @@ module loop_bench (
     end
   end
 
-  assign dout = {1'b0, done, window, restarted, settled, fo_rail || q_rail || clipped,
+  assign dout = {resumed, done, window, restarted, settled, fo_rail || q_rail || clipped,
                  q_parked, fo_parked, q_code, fo_code};
 
 endmodule

@@ -21,8 +21,11 @@ def ramp_wave(time, edges, low, high, width):
 
 
 def loop_waveforms(rise_ps, fall_ps, bits=160, window_start_bit=10, window_bits=127,
-                   start_ns=20.0, step_ns=0.01):
-    """Output, strobe, data and window, with crossings late by rise_ps and fall_ps."""
+                   start_ns=20.0, step_ns=0.01, single_ps=0.0):
+    """Output, strobe, data and window, with crossings late by rise_ps and fall_ps.
+
+    A crossing that ends a single-bit run is single_ps later still.
+    """
     pattern = prbs7(bits)
     stop = (start_ns + bits * BIT_NS) * 1e-9
     time = np.arange(0.0, stop, step_ns * 1e-9)
@@ -33,6 +36,8 @@ def loop_waveforms(rise_ps, fall_ps, bits=160, window_start_bit=10, window_bits=
         boundary = (start_ns + index * BIT_NS) * 1e-9
         direction = 1 if pattern[index] else -1
         late = (rise_ps if direction > 0 else fall_ps) * 1e-12
+        if index >= 2 and pattern[index - 1] != pattern[index - 2]:
+            late += single_ps * 1e-12
         output_edges.append((boundary + TARGET_NS * 1e-9 + late, direction))
         data_edges.append((boundary, direction))
     first = -1 if pattern[0] == 0 else 1

@@ -99,3 +99,20 @@ def test_missing_column(tmp_path):
     path.write_text("time v(out)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n")
     with pytest.raises(WaveformError, match="missing"):
         read_table(path, required=["v(strobe)"])
+
+
+def test_worst_signed_in_both_orders():
+    assert measure.worst_signed([-150.0, 90.0]) == -150.0
+    assert measure.worst_signed([90.0, -150.0]) == -150.0
+    assert measure.worst_signed([12.0, -3.0]) == 12.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_signed([])
+
+
+def test_pattern_split_known_answer():
+    result = delay_of(loop_waveforms(rise_ps=10.0, fall_ps=10.0, single_ps=60.0))
+    assert result["single_run_ps"] == pytest.approx(70.0, abs=1.5)
+    assert result["long_run_ps"] == pytest.approx(10.0, abs=1.5)
+    swapped = delay_of(loop_waveforms(rise_ps=10.0, fall_ps=10.0, single_ps=-60.0))
+    assert swapped["single_run_ps"] == pytest.approx(-50.0, abs=1.5)
+    assert swapped["long_run_ps"] == pytest.approx(10.0, abs=1.5)

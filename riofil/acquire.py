@@ -1,0 +1,46 @@
+"""Closed-loop acquisition for the command benches: run the loop deck until both codes park."""
+
+import numpy as np
+
+from . import bench, measure
+from .deck import inline
+from .waveform import read_table
+
+CODE_BITS = [f"v(fo{bit})" for bit in range(6)], [f"v(q{bit})" for bit in range(6)]
+
+ACQUIRE_CONTROL = """
+.option method=gear reltol=1e-3
+.tran 200p 4.02u
+.control
+set num_threads=1
+save v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+stop when v(window) > 1.0
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+.endc
+"""
+
+
+def acquire(bench_name, directory, root, name="acquire", conditions=""):
+    """Settled (fo, q) codes of one acquisition from reset.
+
+    conditions holds deck lines placed ahead of the loop, for example a
+    temperature and supply that override the corner's.
+    """
+    body = (conditions + "\n.param start_lsb=0\n" + inline(root / "benches/loop_core.inc", root)
+            + ACQUIRE_CONTROL.replace("{name}", name))
+    bench.run_deck(bench_name, directory, name, body, root)
+    table = read_table(directory / f"{name}.dat", ["v(settled)", "v(vddd)", *CODE_BITS[0], *CODE_BITS[1]])
+    time = table["time"]
+    threshold = 0.5 * float(np.median(table["v(vddd)"]))
+    if measure.rising_edges(time, table["v(settled)"], threshold).size == 0:
+        raise bench.BenchError(f"{bench_name}: the loop never parked both codes in {name}")
+    fo = measure.decode_code([table[column] for column in CODE_BITS[0]], threshold)
+    q = measure.decode_code([table[column] for column in CODE_BITS[1]], threshold)
+    # the run stops as the window opens, 8 bits after the park, so the last
+    # sample holds the codes that the loop settled on
+    return int(fo[-1]), int(q[-1])
