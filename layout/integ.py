@@ -23,8 +23,9 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = 25
 
 TRACK = 0.8
+WIRE = 0.2
 GAP = 0.5
-COLUMNS = ["vss", "vdd", "inp", "inn", "vcm", "outp", "outn", "cm", "cs", "pg"]
+COLUMNS = ["cm", "pg", "vdd", "vss", "outp", "outn", "vcm", "inp", "inn", "cs"]
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vdd", "vss"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -136,6 +137,7 @@ class Drawing:
     def __init__(self):
         self.top = gdstk.Cell("integ")
         self.ends = {net: [] for net in COLUMNS}
+        self.track_stops = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
@@ -165,13 +167,23 @@ def boxes(reference, layer):
                   key=lambda box: (box[0][0], box[0][1]))
 
 
-def mos_row(drawing, units, y, above, below, p_type=False):
-    """One row of single-finger transistors, source left, drain right, gates contacted below.
+def activ_width(cell):
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])]
+    return max(box[1][0] for box in boxes) - min(box[0][0] for box in boxes)
+
+
+def row_width(units):
+    return sum(activ_width(cell) for cell, *_ in units) + GAP * (len(units) - 1)
+
+
+def mos_row(drawing, units, right, y, above, below, p_type=False):
+    """One row of single-finger transistors ending at right, source left, drain right, gates contacted below.
 
     units holds (cell, drain, gate, source). Drains and sources reach the M2 tracks
-    in above, gates those in below. Returns the x extent of the row.
+    in above, gates those in below. Returns the row's start and its lowest and highest track.
     """
-    x, top = 0.0, 0.0
+    x, top = snap(right - row_width(units)), 0.0
+    start = x
     for cell, *_ in units:
         top = max(top, cell.bounding_box()[1][1])
     tracks = {net: y + top + 0.6 + TRACK * k for k, net in enumerate(above)}
@@ -200,19 +212,28 @@ def mos_row(drawing, units, y, above, below, p_type=False):
         drawing.box(GATPOLY, centre - 0.15, contact_top - 0.23, centre + 0.15, poly_bottom + 0.01)
         drawing.box(CONT, centre - 0.08, contact_top - 0.16, centre + 0.08, contact_top)
         drawing.box(METAL[1], centre - 0.13, contact_top - 0.21, centre + 0.13, contact_top + 0.05)
-        drawing.box(METAL[1], centre - 0.1, contact_top - 0.21, centre + 0.1, tracks[("gate", gate)])
-        drawing.via(1, centre, tracks[("gate", gate)])
-        spans.setdefault(("gate", gate), []).append(centre)
+
+        # A dummy's gate is tied to its own source, so that no gate track of a
+        # supply runs beside the gate tracks of the CMFB.
+        if drain == gate == source:
+            source_x = (metal[0][0][0] + metal[0][1][0]) / 2
+            drawing.box(METAL[1], source_x - 0.08, contact_top - 0.21, centre, contact_top + 0.05)
+            drawing.box(METAL[1], source_x - 0.08, contact_top - 0.21, source_x + 0.08, metal[0][0][1] + 0.1)
+        else:
+            drawing.box(METAL[1], centre - 0.1, contact_top - 0.21, centre + 0.1, tracks[("gate", gate)])
+            drawing.via(1, centre, tracks[("gate", gate)])
+            spans.setdefault(("gate", gate), []).append(centre)
 
         x = snap(max(box[1][0] for box in activ) + GAP)
 
     # one implant over the whole row, since the gaps between devices are below pSD.b
     if p_type:
-        drawing.box(PSD, -0.18, y - 0.3, x - GAP + 0.18, y + top - 0.31 + 0.3)
+        drawing.box(PSD, start - 0.18, y - 0.3, x - GAP + 0.18, y + top - 0.31 + 0.3)
     for key, track_y in tracks.items():
         net = key[1] if isinstance(key, tuple) else key
         drawing.ends[net].append((min(spans[key]) - 0.2, track_y, 2))
-    return x - GAP, min(tracks.values()), max(tracks.values())
+        drawing.track_stops[(net, track_y)] = max(spans[key]) + 0.2
+    return start, min(tracks.values()), max(tracks.values())
 
 
 def tap_ring(drawing, x0, y0, x1, y1, p_type):
@@ -249,55 +270,70 @@ def draw(devices, kit):
     a, b = units("xmin"), units("xmip")
     if len(a) != len(b) or len(a) % 2:
         fail("the input pair needs an even and equal number of fingers on each side")
-    order = [dummy("xmin", "vss")]
+    pair = [dummy("xmin", "vss")]
     for k in range(len(a) // 2):
-        order += [a[2 * k], b[2 * k], b[2 * k + 1], a[2 * k + 1]]
-    order += [dummy("xmin", "vss")]
-    pair_below = ["inp", "inn", "vss"]
-    y = 1.0 + TRACK * len(pair_below)
-    width_pair, low, high = mos_row(drawing, order, y, ["vss", "outn", "outp"], pair_below)
-    widths = [width_pair]
-    bottom = low
+        pair += [a[2 * k], b[2 * k], b[2 * k + 1], a[2 * k + 1]]
+    pair += [dummy("xmin", "vss")]
 
-    # CMFB pair ABBA, tail beside it
+    # CMFB pair ABBA with the tail, bleeders, loads around the CMFB diode
     sense, reference = units("xms"), units("xmref")
-    order = [dummy("xms", "vss"), sense[0], reference[0], reference[1], sense[1], dummy("xms", "vss"), *units("xmt")]
-    cmfb_below = ["cm", "vcm", "vss"]
-    y = high + 0.9 + TRACK * (len(cmfb_below) - 1) + 0.9
-    width, low, high = mos_row(drawing, order, y, ["vdd", "pg", "cs", "vss"], cmfb_below)
-    widths.append(width)
+    cmfb = [*units("xmt"), dummy("xms", "vss"), sense[0], reference[0], reference[1], sense[1], dummy("xms", "vss")]
+    bleeders = [*units("xmbp"), *units("xmbn")]
+    loads = [dummy("xmln", "vdd"), units("xmln")[0], units("xmd")[0], units("xmlp")[0], dummy("xmln", "vdd")]
 
-    # bleeders
-    order = [*units("xmbp"), *units("xmbn")]
+    # Every row ends at the same x next to the columns, so that the CMFB's
+    # inner nets (pg, cs, cm) stay short: their capacitance sets the loop's
+    # second poles.
+    core = max(row_width(row) for row in (pair, cmfb, bleeders, loads))
+    pair_below = ["inp", "inn"]
+    y = 1.0 + TRACK * len(pair_below)
+    _, low, high = mos_row(drawing, pair, core, y, ["vss", "outn", "outp"], pair_below)
+    bottom = low
     y = high + 0.9 + 0.9
-    width, low, high = mos_row(drawing, order, y, ["outp", "outn", "vss"], ["vdd"])
-    widths.append(width)
+    _, low, high = mos_row(drawing, bleeders, core, y, ["outp", "outn", "vss"], ["vdd"])
 
-    # substrate ring around the NMOS
-    core = max(widths)
+    # substrate ring around the pair and bleeders
     ring = (-1.2, bottom - 1.0, core + 1.2, high + 1.0)
     tap_ring(drawing, *ring, True)
     drawing.ends["vss"].append((ring[2] - 0.25, ring[1] + 0.25, 1))
 
-    # loads and CMFB diode in their well
-    load = units("xmln")[0], units("xmd")[0], units("xmlp")[0]
-    order = [dummy("xmln", "vdd"), *load, dummy("xmln", "vdd")]
-    pmos_below = ["pg", "vdd"]
+    # PMOS in their well
+    pmos_below = ["pg"]
     y = ring[3] + 2.5 + 0.9 + TRACK * len(pmos_below)
-    width, low, high = mos_row(drawing, order, y, ["vdd", "outn", "pg", "outp"], pmos_below, p_type=True)
-    well_ring = (-1.2, low - 1.0, max(width, core) + 1.2, high + 1.0)
+    start, low, high = mos_row(drawing, loads, core, y, ["pg", "outn", "outp", "vdd"], pmos_below, p_type=True)
+    well_ring = (start - 1.2, low - 1.0, core + 1.2, high + 1.0)
     tap_ring(drawing, *well_ring, False)
     drawing.box(NWELL, well_ring[0] - 0.5, well_ring[1] - 0.5, well_ring[2] + 0.5, well_ring[3] + 0.5)
     drawing.ends["vdd"].append((well_ring[2] - 0.25, well_ring[3] - 0.25, 1))
+
+    # The CMFB pair and tail sit above the well in a ring of their own, next to
+    # the sense resistors and the loads' gates, so that cm and pg stay short.
+    cmfb_below = ["cm", "vcm"]
+    y = well_ring[3] + 2.5 + 0.9 + TRACK * len(cmfb_below)
+    start, low, high = mos_row(drawing, cmfb, core, y, ["pg", "cs", "vss", "vdd"], cmfb_below)
+    cmfb_ring = (start - 1.2, low - 1.0, core + 1.2, high + 1.0)
+    tap_ring(drawing, *cmfb_ring, True)
+    drawing.ends["vss"].append((cmfb_ring[2] - 0.25, cmfb_ring[1] + 0.25, 1))
     right = well_ring[2] + 0.5
 
     # column of each net beside the rows
-    column_x = {net: right + 1.5 + TRACK * k for k, net in enumerate(COLUMNS)}
+    # The sense net and pg get the first columns, with wider spaces, because their
+    # capacitance sets the CMFB loop's second poles. Above all, cm's capacitance
+    # to ground detunes the bypassed sense divider.
+    column_x = {net: right + 1.5 + TRACK * k + 1.2 * min(k, 2) for k, net in enumerate(COLUMNS)}
     channel_right = column_x[COLUMNS[-1]] + 1.0
 
-    # sense resistors above the well, side by side, outputs on the left
+    # Sense capacitors above the CMFB ring, each bottom plate's via stack landing
+    # on the cm column itself, since an M4 line there would add to cm's capacitance.
+    cap_y = cmfb_ring[3] + 1.0
+    for name in ("xcsp", "xcsn"):
+        size = kit[name][0].bounding_box()
+        x = column_x["cm"] - 0.6 - size[1][0]
+        cap_y = capacitor(drawing, kit[name][0], devices[name]["nodes"], x, cap_y - size[0][1], 1)
+
+    # sense resistors above, side by side, outputs on the left
     body = micrometres(devices["xrsp"]["sizes"]["l"])
-    y = well_ring[3] + 2.0
+    y = max(cmfb_ring[3], cap_y) + 2.0
     for name, offset in (("xrsp", 0.0), ("xrsn", 2.4)):
         cell, _ = kit[name]
         out, sense_node = devices[name]["nodes"][:2]
@@ -311,14 +347,6 @@ def draw(devices, kit):
             if lift:
                 drawing.box(METAL[2], centre_x - 0.15, centre_y, centre_x + 0.15, centre_y + lift)
             drawing.ends[net].append((centre_x - 0.2, centre_y + lift, 2))
-    resistor_top = y + 2.4 + 1.5
-
-    # sense capacitors above the resistors, plates to the right
-    cap_y = resistor_top + 1.5
-    for name in ("xcsp", "xcsn"):
-        size = kit[name][0].bounding_box()
-        x = column_x[COLUMNS[0]] - 0.5 - 0.82 - 2.8 - size[1][0]
-        cap_y = capacitor(drawing, kit[name][0], devices[name]["nodes"], x, cap_y - size[0][1], 1)
 
     # integrating capacitors, one either side
     middle = (bottom + ring[3]) / 2
@@ -332,15 +360,23 @@ def draw(devices, kit):
         ends = drawing.ends[net]
         if not ends:
             fail(f"nothing connects to {net}")
+
+        # a net on one track of one row needs no column
+        if len(ends) == 1 and ends[0][2] == 2 and net not in PORTS:
+            start, y, _ = ends[0]
+            drawing.box(METAL[2], start, y - WIRE / 2, drawing.track_stops[(net, y)], y + WIRE / 2)
+            drawing.top.add(gdstk.Label(net, (snap(start + 0.1), snap(y)), layer=METAL[2][0], texttype=LABEL))
+            continue
+
         ys = [end[1] for end in ends]
-        drawing.box(METAL[3], x - 0.15, min(ys) - 0.3, x + 0.15, max(ys) + 0.3)
+        drawing.box(METAL[3], x - 0.145, min(ys) - 0.25, x + 0.145, max(ys) + 0.25)
         for start, y, level in ends:
             if level == 1:
-                drawing.box(METAL[2], start, y - 0.15, x + 0.2, y + 0.15)
+                drawing.box(METAL[2], start, y - WIRE / 2, x + 0.2, y + WIRE / 2)
                 drawing.via(1, start, y)
                 drawing.via(2, x, y)
             elif level == 2:
-                drawing.box(METAL[2], min(start, x), y - 0.15, max(start, x) + 0.2, y + 0.15)
+                drawing.box(METAL[2], min(start, x), y - WIRE / 2, max(start, x) + 0.2, y + WIRE / 2)
                 drawing.via(2, x, y)
             else:
                 drawing.box(METAL[4], min(start, x) - 0.2, y - 0.2, max(start, x) + 0.2, y + 0.2)

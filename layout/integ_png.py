@@ -1,4 +1,4 @@
-"""Picture of the drawn integrator for the datasheet, drawn with KLayout's layout view."""
+"""Picture of the drawn integrator for the datasheet: doc/integ_layout.png is written by this script (make layout-png)."""
 
 import os
 import sys

@@ -12,3 +12,16 @@ layout: $(INTEG_GDS)
 $(INTEG_GDS): layout/integ.py layout/pcells.py cells/integ.spice cells/gm.spice
 	$(PYTHON) layout/integ.py $@
 
+# The kit's own KLayout LVS, run by hand next to signoff's Magic and netgen.
+# Its netlist reader knows devices by their SPICE letter, so the X lines of
+# the kit's subcircuit models are renamed to M, R and C first.
+lvs-kit: $(INTEG_GDS)
+	rm -rf build/lvs_kit && mkdir -p build/lvs_kit
+	cat cells/integ.spice cells/gm.spice | sed -E 's/^x([mrc])/\1/' > build/lvs_kit/integ.cdl
+	$(PYTHON_EXE) $(KLAYOUT_LVS) --layout=$(INTEG_GDS) --netlist=build/lvs_kit/integ.cdl \
+	  --topcell=integ --run_dir=build/lvs_kit > build/lvs_kit/lvs.log 2>&1; \
+	  status=$$?; tail -n 12 build/lvs_kit/lvs.log; exit $$status
+
+# picture for the datasheet, committed in doc/
+layout-png: $(INTEG_GDS)
+	$(PYTHON_EXE) layout/integ_png.py $(INTEG_GDS) doc/integ_layout.png

@@ -1,0 +1,183 @@
+"""CMFB loop of the drawn integrator in its place at X2, at the fo and Q code extremes."""
+
+import importlib.util
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from riofil import bench  # noqa: E402
+
+ROOT = Path.cwd()
+FO_CODES = [0, 63]
+Q_CODES = [0, 63]
+SENSE_NET = re.compile(r"(^|[_.])cm$")
+
+spec = importlib.util.spec_from_file_location("cmfb", Path(__file__).resolve().parent / "cmfb.py")
+cmfb = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cmfb)
+
+
+def fail(message):
+    raise SystemExit(f"integ_cmfb: {message}")
+
+
+# loop break
+
+def sense_devices(lines):
+    """Indices of the CMFB sense devices: NMOS with the gate on the sense net and one end on vdd."""
+    ports = lines[0].split()[2:]
+    found = []
+    for index, line in enumerate(lines[1:], 1):
+        words = line.split()
+        if not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
+            continue
+        drain, gate, source = words[1:4]
+        if SENSE_NET.search(gate.lower()) and "vdd" in (drain.lower(), source.lower()) and "vdd" in ports:
+            found.append(index)
+    return found
+
+
+def broken_netlist(text):
+    """A copy integ_brk of integ with every sense gate on port brk_gate and the sense net on port brk_ret.
+
+    In the extracted netlist integ is flat. In the schematic the sense device
+    sits in gm, so a gm_brk is written and integ_brk passes the break through.
+    """
+    cells = cmfb.subcircuits(text)
+    if "integ" not in cells:
+        fail("the netlist holds no integ")
+    copies = []
+    broken = {}
+    for name in [name for name in cells if name != "integ"] + ["integ"]:
+        lines = cells[name]
+        header = lines[0].split()
+        body = []
+        sense = sense_devices(lines)
+        nets = {lines[index].split()[2] for index in sense}
+        if len(nets) > 1:
+            fail(f"the sense devices of {name} have their gates on {sorted(nets)}")
+        passed = 0
+        for index, line in enumerate(lines[1:], 1):
+            words = line.split()
+            if index in sense:
+                words[2] = "brk_gate"
+            elif words[0].lower().startswith("x"):
+                cell, nodes = cmfb.instance_cell(words)
+                if cell in broken:
+                    params = [word for word in words[1:] if "=" in word]
+                    words = [words[0]] + nodes + ["brk_gate", "brk_ret", broken[cell]] + params
+                    passed += 1
+            body.append(" ".join(words))
+        if sense and passed:
+            fail(f"{name} holds sense devices and a broken cell both")
+        if sense:
+            copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", nets.pop()])] + body
+            broken[name] = name + "_brk"
+        elif passed:
+            copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
+            broken[name] = name + "_brk"
+    if "integ" not in broken:
+        fail("found no CMFB sense device (NMOS, gate on the sense net, one end on vdd) under integ")
+    count = sum(len(sense_devices(lines)) for lines in cells.values())
+    print(f"sense devices broken: {count}")
+    return "\n".join(copies) + "\n"
+
+
+# deck
+
+def surround(defined):
+    """Schematic cells around integ, the biquad with integ's break passed out, and the comparator loads."""
+    cells = ["bias", "fodac", "gm", "gmq", "comp_lp", "comp_bp"]
+    lines = [f".include $ROOT/cells/{cell}.spice" for cell in cells if cell not in defined]
+    biquad = cmfb.subcircuits((ROOT / "cells/biquad.spice").read_text()).get("biquad")
+    if biquad is None:
+        fail("cells/biquad.spice holds no subcircuit biquad")
+    header = biquad[0].split()
+    body, count = [], 0
+    for line in biquad[1:]:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            cell, nodes = cmfb.instance_cell(words)
+            if cell == "integ":
+                if set(nodes[2:4]) != {"x2p", "x2n"}:
+                    fail("integ in the biquad does not drive X2")
+                line = " ".join([words[0]] + nodes + ["brk_gate", "brk_ret", "integ_brk"])
+                count += 1
+        body.append(line)
+    if count != 1:
+        fail(f"the biquad holds {count} integ instances, expected 1")
+    lines += [" ".join(header[:1] + ["biquad_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
+    for cell, wiring in cmfb.COMPARATORS.items():
+        ports = cmfb.subcircuits((ROOT / f"cells/{cell}.spice").read_text())[cell][0].split()[2:]
+        if any(port not in wiring for port in ports):
+            fail(f"{cell} has ports that the bench does not wire")
+        lines.append(" ".join([f"x{cell.replace('_', '')}"] + [wiring[port] for port in ports] + [cell]))
+    return "\n".join(lines)
+
+
+def loop_gain(directory, fo_code, q_code, cells):
+    """Frequency and loop gain of the X2 CM loop, broken at integ's sense gate, the rest of the biquad closed."""
+    name = f"loop_fo{fo_code}_q{q_code}"
+    lines = ["vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
+    for prefix, code in (("fo", fo_code), ("q", q_code)):
+        lines += [f"r{prefix}{bit} {'codehigh' if (code >> bit) & 1 else '0'} {prefix}{bit} 1k" for bit in range(6)]
+    lines += ["xbias ibias vdd 0 bias",
+              "xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdd 0 fodac",
+              "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
+              "rdrivep drivep inp 50", "rdriven driven inn 50",
+              "brefp refpdrv 0 v=v(vcm)+0.063", "brefn refndrv 0 v=v(vcm)-0.063",
+              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
+              "cportp outp 0 100f", "cportn outn 0 100f",
+              cmfb.wire_loads()]
+    frame = "\n".join(lines)
+    body = f"""{cells}
+.include brk.spice
+{frame}
+xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd 0 brk_gate brk_ret biquad_brk
+lbreak brk_ret brk_gate 1g
+cbreak brk_gate inject 1
+vinject inject 0 dc 0 ac 1
+{{GUESS}}
+.control
+set num_threads=1
+op
+{cmfb.OP_CHECK}
+save v(brk_ret) v(brk_gate)
+ac dec 40 1 10g
+let loop = -v(brk_ret) / v(brk_gate)
+wrdata {name}.dat loop
+.endc
+"""
+    cmfb.operating_point(cmfb.run_with_guesses(directory, name, body), name)
+    table = np.loadtxt(directory / f"{name}.dat")
+    if table.ndim != 2 or table.shape[0] < 100:
+        fail(f"{name} wrote no usable loop gain")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def main():
+    directory = Path(bench.environment("SIGNOFF_DIR", "integ_cmfb"))
+    directory.mkdir(parents=True, exist_ok=True)
+    text = Path(bench.environment("SIGNOFF_NETLIST", "integ_cmfb")).read_text()
+    (directory / "brk.spice").write_text(broken_netlist(text))
+    cells = surround(cmfb.subcircuits(text))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    worst = None
+    for fo_code in FO_CODES:
+        for q_code in Q_CODES:
+            frequency, loop = loop_gain(directory, fo_code, q_code, cells)
+            phase_margin, crossover, dc_gain = cmfb.margin(frequency, loop)
+            print(f"case {corner} fo {fo_code} q {q_code}: margin {phase_margin:.1f} deg at {crossover / 1e6:.0f} MHz, "
+                  f"DC loop gain {dc_gain:.2f}", flush=True)
+            worst = phase_margin if worst is None else min(worst, phase_margin)
+    print(f"pm_deg = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    main()
