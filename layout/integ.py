@@ -25,7 +25,8 @@ LABEL = 25
 TRACK = 0.8
 WIRE = 0.2
 GAP = 0.5
-COLUMNS = ["cm", "pg", "vdd", "vss", "outp", "outn", "vcm", "inp", "inn", "cs"]
+COLUMNS = ["outp", "cm", "outn", "pg", "vdd", "vss", "vcm", "inp", "inn", "cs"]
+SPACED = {"pg": 1.2, "vdd": 1.2}
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "vdd", "vss"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -317,10 +318,15 @@ def draw(devices, kit):
     right = well_ring[2] + 0.5
 
     # column of each net beside the rows
-    # The sense net and pg get the first columns, with wider spaces, because their
+    # The sense net runs between the outputs and pg is set apart, because their
     # capacitance sets the CMFB loop's second poles. Above all, cm's capacitance
-    # to ground detunes the bypassed sense divider.
-    column_x = {net: right + 1.5 + TRACK * k + 1.2 * min(k, 2) for k, net in enumerate(COLUMNS)}
+    # to ground detunes the bypassed sense divider, while its coupling to both
+    # outputs only adds to the sense capacitors.
+    column_x, x = {}, right + 1.5
+    for net in COLUMNS:
+        x += SPACED.get(net, 0.0)
+        column_x[net] = x
+        x += TRACK
     channel_right = column_x[COLUMNS[-1]] + 1.0
 
     # Sense capacitors above the CMFB ring, each bottom plate's via stack landing
