@@ -200,8 +200,9 @@ def mos_row(drawing, units, right, y, above, below, p_type=False):
         poly_bottom = min(box[0][1] for box in poly)
         strip_top = max(box[1][1] for box in metal)
 
-        # source and drain up to their tracks
-        for box, net in ((metal[0], source), (metal[-1], drain)):
+        # source and drain up to their tracks; a diode's drain stays on its gate
+        diode = drain == gate != source
+        for box, net in ((metal[0], source), (metal[-1], drain))[:1 if diode else 2]:
             centre = (box[0][0] + box[1][0]) / 2
             drawing.box(METAL[1], centre - 0.08, box[0][1], centre + 0.08, tracks[net])
             drawing.via(1, centre, tracks[net])
@@ -214,13 +215,16 @@ def mos_row(drawing, units, right, y, above, below, p_type=False):
         drawing.box(CONT, centre - 0.08, contact_top - 0.16, centre + 0.08, contact_top)
         drawing.box(METAL[1], centre - 0.13, contact_top - 0.21, centre + 0.13, contact_top + 0.05)
 
-        # A dummy's gate is tied to its own source, so that no gate track of a
-        # supply runs beside the gate tracks of the CMFB.
-        if drain == gate == source:
-            source_x = (metal[0][0][0] + metal[0][1][0]) / 2
-            drawing.box(METAL[1], source_x - 0.08, contact_top - 0.21, centre, contact_top + 0.05)
-            drawing.box(METAL[1], source_x - 0.08, contact_top - 0.21, source_x + 0.08, metal[0][0][1] + 0.1)
-        else:
+        # A dummy's gate is tied to its own source and a diode's to its drain, so
+        # that no supply's gate track runs beside the CMFB's and pg needs one track.
+        dummy = drain == gate == source
+        if dummy or diode:
+            tied = metal[-1] if diode else metal[0]
+            tied_x = (tied[0][0] + tied[1][0]) / 2
+            drawing.box(METAL[1], min(tied_x - 0.08, centre), contact_top - 0.21, max(tied_x + 0.08, centre),
+                        contact_top + 0.05)
+            drawing.box(METAL[1], tied_x - 0.08, contact_top - 0.21, tied_x + 0.08, tied[0][1] + 0.1)
+        if not dummy:
             drawing.box(METAL[1], centre - 0.1, contact_top - 0.21, centre + 0.1, tracks[("gate", gate)])
             drawing.via(1, centre, tracks[("gate", gate)])
             spans.setdefault(("gate", gate), []).append(centre)
@@ -276,9 +280,9 @@ def draw(devices, kit):
         pair += [a[2 * k], b[2 * k], b[2 * k + 1], a[2 * k + 1]]
     pair += [dummy("xmin", "vss")]
 
-    # CMFB pair ABBA with the tail, bleeders, loads around the CMFB diode
+    # CMFB pair ABBA with the sense units inside, the tail, bleeders, loads around the CMFB diode
     sense, reference = units("xms"), units("xmref")
-    cmfb = [*units("xmt"), dummy("xms", "vss"), sense[0], reference[0], reference[1], sense[1], dummy("xms", "vss")]
+    cmfb = [*units("xmt"), dummy("xms", "vss"), reference[0], sense[0], sense[1], reference[1], dummy("xms", "vss")]
     bleeders = [*units("xmbp"), *units("xmbn")]
     loads = [dummy("xmln", "vdd"), units("xmln")[0], units("xmd")[0], units("xmlp")[0], dummy("xmln", "vdd")]
 
@@ -301,7 +305,7 @@ def draw(devices, kit):
     # PMOS in their well
     pmos_below = ["pg"]
     y = ring[3] + 2.5 + 0.9 + TRACK * len(pmos_below)
-    start, low, high = mos_row(drawing, loads, core, y, ["pg", "outn", "outp", "vdd"], pmos_below, p_type=True)
+    start, low, high = mos_row(drawing, loads, core, y, ["outn", "outp", "vdd"], pmos_below, p_type=True)
     well_ring = (start - 1.2, low - 1.0, core + 1.2, high + 1.0)
     tap_ring(drawing, *well_ring, False)
     drawing.box(NWELL, well_ring[0] - 0.5, well_ring[1] - 0.5, well_ring[2] + 0.5, well_ring[3] + 0.5)
