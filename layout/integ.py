@@ -1,6 +1,7 @@
 """Layout of integ: gm, its two integrating capacitors and the bleeders, sized from the netlists."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -99,6 +100,8 @@ def pcell_requests(devices):
     requests, names = [], {}
     for name, device in devices.items():
         sizes, model = device["sizes"], device["model"]
+        if sizes.get("m", "1") != "1":
+            fail(f"{name}: m={sizes['m']} has no drawing; draw separate instances or fingers")
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             units = int(sizes.get("ng", "1")) * UNITS.get(name, 1)
             width = micrometres(sizes["w"]) / units
@@ -153,10 +156,6 @@ class Drawing:
             wide, high = (1.64, 1.64) if metal == 6 else (0.62, 0.62) if level == 5 else (0.29, 0.5)
             self.box(METAL[metal], x - wide / 2, y - high / 2, x + wide / 2, y + high / 2)
 
-    def stack(self, low, high, x, y):
-        for level in range(low, high):
-            self.via(level, x, y)
-
     def place(self, cell, x, y, rotation=0):
         reference = gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation)
         self.top.add(reference)
@@ -169,8 +168,8 @@ def boxes(reference, layer):
 
 
 def activ_width(cell):
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])]
-    return max(box[1][0] for box in boxes) - min(box[0][0] for box in boxes)
+    found = [polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])]
+    return max(box[1][0] for box in found) - min(box[0][0] for box in found)
 
 
 def row_width(units):
@@ -198,7 +197,6 @@ def mos_row(drawing, units, right, y, above, below, p_type=False):
         poly = boxes(reference, GATPOLY)
         activ_bottom = min(box[0][1] for box in activ)
         poly_bottom = min(box[0][1] for box in poly)
-        strip_top = max(box[1][1] for box in metal)
 
         # source and drain up to their tracks; a diode's drain stays on its gate
         diode = drain == gate != source
@@ -262,7 +260,7 @@ def tap_ring(drawing, x0, y0, x1, y1, p_type):
 def draw(devices, kit):
     drawing = Drawing()
 
-    def units(name, gate=None):
+    def units(name):
         cell, count = kit[name]
         drain, gate_net, source = devices[name]["nodes"][:3]
         return [(cell, drain, gate_net, source)] * count
@@ -321,8 +319,7 @@ def draw(devices, kit):
     drawing.ends["vss"].append((cmfb_ring[2] - 0.25, cmfb_ring[1] + 0.25, 1))
     right = well_ring[2] + 0.5
 
-    # column of each net beside the rows
-    # The sense net runs between the outputs and pg is set apart, because their
+    # One column for each net beside the rows. The sense net runs between the outputs and pg is set apart, because their
     # capacitance sets the CMFB loop's second poles. Above all, cm's capacitance
     # to ground detunes the bypassed sense divider, while its coupling to both
     # outputs only adds to the sense capacitors.
@@ -347,7 +344,7 @@ def draw(devices, kit):
     for name, offset in (("xrsp", 0.0), ("xrsn", 2.4)):
         cell, _ = kit[name]
         out, sense_node = devices[name]["nodes"][:2]
-        placed = drawing.place(cell, right - body, y + offset, rotation=-1.5707963267948966)
+        placed = drawing.place(cell, right - body, y + offset, rotation=-math.pi / 2)
         pads = boxes(placed, METAL[1])
         left, right_pad = pads[0], pads[-1]
         for pad, net, lift in ((left, out, 0.8), (right_pad, sense_node, 0.0)):
