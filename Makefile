@@ -5,11 +5,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/riofil.toml
 STIM := build/stim/prbs7.inc
 
-.PHONY: all build stim sizing test signoff check loop study pending clean
+.PHONY: all build stim sizing test signoff check loop study crossings pending clean
 
 all: build
 
-build: stim rtl
+build: stim rtl layout
 
 stim: $(STIM)
 
@@ -17,6 +17,7 @@ $(STIM): riofil/prbs.py
 	$(PYTHON) -m riofil.prbs $@ --bits 1500
 
 include rtl/build.mk
+include layout/layout.mk
 
 # gm/ID tables, then the sizes that the cells carry
 sizing:
@@ -34,6 +35,10 @@ study:
 	@mkdir -p build/study
 	{ echo "Behavioural study of the park rule (model), written by 'python3 model/study.py --rtl' (make study)."; \
 	  echo; $(PYTHON) model/study.py --rtl --folder build/study; } > doc/park_study.txt
+
+# the specification's crossings of its ranges, outside CI
+crossings: build
+	$(SIGNOFF) run crossings/crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q

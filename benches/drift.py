@@ -1,6 +1,7 @@
 """Drift bench: park at one end of the supply and temperature range, then run parked at the other."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -38,7 +39,7 @@ def conditions(end):
 
 def parked_run(directory, name, end, fo_code, q_code):
     """Delay over one PRBS-7 period with the codes loaded as parked, and whether they resumed."""
-    body = (conditions(end) + inline(ROOT / "benches/loop_core.inc", ROOT)
+    body = (conditions(end) + ".param start_lsb=0\n" + inline(ROOT / "benches/loop_core.inc", ROOT)
             + f"\n.param hold_park=1 hold_fo={fo_code} hold_q={q_code}\n"
             + PARKED_CONTROL.replace("{name}", name))
     bench.run_deck("drift", directory, name, body, ROOT)
@@ -60,12 +61,18 @@ def parked_run(directory, name, end, fo_code, q_code):
     return delay, resumed is not None, repark
 
 
+def sweep(directory, start, end):
+    fo_code, q_code = acquire("drift", directory, ROOT, f"park_{start}", conditions(start))
+    return (fo_code, q_code, *parked_run(directory, f"parked_{end}", end, fo_code, q_code))
+
+
 def main():
     directory = Path(bench.environment("SIGNOFF_DIR", "drift"))
+    # both directions at once, one ngspice each, to keep the bench's wall time near a loop run's
+    with ThreadPoolExecutor(max_workers=len(SWEEPS)) as pool:
+        results = list(pool.map(lambda ends: sweep(directory, *ends), SWEEPS))
     delays = []
-    for start, end in SWEEPS:
-        fo_code, q_code = acquire("drift", directory, ROOT, f"park_{start}", conditions(start))
-        delay, resumed, repark = parked_run(directory, f"parked_{end}", end, fo_code, q_code)
+    for (start, end), (fo_code, q_code, delay, resumed, repark) in zip(SWEEPS, results):
         print(f"{start}_to_{end}_fo_code = {fo_code}")
         print(f"{start}_to_{end}_q_code = {q_code}")
         print(f"{start}_to_{end}_delay_ps = {delay:.4g}")

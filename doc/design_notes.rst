@@ -271,3 +271,44 @@ The loop deck stopped when done rose past 0.5 V, below the measurement's
 threshold of vddd/2, so a run could end with done at 0.52 V and the
 measurement saw no rising edge ("the run ended before the bench wrapper
 raised done"). The deck now stops at 1.0 V.
+
+Solver settings gave no cheaper loop run
+----------------------------------------
+
+A loop run at tt spends about 140 of its 190 accepted points per bit within
+1.5 ns after the two strobe edges, where the comparators evaluate and
+reset, and about 2.5 points per 0.5 ns elsewhere (hand runs of the loop
+deck at tt, nominal, one thread each, four runs sharing the machine). Four
+settings were tried against the deck as it stands (gear, reltol 1e-3, 200 ps
+step, 370 s of CPU and 41,335 points to the end of the delay window):
+
+* A 1 ns step gave 166 points per bit and 378 s, and the loop parked at
+  codes 36/36 instead of 33/33 (delay -5.7 ps against +0.7 ps).
+* A 1 ns step with vntol 20 uV gave 166 points per bit, 342 s, codes 35/35
+  and +15.4 ps.
+* KLU in place of the sparse solver gave 41,346 points and 385 s.
+* xtrtol 7, which lifts ngspice's forced trtol of 1 for XSPICE devices,
+  ended both runs silently at 0.79 us and 1.69 us, before the logic
+  finished.
+
+None is used. The loop deck keeps its settings, and the cost is held by the
+run count and the bits per run.
+
+The ss_cold, seed 2 time-step stop did not recur by hand
+---------------------------------------------------------
+
+A hand run of the committed loop deck at ss_cold with the mismatch models
+and seed 2, in signoff's own order of the cells, ran through 1.12 us and
+on to 1.47 us with no time-step failure. The stop seen in CI is therefore
+not reproduced, and the runs of the loop bench in CI are what show whether
+it is gone with the present circuit.
+
+A parked pair of codes drifts most at the ss process
+----------------------------------------------------
+
+The bare biquad's fo at codes 32/32 moves between 1.08 V, -40 C and
+1.32 V, 125 C by +0.8% at tt, +3.1% at ss with wcs passives and -0.7% at ff
+with bcs passives (hand AC runs of the frozen-code deck of the settled
+bench, schematic). At about 35 ps per 1% of fo the ss process moves the
+delay of a parked pair by about 110 ps, so the drift bench runs there, with
+the two mismatch seeds of delay_corners.
