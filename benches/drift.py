@@ -18,7 +18,7 @@ SWEEPS = [("low", "high"), ("high", "low")]
 
 PARKED_CONTROL = """
 .option method=gear reltol=1e-3
-.tran 200p 4.02u
+.tran 200p 5u
 .control
 set num_threads=1
 save v(outp) v(outn) v(strobe) v(data) v(vddd) v(window) v(done) v(resumed) v(fopark) v(qpark)
@@ -38,7 +38,7 @@ def conditions(end):
 
 
 def parked_run(directory, name, end, fo_code, q_code):
-    """Delay over one PRBS-7 period with the codes loaded as parked, and whether they resumed."""
+    """Delay over one PRBS-7 period with the codes held parked, then whether they resume and re-park."""
     body = (conditions(end) + ".param start_lsb=0\n" + inline(ROOT / "benches/loop_core.inc", ROOT)
             + f"\n.param hold_park=1 hold_fo={fo_code} hold_q={q_code}\n"
             + PARKED_CONTROL.replace("{name}", name))

@@ -4,16 +4,17 @@
 // It acquires from reset and records the first codes at which both searches park. With a
 // zero start offset it then marks one PRBS-7 period for the delay measurement, otherwise it
 // presets both codes to the recorded codes plus the offset and waits for both to park again.
-// With hold_park set it skips the acquisition, loads the given codes as parked, marks one
-// period, and if a code left its park in that period, waits for both to park again.
+// With hold_park set it skips the acquisition and holds the given codes, parked, through
+// the wait and one marked period. It then lets the logic run for up to 64 bits
+// and, if a code leaves its park, waits for both to park again.
 module loop_bench (
     input  wire [23:0] din,
     output wire [19:0] dout
 );
 
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
-                         RESETTLE = 3'd4, DONE = 3'd5;
-  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127;
+                         RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6;
+  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64;
 
   wire              strobe = din[0];
   wire              rst_n = din[1];
@@ -67,15 +68,14 @@ module loop_bench (
       preset_fo <= 6'd0;
       preset_q <= 6'd0;
     end else begin
-      preset <= 1'b0;
-      preset_park <= 1'b0;
+      // a held pair is loaded again every period, so no decision moves it
+      preset <= hold_park && (phase == ACQUIRE || phase == WAIT || phase == WINDOW);
+      preset_park <= hold_park;
       case (phase)
         ACQUIRE:
           if (hold_park) begin
             preset_fo <= hold_fo;
             preset_q <= hold_q;
-            preset <= 1'b1;
-            preset_park <= 1'b1;
             settled <= 1'b1;
             settled_fo <= hold_fo;
             settled_q <= hold_q;
@@ -104,12 +104,12 @@ module loop_bench (
           end else begin
             count <= count + 8'd1;
           end
-        WINDOW: begin
-          if (!(fo_parked && q_parked)) resumed <= 1'b1;
+        WINDOW:
           if (count == PERIOD_BITS) begin
             window <= 1'b0;
-            if (resumed && !(fo_parked && q_parked)) begin
-              phase <= RESETTLE;
+            count <= 8'd1;
+            if (hold_park) begin
+              phase <= WATCH;
             end else begin
               done <= 1'b1;
               phase <= DONE;
@@ -117,7 +117,16 @@ module loop_bench (
           end else begin
             count <= count + 8'd1;
           end
-        end
+        WATCH:
+          if (!(fo_parked && q_parked)) begin
+            resumed <= 1'b1;
+            phase <= RESETTLE;
+          end else if (count == WATCH_BITS) begin
+            done <= 1'b1;
+            phase <= DONE;
+          end else begin
+            count <= count + 8'd1;
+          end
         PRESET: begin
           restarted <= 1'b1;
           phase <= RESETTLE;
