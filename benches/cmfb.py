@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from riofil import bench  # noqa: E402
 
 ROOT = Path.cwd()
-SENSE_DEVICE = "xms"
+SENSE_NET = re.compile(r"(^|[_.])cm$")
 PEAK_SWING = 0.075
 CODES = [(0, 0), (0, 63), (63, 0), (63, 63)]
 NODES = {"x1": ("x1p", "x1n"), "x2": ("x2p", "x2n"), "out": ("outp", "outn")}
@@ -60,59 +61,78 @@ def instance_cell(words):
     return plain[-1].lower(), plain[:-1]
 
 
-def broken_cell(lines, suffix):
-    """Copy of a cell with its sense gate moved to a new port brk_gate and its sense node made a port."""
-    header = lines[0].split()
-    body = []
-    sense_node = None
-    for line in lines[1:]:
+def sense_devices(lines):
+    """Indices of the CMFB sense devices: NMOS with the gate on the sense net and one end on vdd.
+
+    They are found by their connections, not their names, because the
+    extracted netlist of a drawn cell is flat and renumbered.
+    """
+    ports = lines[0].split()[2:]
+    found = []
+    for index, line in enumerate(lines[1:], 1):
         words = line.split()
-        if words[0].lower() == SENSE_DEVICE:
-            sense_node = words[2]
-            words[2] = "brk_gate"
-            line = " ".join(words)
-        body.append(line)
-    if sense_node is None:
-        return None
-    if not any(sense_node in line.split()[1:] for line in body if line.split()[0].lower() != ".ends"):
-        fail(f"sense node {sense_node} of {header[1]} drives nothing but {SENSE_DEVICE}")
-    header = [header[0], header[1] + suffix] + header[2:] + ["brk_gate", sense_node]
-    return [" ".join(header)] + body
+        if not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
+            continue
+        drain, gate, source = words[1:4]
+        if SENSE_NET.search(gate.lower()) and "vdd" in (drain.lower(), source.lower()) and "vdd" in ports:
+            found.append(index)
+    return found
+
+
+def broken_cells(text):
+    """Copies NAME_brk of the cells with a CMFB sense device, and of the cells that hold one.
+
+    A copy has two more ports: brk_gate, which takes every sense gate, and the
+    sense net. In the schematic the sense device of integ sits in its gm, so
+    integ_brk passes gm_brk's ports through; the drawn integ is flat and
+    holds its sense devices itself.
+    """
+    cells = subcircuits(text)
+    copies, broken, done = [], {}, set()
+    # children first, so a parent passes on the break of every cell it holds
+    while len(done) < len(cells):
+        ready = [name for name, lines in cells.items() if name not in done and all(
+            instance_cell(line.split())[0] in done or instance_cell(line.split())[0] not in cells
+            for line in lines[1:] if line.split()[0].lower().startswith("x"))]
+        if not ready:
+            fail("the netlist's cells hold each other in a cycle")
+        for name in ready:
+            done.add(name)
+            lines = cells[name]
+            header = lines[0].split()
+            sense = sense_devices(lines)
+            nets = {lines[index].split()[2] for index in sense}
+            if len(nets) > 1:
+                fail(f"the sense devices of {name} have their gates on {sorted(nets)}")
+            body, passed = [], 0
+            for index, line in enumerate(lines[1:], 1):
+                words = line.split()
+                if index in sense:
+                    words[2] = "brk_gate"
+                elif words[0].lower().startswith("x"):
+                    cell, nodes = instance_cell(words)
+                    if cell in broken:
+                        params = [word for word in words[1:] if "=" in word]
+                        words = [words[0]] + nodes + ["brk_gate", "brk_ret", broken[cell]] + params
+                        passed += 1
+                body.append(" ".join(words))
+            if sense and passed:
+                fail(f"{name} holds sense devices and a broken cell both")
+            if sense:
+                copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", nets.pop()])] + body
+                broken[name] = name + "_brk"
+            elif passed:
+                copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
+                broken[name] = name + "_brk"
+    return copies, broken
 
 
 def broken_netlist(netlist_text, biquad_text):
     """Cells with the sense gate broken, and one biquad per node with that node's instances broken."""
-    cells = subcircuits(netlist_text)
+    lines, broken = broken_cells(netlist_text)
     for name in ("gm", "gmq", "integ"):
-        if name not in cells:
-            fail(f"cell {name} is not in the netlist")
-    lines = []
-    broken = set()
-    for name in ("gm", "gmq"):
-        copy = broken_cell(cells[name], "_brk")
-        if copy is None:
-            fail(f"no device {SENSE_DEVICE} in cell {name}")
-        lines += copy
-        broken.add(name)
-
-    # integ carries the CMFB of its gm, so its break is passed through to the gm inside
-    integ = cells["integ"]
-    header = integ[0].split()
-    body = []
-    passed = 0
-    for line in integ[1:]:
-        words = line.split()
-        if words[0].lower().startswith("x"):
-            cell, nodes = instance_cell(words)
-            if cell in broken:
-                params = [word for word in words[1:] if "=" in word]
-                line = " ".join([words[0]] + nodes + ["brk_gate", "brk_ret", cell + "_brk"] + params)
-                passed += 1
-        body.append(line)
-    if passed != 1:
-        fail(f"integ holds {passed} transconductors with a {SENSE_DEVICE} sense device, expected 1")
-    lines += [" ".join([header[0], "integ_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
-    broken.add("integ")
+        if name not in broken:
+            fail(f"no CMFB sense device (NMOS, gate on the sense net, one end on vdd) in or under {name}")
 
     biquad = subcircuits(biquad_text).get("biquad")
     if biquad is None:
@@ -128,7 +148,7 @@ def broken_netlist(netlist_text, biquad_text):
                 if cell in broken and {positive, negative} == set(nodes[2:4]):
                     params = [word for word in words[1:] if "=" in word]
                     line = " ".join([words[0]] + nodes + ["brk_gate", f"brk_ret{count}",
-                                                          cell + "_brk"] + params)
+                                                          broken[cell]] + params)
                     count += 1
             body.append(line)
         if count == 0:

@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,7 +14,6 @@ from riofil import bench  # noqa: E402
 ROOT = Path.cwd()
 FO_CODES = [0, 63]
 Q_CODES = [0, 63]
-SENSE_NET = re.compile(r"(^|[_.])cm$")
 
 spec = importlib.util.spec_from_file_location("cmfb", Path(__file__).resolve().parent / "cmfb.py")
 cmfb = importlib.util.module_from_spec(spec)
@@ -28,62 +26,12 @@ def fail(message):
 
 # loop break
 
-def sense_devices(lines):
-    """Indices of the CMFB sense devices: NMOS with the gate on the sense net and one end on vdd."""
-    ports = lines[0].split()[2:]
-    found = []
-    for index, line in enumerate(lines[1:], 1):
-        words = line.split()
-        if not words[0].lower().startswith("x") or "sg13_lv_nmos" not in line.lower():
-            continue
-        drain, gate, source = words[1:4]
-        if SENSE_NET.search(gate.lower()) and "vdd" in (drain.lower(), source.lower()) and "vdd" in ports:
-            found.append(index)
-    return found
-
-
 def broken_netlist(text):
-    """A copy integ_brk of integ with every sense gate on port brk_gate and the sense net on port brk_ret.
-
-    In the extracted netlist integ is flat. In the schematic the sense device
-    sits in gm, so a gm_brk is written and integ_brk passes the break through.
-    """
-    cells = cmfb.subcircuits(text)
-    if "integ" not in cells:
-        fail("the netlist holds no integ")
-    copies = []
-    broken = {}
-    for name in [name for name in cells if name != "integ"] + ["integ"]:
-        lines = cells[name]
-        header = lines[0].split()
-        body = []
-        sense = sense_devices(lines)
-        nets = {lines[index].split()[2] for index in sense}
-        if len(nets) > 1:
-            fail(f"the sense devices of {name} have their gates on {sorted(nets)}")
-        passed = 0
-        for index, line in enumerate(lines[1:], 1):
-            words = line.split()
-            if index in sense:
-                words[2] = "brk_gate"
-            elif words[0].lower().startswith("x"):
-                cell, nodes = cmfb.instance_cell(words)
-                if cell in broken:
-                    params = [word for word in words[1:] if "=" in word]
-                    words = [words[0]] + nodes + ["brk_gate", "brk_ret", broken[cell]] + params
-                    passed += 1
-            body.append(" ".join(words))
-        if sense and passed:
-            fail(f"{name} holds sense devices and a broken cell both")
-        if sense:
-            copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", nets.pop()])] + body
-            broken[name] = name + "_brk"
-        elif passed:
-            copies += [" ".join(header[:1] + [name + "_brk"] + header[2:] + ["brk_gate", "brk_ret"])] + body
-            broken[name] = name + "_brk"
+    """integ_brk, with every sense gate on port brk_gate and the sense net on port brk_ret."""
+    copies, broken = cmfb.broken_cells(text)
     if "integ" not in broken:
         fail("found no CMFB sense device (NMOS, gate on the sense net, one end on vdd) under integ")
-    count = sum(len(sense_devices(lines)) for lines in cells.values())
+    count = sum(len(cmfb.sense_devices(lines)) for lines in cmfb.subcircuits(text).values())
     print(f"sense devices broken: {count}")
     return "\n".join(copies) + "\n"
 
