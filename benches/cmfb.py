@@ -276,6 +276,11 @@ def margin(frequency, loop):
     and the loop is stable when T encircles -1 once counterclockwise, that is
     when |T(0)| > 1 and the phase rises from -180. The margin is then read
     against -180 as usual.
+
+    The output node's diode load holds its CM by itself, and there the loop
+    gain can stay below 1 at every frequency. Such a loop has no crossover,
+    so it gets the margin that a crossover at its closest approach to -1
+    would have, 2 asin(|1 + T|/2), with no crossover frequency.
     """
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
@@ -283,6 +288,9 @@ def margin(frequency, loop):
     phase -= 360 * round((phase[0] - reference) / 360)
     if abs(phase[0] - reference) > 45:
         fail(f"loop gain starts at {phase[0]:.0f} deg, neither 0 nor -180")
+    if reference == 0.0 and magnitude.max() < 1:
+        closest = float(np.min(np.abs(1 + loop)))
+        return math.degrees(2 * math.asin(min(closest, 2.0) / 2)), None, float(magnitude[0])
     if magnitude[0] <= 1:
         fail(f"loop gain at DC is {magnitude[0]:.2f}, no crossover to measure")
     above = np.nonzero(magnitude > 1)[0][-1]
@@ -296,7 +304,7 @@ def margin(frequency, loop):
 
 
 def headroom(directory):
-    """Least Vsd - Vdsat of the PMOS loads (less the peak swing) and of the DAC sources, codes (63, 63)."""
+    """Least Vsd - Vdsat of the PMOS loads and output sources (less the peak swing) and of the DAC sources, codes (63, 63)."""
     netlist = Path(bench.environment("SIGNOFF_NETLIST", "cmfb")).read_text()
     cells = subcircuits(netlist)
     biquad = subcircuits((ROOT / "cells/biquad.spice").read_text())["biquad"]
@@ -306,7 +314,7 @@ def headroom(directory):
         if not words[0].lower().startswith("x"):
             continue
         cell, _ = instance_cell(words)
-        paths = {"gm": [""], "gmq": [""], "integ": []}.get(cell)
+        paths = {"gm": [""], "gmq": [""], "integ": [], "diodeload": [""]}.get(cell)
         if paths is None:
             continue
         if cell == "integ":
@@ -375,8 +383,9 @@ def main():
         for node in NODES:
             frequency, loop = loop_gain(directory, node, fo_code, q_code)
             phase_margin, crossover, dc_gain = margin(frequency, loop)
+            where = "no crossover" if crossover is None else f"at {crossover / 1e6:.0f} MHz"
             print(f"case {corner} fo {fo_code} q {q_code} node {node}: margin {phase_margin:.1f} deg "
-                  f"at {crossover / 1e6:.0f} MHz, DC loop gain {dc_gain:.2f}", flush=True)
+                  f"{where}, DC loop gain {dc_gain:.2f}, peak {np.abs(loop).max():.2f}", flush=True)
             if worst is None or phase_margin < worst:
                 worst = phase_margin
     print(f"pm_deg = {worst:.2f}")

@@ -18,9 +18,9 @@ xgm21 x2p x2n x1n x1p vcm vdd vss gm
 * Gm12 with C2, X1 to X2
 xgm12 x1p x1n x2p x2n vcm vdd vss integ
 
-* Gmo into its load, about 2/gm differential
+* Gmo into its diode load
 xgmo x2p x2n outp outn vcm vdd vss gm
-xro outp outn vss rppd w=1u l=18u
+xload outp outn x2p x2n vcm vdd vss diodeload
 
 * wire loads, estimates until layout
 cwx1p x1p vss 30f
