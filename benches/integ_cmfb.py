@@ -40,7 +40,7 @@ def broken_netlist(text):
 
 def surround(defined):
     """Schematic cells around integ, the biquad with integ's break passed out, and the comparator loads."""
-    cells = ["bias", "fodac", "gm", "gmq", "comp_lp", "comp_bp"]
+    cells = ["bias", "fodac", "gm", "gmq", "diodeload", "comp_lp", "comp_bp"]
     lines = [f".include $ROOT/cells/{cell}.spice" for cell in cells if cell not in defined]
     biquad = cmfb.subcircuits((ROOT / "cells/biquad.spice").read_text()).get("biquad")
     if biquad is None:
@@ -78,7 +78,7 @@ def loop_gain(directory, fo_code, q_code, cells):
               "xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdd 0 fodac",
               "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "brefp refpdrv 0 v=v(vcm)+0.063", "brefn refndrv 0 v=v(vcm)-0.063",
+              "brefp refpdrv 0 v=v(vcm)+0.0636", "brefn refndrv 0 v=v(vcm)-0.0636",
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "cportp outp 0 100f", "cportn outn 0 100f",
               cmfb.wire_loads()]
