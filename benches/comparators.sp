@@ -10,7 +10,7 @@ Riofil comparators: offset, reference error, lag and clock to output
 .include $ROOT/cells/comp_bp.spice
 
 .param vdd=1.2 vddd=1.2
-.param vref=0.126
+.param vref=0.1272
 
 * timing
 * Strobe edge k is at tstart + k*tper at the source. Four phases of ncyc cycles

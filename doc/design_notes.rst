@@ -312,3 +312,130 @@ with bcs passives (hand AC runs of the frozen-code deck of the settled
 bench, schematic). At about 35 ps per 1% of fo the ss process moves the
 delay of a parked pair by about 110 ps, so the drift bench runs there, with
 the two mismatch seeds of delay_corners.
+
+Output stage gain of 0.71 at ff_cold made HD3 -33.2 dBc
+--------------------------------------------------------
+
+Gmo drove a fixed rppd load while its gm followed the fo code, so the output
+stage's gain was 0.81 at tt and 0.71 at ff_cold at the settled codes, and Gmi
+took about 420 mVppd for 300 mVppd at the output. The load is now the cell
+diodeload: one diode per side of three fingers of gm's input device at its
+current density, fed by PMOS sources whose mirror copies Gmo's input devices
+less a replica, so the sources deliver the even-order current that Gmo and
+the diodes draw and the output common mode stays still at full swing. The
+stage's gain is 1.0 to 1.31 over codes and corners (hand stage deck of Gmo
+with its load, bias and fodac, 136 fF per side, schematic), and the settled
+bench gives -44.6 dBc at tt and -36.4 dBc at ff_cold (``signoff sim ...
+settled``, schematic integrator). Three versions failed on the way:
+
+* Sources fed only from senses on outp and outn let the output common mode
+  move 22 mVpp at 20 MHz, because nothing took Gmo's even-order current, and
+  the stage gave -30.4 dBc at tt.
+* One output sense with three input copies left 3.3 mVpp of common mode at
+  ff_cold and -41.7 dBc for the stage (-34.1 dBc for the biquad at codes
+  14/26).
+* The copies' drains sit at the mirror gate (0.78 V at ff_cold against 0.38 V
+  for Gmo's input devices) and carry about 24% more current, so the output
+  common mode sits 6 to 11 mV high at ff_cold and 15 to 37 mV low at the slow
+  corners at high codes. A cascode has no room at 1.08 V, so this is what
+  spreads the gain from 1.0 to 1.31.
+
+The diodes hold the output common mode by themselves, so Gmo's CMFB loop
+gain fell to 0.94 to 1.27 and at some codes never crosses unity. The cmfb
+bench gives such a loop (gain below 1 at every frequency, positive at DC)
+the margin that a crossover at its closest approach to -1 would have,
+2 asin(abs(1 + T)/2), which is stricter than a phase margin. VREF went from
+126 to 127.2 mV (0.848 of the output amplitude), because with the new
+output pole 126 mV settled Q at 0.687 and 128.4 mV at 0.712.
+
+The integrator's CMFB bench read 30 degrees high alone
+------------------------------------------------------
+
+The first bench of the drawn integrator drove integ alone with its inputs
+held at vcm and read 85.5 degrees at tt (schematic), against 54.3 from the
+cmfb bench at X2. It left out the common-mode path from X2 through Gm21, X1
+and Gm12 back to X2, which makes X2's DC loop gain negative (-2.9 to -14.9).
+The bench now places the integrator at X2 of the schematic biquad with its
+real bias, DAC and comparator loads, and gives the cmfb bench's X2 figures
+exactly at tt and ff_cold.
+
+The drawn integrator first had 46 degrees of CMFB margin
+--------------------------------------------------------
+
+The first DRC-clean layout gave 46.2 degrees at tt on its extraction against
+54.3 on the schematic, with 19.8 fF of wiring on pg, 16.7 fF on cm and
+10.2 fF on cs. Removing each in a hand deck showed pg and cs costing most.
+Right-aligned rows with the inner nets on the first columns, the CMFB pair
+in its own ring beside the PMOS well, sense-capacitor vias landing on the cm
+column, 0.2 um tracks, the cm column between the two output columns and the
+CMFB diode tied locally brought it to 51.65 degrees at tt and 50.9 at
+ff_cold (``signoff run signoff/integ.toml``). The first DRC runs also failed
+on pSD spacing between PMOS devices, via pads on a short PMOS, the tap ring
+too close to the outer tracks and Metal3 notches, each fixed in the script.
+With the diode load on X2 the extracted margin at ff_cold is 51.2 degrees
+(``signoff sim signoff/integ.toml integ_cmfb --corner ff_cold``).
+
+A sampled comparator front end met lag and speed but cost too much to simulate
+------------------------------------------------------------------------------
+
+Both comparators were redrawn with 10 fF bottom-plate sampling capacitors
+whose top plates reset to a bias through switches opened by the clock, wide
+transmission-gate input switches with their PMOS wells on the input, an NMOS
+preamp with its offset stored on coupling capacitors, an NMOS StrongARM
+fired on an internal RC-delayed phase, and VREF switched onto comp_bp's
+bottom plates. The comparators bench (schematic, seeds 1 and 2) gave:
+
+=========  ==========  ==========  ==============  =========  =========
+corner     lag lp ps   lag bp ps   1 mV c2q ns     kick lp    kick bp
+                                   lp / bp         mV         mV
+=========  ==========  ==========  ==============  =========  =========
+tt         53 to 54    42 to 43    1.72 / 1.78     8.9 to     10.3 to
+                                                   9.3        11.1
+ss_hot     53 to 56    39.5 to 40  2.42 / 2.45     21 to 23   9.8 to
+                                                              10.6
+ss_cold    -50 to -31  -28 to -18  3.13 / 3.15     5.6 (2 ns  2.7 to
+                                                   window)    3.3
+ff_cold    44 to 47    39 to 40    1.22 / 1.25     10.0 to    10.3 to
+                                                   10.3       11.1
+=========  ==========  ==========  ==============  =========  =========
+
+The alternating +-1 mV samples flipped every time at every corner, so the
+decision timing held. The kick stayed two to four times over 5 mV, from the
+channel charge of the wide input switches, the two seeds spread the offsets
+by 4 to 11 mV, the comparators drew 145 uA against 70 uA, and at ss_cold the
+RC phase reconnected the plates about 2.5 ns after the falling edge. Each
+comparators bench sample took 160 to 210 s of CPU against 50 s, and a
+closed-loop run at ss_hot did not finish within the bench's 30-minute limit,
+which the 17 loop runs of sign-off cannot afford. The design stays out of
+the cells, and comp_lp and comp_bp are the first cut's. Its own failures on
+the way were a preamp that recovered with 2.7 ns and kept 1.8 mV of the last
+decision, 2 um switches that left the plates 35 mV behind X1 at ss_cold
+(an 8 um gate measures 17 kOhm at 0.55 V there, 5.2 kOhm with its well on
+the input), full-size switch dummies that kicked 16.7 mV at tt, and the
+input-switch gates driven from the clock edge itself, which moved the plates
+4 to 7 mV at the sampling instant.
+
+Drift budget of a parked fo code
+--------------------------------
+
+A parked pair resumes only after two agreeing decisions in every one of the
+four classes, so while supply and temperature drift the delay can move by
+the pattern split, the offset term, the lag and half an fo step before
+anything moves. With the first cut's comparators:
+
+==========================  =========  ==========================================
+term                        ps         source
+==========================  =========  ==========================================
+pattern split               33         loop bench at tt, single_run_ps +32.9 and
+                                       long_run_ps -31.6 (schematic, the committed
+                                       deck run by hand)
+comp_lp lag, worst corner   51         comparators bench, ss_hot, seed 1
+half an fo step at code 33  20         1.15% step at 35 ps per 1% of fo
+offset term                 16.7/mV    60 mV/ns at the port
+==========================  =========  ==========================================
+
+That leaves (200 - 33 - 51 - 20) / 16.7 = 5.7 mV of comp_lp offset at
+3 sigma, a sigma of 1.9 mV. With the lag held to 20 ps it would be 7.6 mV.
+comp_lp measures 4.6 mV sigma over 30 seeds (about 14 mV at 3 sigma, 230 ps),
+so the budget is not met, and its input-history effect is not removed yet.
+The drift bench runs the two delay_corners seeds, which do not reach 3 sigma.
