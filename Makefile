@@ -43,8 +43,10 @@ crossings: build
 test:
 	$(PYTHON) -m pytest -q
 
+# every configuration in signoff/, each to its own verdict
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the project's test command: unit tests, then sign-off, whole
 check: build test signoff
