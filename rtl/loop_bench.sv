@@ -6,7 +6,8 @@
 // presets both codes to the recorded codes plus the offset and waits for both to park again.
 // With hold_park set it skips the acquisition and holds the given codes, parked, through
 // the wait and one marked period. It then lets the logic run for up to 64 bits
-// and, if a code leaves its park, waits for both to park again.
+// and, if a code leaves its park, waits for both to park again. A run that has not parked
+// after 255 bits of acquisition or of settling gives up and raises done, so it ends early.
 module loop_bench (
     input  wire [23:0] din,
     output wire [19:0] dout
@@ -14,7 +15,8 @@ module loop_bench (
 
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
                          RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6;
-  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64;
+  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
+                         GIVE_UP_BITS = 8'd255;
 
   wire              strobe = din[0];
   wire              rst_n = din[1];
@@ -87,6 +89,11 @@ module loop_bench (
             settled_q <= q_code;
             count <= 8'd1;
             phase <= WAIT;
+          end else if (count == GIVE_UP_BITS) begin
+            done <= 1'b1;
+            phase <= DONE;
+          end else begin
+            count <= count + 8'd1;
           end
         WAIT:
           if (count == WAIT_BITS) begin
@@ -120,6 +127,7 @@ module loop_bench (
         WATCH:
           if (!(fo_parked && q_parked)) begin
             resumed <= 1'b1;
+            count <= 8'd1;
             phase <= RESETTLE;
           end else if (count == WATCH_BITS) begin
             done <= 1'b1;
@@ -129,12 +137,15 @@ module loop_bench (
           end
         PRESET: begin
           restarted <= 1'b1;
+          count <= 8'd1;
           phase <= RESETTLE;
         end
         RESETTLE:
-          if (fo_parked && q_parked) begin
+          if (fo_parked && q_parked || count == GIVE_UP_BITS) begin
             done <= 1'b1;
             phase <= DONE;
+          end else begin
+            count <= count + 8'd1;
           end
         default: ;
       endcase
