@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work, by
 reading and with small numpy models of an ideal biquad and the park logic.
-A second reading of the plan added cases S1 to S3. Each row gives the
+A second reading of the plan added cases S1 to S3, and a review of the
+first cut (its netlists, the loop bench's waveforms at tt and the open
+rows) added T1 to T9. Each row gives the
 failing case, its severity, the fix, and the test or run that covers it.
 Where the covering part is not built yet, the row names its key in
 signoff/pending.
@@ -110,7 +112,8 @@ signoff/pending.
    * - R10
      - With the output pole, a VREF of 131 mV settled Q at 0.733.
      - minor
-     - VREF is 0.84 of the output amplitude at the strobe (126 mV).
+     - VREF is 0.84 of the output amplitude at the strobe (126 mV), and
+       127.2 mV (0.848) with the diode-loaded output stage of T6.
      - settled bench prints q_settled and fo_mhz at the settled codes
    * - R11
      - The co-simulated logic draws no current in the decks, about 60 uA
@@ -131,9 +134,10 @@ signoff/pending.
        122 ps while parked at 4.5 mV, and a code that holds through the
        whole ramp at 12 mV. The comparators bench measures a comp_lp
        sigma of 4.6 mV over 30 seeds (about 14 mV at 3 sigma), so the aim
-       is not met yet, and a transistor bench that parks and then moves
-       supply and temperature is not built. The case stays open.
-     - ``make study`` (drift table); pending (drift_bench)
+       is not met yet. The drift bench (T5) now parks and then moves
+       supply and temperature on transistors. The case stays open.
+     - ``make study`` (drift table); row drift_parked (drift bench), in
+       signoff/pending
    * - S2
      - Stepping on every transition passes the first edge before the class
        that marks it appears. With q settled, a 4 mV comp_lp offset and 45
@@ -156,3 +160,111 @@ signoff/pending.
        1 LSB.
      - tests/test_measure.py (wrong re-park of either code); loop bench at
        start_lsb = +-8
+   * - T1
+     - comp_bp's PMOS pair had its gates at vcm (0.40 to 0.55 V) and sampled
+       in its integration phase, 263 ps (ss_hot) and 355 ps (ss_cold) after
+       the strobe against 97 ps at tt. The late sample read Q too high, so
+       ss_hot did not park (seed 1) or parked at codes 60/55 with +229 ps
+       (seed 2), and ss_cold parked at fo 59 with -126 ps.
+     - blocker
+     - Not fixed yet. The fix is a sampling instant set by the clock edge
+       at every corner. A front end with bottom-plate sampling capacitors
+       met it (comp_bp lag 18 to 43 ps at every corner) but kicked 10 to
+       23 mV and made a loop run exceed the bench's 30 minutes, so it is not
+       in the cells (doc/design_notes.rst). The slow-corner rows stay in
+       signoff/pending.
+     - comparators bench (lag_bp_ps at every corner); loop bench
+       (delay_corners, settle_corners)
+   * - T2
+     - Both comparators reset when the strobe falls, 4.95 ns after the
+       sample, where the logic registers the decision. A comparator that
+       resolved 13 mV in 3 to 5 ns at ss_hot had its decision read as the
+       previous one, so q_code ran to 62.
+     - major
+     - Each comparator must resolve 1 mV within about 3.5 ns at every
+       corner. The sampled front end did (1.2 to 3.2 ns, and its alternating
+       samples never repeated a decision), but it is not in the cells, and
+       the test came with it, so the item is listed as decision_timing in
+       signoff/pending.
+     - comparators bench (clock-to-output at 1 mV and the alternating
+       +-1 mV samples, at every corner)
+   * - T3
+     - comp_lp's sampling switches reconnected the held gate charge to a
+       port output that had moved about 130 mV since the sample, so the
+       output jumped by 49 mV (median, 61 mV worst) at every falling strobe
+       edge and 14 mV at every rising edge, on a level of 150 mV. X1 was
+       kicked by 2 to 10 mV.
+     - major
+     - The project's two rows measure it now: a cubic fitted to the
+       node over the 1 ns before each comparator clock edge is carried over
+       the 0.5 ns after it, and the largest deviation counts. The first
+       cut reads 61 mV on the output and 8.7 mV on X1 at tt. The structural
+       repair is open with T1 (the sampled front end still kicked 9 to
+       23 mV, from its wide switches' channel charge).
+     - rows kick_output and kick_x1 (loop bench, delay_corners runs, at
+       most 5 mV within 0.5 ns after each clock edge); tests/test_kick.py
+   * - T4
+     - A parked code resumes only when all four classes agree, so the
+       delay can drift by the pattern split (+33 and -32 ps at the port at
+       tt), the offset term (16.7 ps per mV of comp_lp offset), the lag and
+       half an fo step before anything moves. comp_lp measured 4.6 mV
+       sigma with an input-history effect, and comp_bp 4.4 mV against
+       2.67 mV budgeted.
+     - major
+     - The budget, with the measured split and lag, is in
+       doc/design_notes.rst: comp_lp needs 5.7 mV at 3 sigma (sigma
+       1.9 mV) at the measured 51 ps of lag. comp_lp's history effect and
+       offset are open with T1.
+     - comparators bench (offset_lp, offset_bp over 30 seeds); the budget
+       in doc/design_notes.rst; the drift bench
+   * - T5
+     - No bench parked the loop and then moved supply and temperature, so
+       the specification's drift case (S1) was not shown on transistors.
+     - major
+     - The drift bench parks at one end of 1.08 V, -40 C and 1.32 V,
+       125 C, holds the parked codes at the other end for one PRBS-7
+       period (loaded through the bench wrapper's parked preset), then lets
+       the logic run and reports whether and how fast the codes resume and
+       park again, in both directions, at the ss process where a fixed code
+       drifts most.
+     - row drift_parked (drift bench, both delay_corners seeds)
+   * - T6
+     - Gmo drove a fixed rppd load while its gm followed the fo code, so
+       the output stage's gain was 0.81 at tt and 0.71 at ff_cold, Gmi took
+       about 420 mVppd for 300 mVppd out, and HD3 was -33.2 dBc at ff_cold.
+     - major
+     - Gmo drives the cell diodeload: diodes of three fingers of gm's
+       input device at its current density, fed by sources that copy Gmo's
+       input devices, so the gain stays 1.0 to 1.31 over codes and corners
+       and the output pole follows fo. VREF was re-derived as 127.2 mV.
+     - settled bench (hd3 at every corner, dc_gain_db)
+   * - T7
+     - The loop run at ss_cold with seed 2 stopped at 1.12 us with a time
+       step too small, so delay_corners had no figure there.
+     - major
+     - Not reproduced: a hand run of the committed deck at ss_cold with
+       seed 2's models ran past 1.12 us without a stop, and with the diode
+       load and the drawn integrator both ss_cold seeds finish in CI and
+       park (loop bench, delay_corners). The cause was not found, so no
+       tolerance was tightened.
+     - loop bench (delay_corners at ss_cold, both seeds)
+   * - T8
+     - CI took 32 minutes and 234 CPU-minutes on 8 cores, and a loop run at
+       a slow corner took over 8 minutes of CPU, before the drift runs and
+       the extraction were added.
+     - major
+     - Not met. Four solver settings gave no cheaper run (design notes),
+       so a loop run still costs 440 to 640 s of CPU. Runs that do not park
+       now give up after 255 bits instead of running 600, but the drift
+       bench and the slow corners' failing runs keep CI at about an hour and
+       well over 180 CPU-minutes on 8 cores, which a 2-core machine cannot
+       finish within 120 minutes. The README's cost table gives each
+       bench's share.
+     - README (CPU table and the CI run's wall and CPU time)
+   * - T9
+     - acquire_transitions counted from t = 0, a few transitions before
+       reset is released.
+     - minor
+     - The count starts at the release of rst_n.
+     - tests/test_loop_post.py (acquisition counted from the release)
+
