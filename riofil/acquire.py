@@ -4,9 +4,8 @@ import numpy as np
 
 from . import bench, measure
 from .deck import inline
+from .loop_post import BITS
 from .waveform import read_table
-
-CODE_BITS = [f"v(fo{bit})" for bit in range(6)], [f"v(q{bit})" for bit in range(6)]
 
 ACQUIRE_CONTROL = """
 .option method=gear reltol=1e-3
@@ -35,13 +34,13 @@ def acquire(bench_name, directory, root, name="acquire", conditions=""):
     body = (conditions + "\n.param start_lsb=0\n" + inline(root / "benches/loop_core.inc", root)
             + ACQUIRE_CONTROL.replace("{name}", name))
     bench.run_deck(bench_name, directory, name, body, root)
-    table = read_table(directory / f"{name}.dat", ["v(settled)", "v(vddd)", *CODE_BITS[0], *CODE_BITS[1]])
+    table = read_table(directory / f"{name}.dat", ["v(settled)", "v(vddd)", *BITS[0], *BITS[1]])
     time = table["time"]
     threshold = 0.5 * float(np.median(table["v(vddd)"]))
     if measure.rising_edges(time, table["v(settled)"], threshold).size == 0:
         raise bench.BenchError(f"{bench_name}: the loop never parked both codes in {name}")
-    fo = measure.decode_code([table[column] for column in CODE_BITS[0]], threshold)
-    q = measure.decode_code([table[column] for column in CODE_BITS[1]], threshold)
+    fo = measure.decode_code([table[column] for column in BITS[0]], threshold)
+    q = measure.decode_code([table[column] for column in BITS[1]], threshold)
     # the run stops as the window opens, 8 bits after the park, so the last
     # sample holds the codes that the loop settled on
     return int(fo[-1]), int(q[-1])
