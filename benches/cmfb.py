@@ -205,7 +205,7 @@ def frame(fo_code, q_code):
               "* data driver idle at vcm, Q reference around vcm",
               "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "brefp refpdrv 0 v=v(vcm)+0.0636", "brefn refndrv 0 v=v(vcm)-0.0636",
+              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "* comparators with their clock low, port driver, wires",
               comparator_loads(),

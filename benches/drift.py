@@ -25,6 +25,7 @@ save v(outp) v(outn) v(strobe) v(data) v(vddd) v(window) v(done) v(resumed) v(fo
 stop when v(done) > 1.0
 run
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata {name}.dat v(outp) v(outn) v(strobe) v(data) v(vddd) v(window) v(done) v(resumed)
 + v(fopark) v(qpark)

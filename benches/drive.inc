@@ -17,9 +17,9 @@ rdatapin datadrv data 50
 vstrobe strobedrv 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
 rstrobe strobedrv strobe 50
 
-* Q reference, 127.2 mV around vcm
-brefp refpdrv 0 v=v(vcm)+0.0636
-brefn refndrv 0 v=v(vcm)-0.0636
+* Q reference, 114 mV around vcm
+brefp refpdrv 0 v=v(vcm)+0.057
+brefn refndrv 0 v=v(vcm)-0.057
 rrefp refpdrv vrefp 1k
 rrefn refndrv vrefn 1k
 

@@ -78,7 +78,7 @@ def loop_gain(directory, fo_code, q_code, cells):
               "xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdd 0 fodac",
               "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "brefp refpdrv 0 v=v(vcm)+0.0636", "brefn refndrv 0 v=v(vcm)-0.0636",
+              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "cportp outp 0 100f", "cportn outn 0 100f",
               cmfb.wire_loads()]

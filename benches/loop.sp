@@ -16,6 +16,9 @@ save v(outp) v(outn) v(strobe) v(clk) v(rstn) v(data) v(vddd) v(vcm)
 stop when v(done) > 1.0
 run
 set wr_singlescale
+* Twelve digits, because the step can fall below 0.01 ps at a comparator
+* decision, and eight digits would repeat a time.
+set numdgt=12
 set wr_vecnames
 wrdata loop.dat v(outp) v(outn) v(strobe) v(clk) v(rstn) v(data) v(vddd) v(vcm)
 + v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)

@@ -44,7 +44,7 @@ def frozen(fo_code, q_code, source):
               "bdriven driven 0 v=v(vcm)-0.075*v(datasig)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
               "rdatapin data 0 50", "rstrobe strobe 0 50",
-              "brefp refpdrv 0 v=v(vcm)+0.0636", "brefn refndrv 0 v=v(vcm)-0.0636",
+              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "cportp outp 0 100f", "cportn outn 0 100f",
               "xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5",
@@ -94,6 +94,7 @@ def distortion(directory, fo_code, q_code, gain_10m):
 set num_threads=1
 tran 0.05n 1.35u 0 0.1n
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata hd3.dat v(outp) v(outn)
 .endc

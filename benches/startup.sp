@@ -28,8 +28,8 @@ bdrivep drivep 0 v=v(vcm)
 rdrivep drivep inp 50
 bdriven driven 0 v=v(vcm)
 rdriven driven inn 50
-brefp refpdrv 0 v=v(vcm)+0.0636
-brefn refndrv 0 v=v(vcm)-0.0636
+brefp refpdrv 0 v=v(vcm)+0.057
+brefn refndrv 0 v=v(vcm)-0.057
 rrefp refpdrv vrefp 1k
 rrefn refndrv vrefn 1k
 cportp outp 0 100f

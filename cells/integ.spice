@@ -5,8 +5,10 @@
 xgm inp inn outp outn vcm vdd vss gm
 
 * one capacitor per side to vss, so each side also sets the CM pole
-xcp outp vss cap_cmim w=22.7u l=22.7u
-xcn outn vss cap_cmim w=22.7u l=22.7u
+* 20 um puts the settled fo codes at 12 (ff_cold) to 56 (ss_hot). Smaller
+* plates leave the drawn X2 under 50 degrees of CMFB margin at ff_cold.
+xcp outp vss cap_cmim w=20u l=20u
+xcn outn vss cap_cmim w=20u l=20u
 
 * Weak bleeders pull the outputs down when the loads are off. Without them the
 * CM loop through X1 and X2 has a second state with X2 high and X1 low.

@@ -415,6 +415,98 @@ the input), full-size switch dummies that kicked 16.7 mV at tt, and the
 input-switch gates driven from the clock edge itself, which moved the plates
 4 to 7 mV at the sampling instant.
 
+A preamp in front of an NMOS StrongARM set the sampling instant by the clock
+-----------------------------------------------------------------------------
+
+The second front end keeps the StrongARM but moves it away from vcm. Each
+comparator now has a pseudo-differential NMOS preamp with its gates on the
+filter node, biased like the transconductors by the input common mode, with
+rppd loads that put its outputs near vdd - 0.25 V at every corner. An NMOS
+StrongARM on those outputs turns on hard at every corner, so its sampling
+instant follows its clock edge, and it resolves 1 mV in 0.27 to 0.92 ns.
+The preamp never switches, so the filter node sees a fixed load. comp_bp sums
+its reference pairs into the same loads, each pair selected by a source
+switch that has the full supply as gate drive. comp_lp keeps a small
+data-signed reference pair.
+
+The lag from the strobe pin is the clock path plus the StrongARM's
+integration less the preamp's delay, because the StrongARM reads the
+preamp's output, which shows the input as it was about R times C earlier.
+The first version (6/0.5 um preamp devices, the old strobe buffer) lagged
+48 to 108 ps, most of it in the strobe buffer, whose first stage took 113 ps
+at ss_cold. The buffer's first stage grew to 8/16 um and its driver to
+10/20 um (68 ps at ss_cold, 49 ps at tt from the pin to the clock), the
+StrongARM's resets went to minimum size, and the preamp devices went to
+11/0.9 um for the offset, which lengthens the preamp's delay. comp_lp's
+data-signed reference (1.6 mV) now moves the sampling point later by about
+28 ps
+(its steering is reversed against the first cut's), which centres its lag
+over the corners.
+
+The StrongARM's reset kicked the port output by 4.2 to 5.8 mV through the
+preamp's Cgd (comparators bench) and 5.1 to 6.8 mV in the loop. Two 1.5 um
+cap_cmim per comparator, from each input to the opposite preamp output,
+cancel the differential part. MOS capacitors for the same job cancelled
+better but added junction capacitance to the preamp outputs and moved both
+lags 30 ps earlier. With the MIM capacitors the loop's time step fell below
+0.01 ps at some StrongARM decisions, and the eight digits that wrdata wrote
+repeated a time, so the loop post refused the record. The decks now write
+twelve digits.
+
+The comparators bench gave these figures (schematic, mismatch seeds 1 and 2
+at each corner, ``signoff sim signoff/riofil.toml comparators --samples 2``):
+
+=========  ==========  ==========  ===========  ==========  ========  ========
+corner     lag lp      lag bp      1 mV c2q     VREF error  kick lp   kick bp
+           (ps)        (ps)        lp/bp (ns)   (mV)        (mV)      (mV)
+=========  ==========  ==========  ===========  ==========  ========  ========
+tt         -20 to -12  -33 to -29  0.43/0.42    -1.2, -0.7  0.84      1.9
+ss_hot     7 to 15     -10 to -2   0.72/0.73    -1.2, -0.7  0.35      1.9
+ss_cold    14 to 27    3 to 13     0.87/0.92    -1.7, -1.4  0.52      1.9
+ff_cold    -24 to -19  -39 to -38  0.27/0.27    -1.0, -0.5  1.6       2.0
+=========  ==========  ==========  ===========  ==========  ========  ========
+
+The alternating +-1 mV samples flipped every time at every corner. Both
+comparators and the strobe buffer draw 450 to 640 uA at fo code 32, against
+about 70 uA before, and the supply current at maximum codes is 2.10 mA
+against 2.2 mA (``signoff sim signoff/riofil.toml idd``, tt, schematic).
+
+VREF went from 127.2 to 114 mV. With the new comparators and 127.2 mV the
+loop settled q_code at 28 and Q at 0.778, and 118 mV gave q_code 32 and
+Q 0.726 (settled bench at tt, schematic comparators, extracted integrator),
+so 114 mV brings Q near 0.7.
+
+fo_code ran into its rail at ss_hot
+-----------------------------------
+
+With the new comparators the slow corners no longer misread Q, and ss_hot
+showed what the lag had hidden: the loop settles near 83 MHz (82 to 84 MHz
+at tt and ff_cold in the settled bench), not the 74.9 MHz that the
+capacitor trim assumed, and at ss_hot fo_code ran to 63 and stayed there
+(loop deck at ss_hot, nominal models). Why ss_hot needs so much more fo
+than a fixed code gives there was not isolated. Its loads had the least
+headroom of the corners in the last CI run (117 mV). The integrating
+plates were trimmed from 22.7 um, with these results (hand runs of the loop
+deck, VREF 114 mV, extracted integrator, and ``signoff sim
+signoff/integ.toml integ_cmfb --corner ff_cold``):
+
+==========  ============  ============  ==============  ==================
+plate (um)  ss_hot fo     ff_cold fo    ss_cold fo      drawn X2 CMFB at
+            (nominal)     (seed 1, 2)   (nominal)       ff_cold (deg)
+==========  ============  ============  ==============  ==================
+21.3        rail, no      14, 17        60              50.9
+            park
+20          56            12, 13        52              50.29
+19          52            11 (seed 1)   not run         49.85
+17.5        44            7 (seed 1)    not run         not run
+==========  ============  ============  ==============  ==================
+
+The plates are 20 um. The spread from ff_cold's 12 to ss_hot's 56 is about
+the width of the window that 8 LSB plus half a span leave at both rails,
+so ss_hot sits 7 LSB from the top rail, one short of that rule, and a
+smaller plate would put ff_cold's seeds and the drawn CMFB margin out
+instead.
+
 Drift budget of a parked fo code
 --------------------------------
 

@@ -167,13 +167,14 @@ signoff/pending.
        ss_hot did not park (seed 1) or parked at codes 60/55 with +229 ps
        (seed 2), and ss_cold parked at fo 59 with -126 ps.
      - blocker
-     - Not fixed yet. The fix is a sampling instant set by the clock edge
-       at every corner. A front end with bottom-plate sampling capacitors
-       met it (comp_bp lag 18 to 43 ps at every corner) but kicked 10 to
-       23 mV and made a loop run exceed the bench's 30 minutes, so it is not
-       in the cells (doc/design_notes.rst). The slow-corner rows stay in
-       signoff/pending.
-     - comparators bench (lag_bp_ps at every corner); loop bench
+     - Both comparators now have an NMOS preamp at vcm into an NMOS
+       StrongARM clocked straight from the strobe buffer, so the sampling
+       instant follows the clock edge. comp_bp's lag is -39 to +13 ps over
+       the four corners and two seeds (bench), and the slow corners park
+       with it. The bottom-plate front end tried first met the lag but cost
+       too much to simulate (doc/design_notes.rst).
+     - rows lag_bp_corners, lag_lp_corners and lag_lp_typical
+       (comparators bench, two seeds at every corner); loop bench
        (delay_corners, settle_corners)
    * - T2
      - Both comparators reset when the strobe falls, 4.95 ns after the
@@ -182,12 +183,13 @@ signoff/pending.
        previous one, so q_code ran to 62.
      - major
      - Each comparator must resolve 1 mV within about 3.5 ns at every
-       corner. The sampled front end did (1.2 to 3.2 ns, and its alternating
-       samples never repeated a decision), but it is not in the cells, and
-       the test came with it, so the item is listed as decision_timing in
-       signoff/pending.
-     - comparators bench (clock-to-output at 1 mV and the alternating
-       +-1 mV samples, at every corner)
+       corner. The preamp's outputs sit near vdd - 0.25 V, so the NMOS
+       StrongARM resolves 1 mV in 0.27 to 0.92 ns, and the alternating
+       +-1 mV samples flip every time at every corner. The reset stays at
+       the falling strobe edge.
+     - rows decision_lp and decision_bp (comparators bench, clock to
+       output at 1 mV, two seeds at every corner); the bench fails if an
+       alternating sample repeats a decision
    * - T3
      - comp_lp's sampling switches reconnected the held gate charge to a
        port output that had moved about 130 mV since the sample, so the
@@ -195,12 +197,12 @@ signoff/pending.
        edge and 14 mV at every rising edge, on a level of 150 mV. X1 was
        kicked by 2 to 10 mV.
      - major
-     - The project's two rows measure it now: a cubic fitted to the
-       node over the 1 ns before each comparator clock edge is carried over
-       the 0.5 ns after it, and the largest deviation counts. The first
-       cut reads 61 mV on the output and 8.7 mV on X1 at tt. The structural
-       repair is open with T1 (the sampled front end still kicked 9 to
-       23 mV, from its wide switches' channel charge).
+     - The preamp never switches, so the nodes see a fixed load, and two
+       small cap_cmim per comparator cancel the differential kick that the
+       StrongARM's reset sends back through the preamp's Cgd. The project's
+       two rows measure it: a cubic fitted to the node over the 1 ns before
+       each comparator clock edge is carried over the 0.5 ns after it, and
+       the largest deviation counts (figures in the README).
      - rows kick_output and kick_x1 (loop bench, delay_corners runs, at
        most 5 mV within 0.5 ns after each clock edge); tests/test_kick.py
    * - T4
@@ -212,9 +214,9 @@ signoff/pending.
        2.67 mV budgeted.
      - major
      - The budget, with the measured split and lag, is in
-       doc/design_notes.rst: comp_lp needs 5.7 mV at 3 sigma (sigma
-       1.9 mV) at the measured 51 ps of lag. comp_lp's history effect and
-       offset are open with T1.
+       doc/design_notes.rst. The new comp_lp has no sampling switches, so
+       no input history, and its preamp devices have 10 um2 each. Its
+       offset over 30 seeds and the drift bench's figures are in the README.
      - comparators bench (offset_lp, offset_bp over 30 seeds); the budget
        in doc/design_notes.rst; the drift bench
    * - T5
@@ -236,7 +238,8 @@ signoff/pending.
      - Gmo drives the cell diodeload: diodes of three fingers of gm's
        input device at its current density, fed by sources that copy Gmo's
        input devices, so the gain stays 1.0 to 1.31 over codes and corners
-       and the output pole follows fo. VREF was re-derived as 127.2 mV.
+       and the output pole follows fo. VREF was re-derived as 127.2 mV, and
+       as 114 mV with the comparators of T1.
      - settled bench (hd3 at every corner, dc_gain_db)
    * - T7
      - The loop run at ss_cold with seed 2 stopped at 1.12 us with a time

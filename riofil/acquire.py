@@ -18,6 +18,7 @@ stop when v(window) > 1.0
 stop when v(done) > 1.0
 run
 set wr_singlescale
+set numdgt=12
 set wr_vecnames
 wrdata {name}.dat v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
