@@ -507,6 +507,29 @@ so ss_hot sits 7 LSB from the top rail, one short of that rule, and a
 smaller plate would put ff_cold's seeds and the drawn CMFB margin out
 instead.
 
+The specification's crossings
+-----------------------------
+
+Each block's shortest bench ran once more at the crossings of the ranges
+(``make crossings``, schematic, with the comparators of the second front
+end and the 20 um plates): ff at 1.08 V and 125 C, tt and ss transistors
+with bcs passives, and ff transistors with wcs passives. The comparators
+ran with mismatch seeds 1 and 2.
+
+==============  ============  =============  ============  ============
+crossing        start-up CM   CMFB margin    lag lp (ps)   lag bp (ps)
+                error (mV)    (deg)
+==============  ============  =============  ============  ============
+ff_hot_low      21.7          53.6           -11, -2       -31, -26
+tt_bcs          12.7          51.6           -7, -2        -25, -21
+ss_bcs          33.2          42.0           28, 34        7, 11
+ff_wcs          5.7           53.7           -45, -41      -54, -51
+==============  ============  =============  ============  ============
+
+Every crossing holds its limit but one. X2's CMFB loop at ss_bcs, with
+fo code 63 and q code 0, has 42.0 degrees. It had 43.2 degrees with the
+22.7 um plates, and it is listed in signoff/pending.
+
 Drift budget of a parked fo code
 --------------------------------
 
@@ -531,3 +554,20 @@ That leaves (200 - 33 - 51 - 20) / 16.7 = 5.7 mV of comp_lp offset at
 comp_lp measures 4.6 mV sigma over 30 seeds (about 14 mV at 3 sigma, 230 ps),
 so the budget is not met, and its input-history effect is not removed yet.
 The drift bench runs the two delay_corners seeds, which do not reach 3 sigma.
+
+With the second front end the pattern split at the port fell to 0.5 ps
+at tt (single_run_ps -38.0, long_run_ps -38.9) and to 3 to 25 ps over the
+corners and seeds (delay_corners runs of the CI run of aa01e9a, extracted
+integrator), and comp_lp's worst lag is 27 ps (ss_cold, seed 1, comparators
+bench). That leaves (200 - 25 - 27 - 20) / 16.7 = 7.7 mV at 3 sigma, a sigma
+of 2.6 mV. comp_lp measures 4.53 mV sigma and comp_bp 5.62 mV over the 30
+seeds of that run, so the budget was still missed. The preamp pair alone
+accounts for about 1.7 mV and the StrongARM's input pair behind a gain of
+2.6 for about 1.4 mV by the kit's Pelgrom coefficients. With the mismatch of
+the StrongARM's cross-coupled devices switched off (mm_ok=0) the sigma over
+six seeds fell to about 1.0 mV (lp) and 1.8 mV (bp), so those minimum-size
+devices carried most of it. At 3/0.3 um they gave 2.83 mV (lp) and 3.45 mV
+(bp) over ten seeds at tt, and at 4/0.5 um 2.59 and 3.12 mV with comp_lp's
+lag at ss_hot up to 51 ps and 1.7 ns to resolve 1 mV, so they are
+3/0.3 um (comparators deck by hand, seeds 1 to 10). The drift bench's two seeds gave -64.7 and -96.8 ps while
+parked (ss_hot row drift_parked).
