@@ -48,7 +48,10 @@ def frozen(fo_code, q_code, source):
               "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
               "cportp outp 0 100f", "cportn outn 0 100f",
               "xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5",
-              "+ outp outn vcm clk dec_lp dec_bp vdd 0 riofil"]
+              "+ outp outn vcm clk dec_lp dec_bp vdd 0 riofil",
+              # The strobe is held low, so both output latches hold. Without
+              # a start state for them the operating point failed at ss_cold.
+              ".nodeset v(dec_lp)=0 v(xdut.xcomplp.decb)={vdd} v(dec_bp)=0 v(xdut.xcompbp.decb)={vdd}"]
     return "\n".join(lines) + "\n"
 
 

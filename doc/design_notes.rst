@@ -294,6 +294,22 @@ step, 370 s of CPU and 41,335 points to the end of the delay window):
 None is used. The loop deck keeps its settings, and the cost is held by the
 run count and the bits per run.
 
+With the second front end a loop run costs 290 to 510 s of CPU at 162 to
+179 accepted points per bit in CI (17 runs, 116 CPU-minutes of 222.6 in
+the CI run of aa01e9a). Two more settings were tried against the CI's own
+decks by hand:
+
+* xtrtol 2 gave 136 to 148 points per bit (17% fewer) with the same codes at
+  tt, ss_hot and ff_cold, but ss_cold seed 1 parked at q_code 37 instead of
+  36, 27.1 ps against 9.1 ps, and the ss_hot restart from +8 took 56
+  transitions against 51.
+* xtrtol 4 stopped at 1.03 us at tt with a time step too small.
+
+The decks keep ngspice's forced trtol of 1. The same tt deck with reltol 1e-4
+kept the codes (32 and 31) but moved the delay from -38.5 to -22.8 ps, at
+331 points per bit and 2.7 times the CPU, so the delay figures carry an
+error of about 16 ps from the solver at reltol 1e-3.
+
 The ss_cold, seed 2 time-step stop did not recur by hand
 ---------------------------------------------------------
 
@@ -506,6 +522,18 @@ the width of the window that 8 LSB plus half a span leave at both rails,
 so ss_hot sits 7 LSB from the top rail, one short of that rule, and a
 smaller plate would put ff_cold's seeds and the drawn CMFB margin out
 instead.
+
+The settled bench's operating point failed at ss_cold
+-----------------------------------------------------
+
+After the cross-coupled pairs grew to 3/0.3 um, the frozen-code distortion
+deck at ss_cold failed its operating point (gmin and source stepping and the
+transient start all failed, every node NaN), so the CI run of df31051 had
+no HD3 or attenuation at ss_cold. The strobe is held low in those decks,
+so both comparators' output latches hold either state. A nodeset for the
+latches gives the start a state, and the deck then gives -40.38 dBc, as
+before the change (``signoff sim signoff/riofil.toml settled --corner
+ss_cold``).
 
 The specification's crossings
 -----------------------------

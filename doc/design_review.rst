@@ -256,13 +256,14 @@ signoff/pending.
        a slow corner took over 8 minutes of CPU, before the drift runs and
        the extraction were added.
      - major
-     - Not met. Four solver settings gave no cheaper run (design notes),
-       so a loop run still costs 440 to 640 s of CPU. Runs that do not park
-       now give up after 255 bits instead of running 600, but the drift
-       bench and the slow corners' failing runs keep CI at about an hour and
-       well over 180 CPU-minutes on 8 cores, which a 2-core machine cannot
-       finish within 120 minutes. The README's cost table gives each
-       bench's share.
+     - Not met. Six solver settings gave no cheaper run at equal figures
+       (design notes), so a loop run still costs 290 to 510 s of CPU. The
+       second front end's faster runs and the slow corners' parking brought
+       CI from 48.5 to under 40 minutes and from 275.6 to about 220
+       CPU-minutes on 8 cores, still over both aims, and a 2-core machine
+       would need about 110 minutes of its 120. The README's cost table
+       gives each bench's share, and a run at reltol 1e-4 shows that the
+       codes hold and the delay moves by about 16 ps.
      - README (CPU table and the CI run's wall and CPU time)
    * - T9
      - acquire_transitions counted from t = 0, a few transitions before
