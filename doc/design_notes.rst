@@ -439,7 +439,7 @@ comparator now has a pseudo-differential NMOS preamp with its gates on the
 filter node, biased like the transconductors by the input common mode, with
 rppd loads that put its outputs near vdd - 0.25 V at every corner. An NMOS
 StrongARM on those outputs turns on hard at every corner, so its sampling
-instant follows its clock edge, and it resolves 1 mV in 0.27 to 0.92 ns.
+instant follows its clock edge, and it resolves 1 mV in 0.37 to 1.04 ns.
 The preamp never switches, so the filter node sees a fixed load. comp_bp sums
 its reference pairs into the same loads, each pair selected by a source
 switch that has the full supply as gate drive. comp_lp keeps a small
@@ -469,21 +469,22 @@ lags 30 ps earlier. With the MIM capacitors the loop's time step fell below
 repeated a time, so the loop post refused the record. The decks now write
 twelve digits.
 
-The comparators bench gave these figures (schematic, mismatch seeds 1 and 2
-at each corner, ``signoff sim signoff/riofil.toml comparators --samples 2``):
+The comparators bench gave these figures with the final cross-coupled
+pairs of 3/0.3 um (schematic, mismatch seeds 1 and 2 at each corner, the CI
+run of df31051):
 
-=========  ==========  ==========  ===========  ==========  ========  ========
-corner     lag lp      lag bp      1 mV c2q     VREF error  kick lp   kick bp
-           (ps)        (ps)        lp/bp (ns)   (mV)        (mV)      (mV)
-=========  ==========  ==========  ===========  ==========  ========  ========
-tt         -20 to -12  -33 to -29  0.43/0.42    -1.2, -0.7  0.84      1.9
-ss_hot     7 to 15     -10 to -2   0.72/0.73    -1.2, -0.7  0.35      1.9
-ss_cold    14 to 27    3 to 13     0.87/0.92    -1.7, -1.4  0.52      1.9
-ff_cold    -24 to -19  -39 to -38  0.27/0.27    -1.0, -0.5  1.6       2.0
-=========  ==========  ==========  ===========  ==========  ========  ========
+=========  ==========  ==========  ===========  ===========  ========  ========
+corner     lag lp      lag bp      1 mV c2q     VREF error   kick lp   kick bp
+           (ps)        (ps)        lp/bp (ns)   (mV)         (mV)      (mV)
+=========  ==========  ==========  ===========  ===========  ========  ========
+tt         -11 to -2   -27 to -20  0.57/0.63    -1.6, -1.1   0.86      1.9
+ss_hot     19 to 32    5 to 16     0.94/1.04    -1.2, -0.8   0.34      1.9
+ss_cold    23 to 34    12 to 24    0.85/0.89    -1.7, -1.6   0.46      1.8
+ff_cold    -19 to -15  -35 to -32  0.37/0.40    -1.5, -1.0   1.6       2.0
+=========  ==========  ==========  ===========  ===========  ========  ========
 
 The alternating +-1 mV samples flipped every time at every corner. Both
-comparators and the strobe buffer draw 450 to 640 uA at fo code 32, against
+comparators and the strobe buffer draw 450 to 650 uA at fo code 32, against
 about 70 uA before, and the supply current at maximum codes is 2.10 mA
 against 2.2 mA (``signoff sim signoff/riofil.toml idd``, tt, schematic).
 
@@ -597,5 +598,9 @@ six seeds fell to about 1.0 mV (lp) and 1.8 mV (bp), so those minimum-size
 devices carried most of it. At 3/0.3 um they gave 2.83 mV (lp) and 3.45 mV
 (bp) over ten seeds at tt, and at 4/0.5 um 2.59 and 3.12 mV with comp_lp's
 lag at ss_hot up to 51 ps and 1.7 ns to resolve 1 mV, so they are
-3/0.3 um (comparators deck by hand, seeds 1 to 10). The drift bench's two seeds gave -64.7 and -96.8 ps while
+3/0.3 um (comparators deck by hand, seeds 1 to 10). Over the 30 seeds of
+CI they give 3.62 mV (lp) and 4.42 mV (bp), and comp_lp's worst lag grew to
+34 ps (ss_cold, seed 1), which leaves (200 - 25 - 34 - 20) / 16.7 = 7.3 mV
+at 3 sigma, a sigma of 2.4 mV, so the drift budget is still missed by about
+half. The drift bench's two seeds gave -64.7 and -96.8 ps while
 parked (ss_hot row drift_parked).

@@ -132,12 +132,12 @@ signoff/pending.
      - comp_lp is aimed at 4.5 mV at 3 sigma, which halves the span. The
        study's drift case (fo ramped +-4% after the park) gives at most
        122 ps while parked at 4.5 mV, and a code that holds through the
-       whole ramp at 12 mV. The comparators bench measures a comp_lp
-       sigma of 4.6 mV over 30 seeds (about 14 mV at 3 sigma), so the aim
-       is not met yet. The drift bench (T5) now parks and then moves
-       supply and temperature on transistors. The case stays open.
-     - ``make study`` (drift table); row drift_parked (drift bench), in
-       signoff/pending
+       whole ramp at 12 mV. The second front end measures a comp_lp sigma
+       of 3.62 mV over 30 seeds (about 11 mV at 3 sigma), so the aim is
+       not met yet. The drift bench (T5) parks and then moves supply and
+       temperature on transistors, and its two seeds stay within 83 ps
+       while parked. The 3-sigma case waits for the model's drift row.
+     - ``make study`` (drift table); row drift_parked (drift bench)
    * - S2
      - Stepping on every transition passes the first edge before the class
        that marks it appears. With q settled, a 4 mV comp_lp offset and 45
@@ -169,7 +169,7 @@ signoff/pending.
      - blocker
      - Both comparators now have an NMOS preamp at vcm into an NMOS
        StrongARM clocked straight from the strobe buffer, so the sampling
-       instant follows the clock edge. comp_bp's lag is -39 to +13 ps over
+       instant follows the clock edge. comp_bp's lag is -35 to +24 ps over
        the four corners and two seeds (bench), and the slow corners park
        with it. The bottom-plate front end tried first met the lag but cost
        too much to simulate (doc/design_notes.rst).
@@ -184,7 +184,7 @@ signoff/pending.
      - major
      - Each comparator must resolve 1 mV within about 3.5 ns at every
        corner. The preamp's outputs sit near vdd - 0.25 V, so the NMOS
-       StrongARM resolves 1 mV in 0.27 to 0.92 ns, and the alternating
+       StrongARM resolves 1 mV in 0.37 to 1.04 ns, and the alternating
        +-1 mV samples flip every time at every corner. The reset stays at
        the falling strobe edge.
      - rows decision_lp and decision_bp (comparators bench, clock to
@@ -259,9 +259,9 @@ signoff/pending.
      - Not met. Six solver settings gave no cheaper run at equal figures
        (design notes), so a loop run still costs 290 to 510 s of CPU. The
        second front end's faster runs and the slow corners' parking brought
-       CI from 48.5 to under 40 minutes and from 275.6 to about 220
-       CPU-minutes on 8 cores, still over both aims, and a 2-core machine
-       would need about 110 minutes of its 120. The README's cost table
+       CI from 48.5 to 32.3 minutes and from 275.6 to 209.6 CPU-minutes on
+       8 cores (CI run of 5878eb3), still over both aims, and a 2-core
+       machine would need about 110 minutes of its 120. The README's cost table
        gives each bench's share, and a run at reltol 1e-4 shows that the
        codes hold and the delay moves by about 16 ps.
      - README (CPU table and the CI run's wall and CPU time)
