@@ -15,7 +15,7 @@ xpbufp pols polb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * W*L of 10 um2 for the offset.
 xsgp pn inp ss vss sg13_lv_nmos w=11u l=0.9u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u
 xsgn pp inn ss vss sg13_lv_nmos w=11u l=0.9u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u
-* always on, the same drop as the reference pairs' switches at their current
+* always on, so the signal pair has a source switch as the reference pairs do
 xsws ss vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * neutralization
