@@ -44,9 +44,16 @@ test:
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/, each to its own verdict
+# The configurations run side by side, so the drawn integrator's short run
+# fills cores that the long loop runs leave idle at the end. Each log is
+# printed whole once both have finished.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # the project's test command: unit tests, then sign-off, whole
 check: build test signoff

@@ -10,6 +10,7 @@ from riofil import bench, measure  # noqa: E402
 from riofil.acquire import acquire  # noqa: E402
 from riofil.deck import inline  # noqa: E402
 from riofil.loop_post import first_rise  # noqa: E402
+from riofil.predict import start_codes  # noqa: E402
 from riofil.waveform import read_table  # noqa: E402
 
 ROOT = Path.cwd()
@@ -63,7 +64,8 @@ def parked_run(directory, name, end, fo_code, q_code):
 
 
 def sweep(directory, start, end):
-    fo_code, q_code = acquire("drift", directory, ROOT, f"park_{start}", conditions(start))
+    seed = start_codes("drift", directory, ROOT, conditions(start), f"predict_{start}")
+    fo_code, q_code = acquire("drift", directory, ROOT, f"park_{start}", conditions(start), seed)
     return (fo_code, q_code, *parked_run(directory, f"parked_{end}", end, fo_code, q_code))
 
 

@@ -23,8 +23,9 @@ rq5 codes q5 1k
 xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5
 + outp outn vcm clk dec_lp dec_bp vdd 0 riofil
 
+* A 200 ps step gave the same current within 0.1 uA as 20 ps, at half the CPU.
 .option method=gear reltol=1e-4
-.tran 20p 420n
+.tran 200p 420n
 
 .control
 set num_threads=1

@@ -24,8 +24,9 @@ voff4 off4 0 {vddd*codebit(start_unsigned, 4)}
 voff5 off5 0 {vddd*codebit(start_unsigned, 5)}
 
 * parked codes to load in place of an acquisition (drift bench), off unless hold_park = 1
-.param hold_park=0 hold_fo=0 hold_q=0
+.param hold_park=0 hold_fo=0 hold_q=0 seed_codes=0
 vhold hold 0 {vddd*hold_park}
+vseed seed 0 {vddd*seed_codes}
 vhfo0 hfo0 0 {vddd*codebit(hold_fo, 0)}
 vhfo1 hfo1 0 {vddd*codebit(hold_fo, 1)}
 vhfo2 hfo2 0 {vddd*codebit(hold_fo, 2)}
@@ -41,12 +42,12 @@ vhq5 hq5 0 {vddd*codebit(hold_q, 5)}
 
 * logic: bridges in, the co-simulated bench wrapper, bridges out
 abridgein [clk rstn data dec_lp dec_bp off0 off1 off2 off3 off4 off5 hold
-+ hfo0 hfo1 hfo2 hfo3 hfo4 hfo5 hq0 hq1 hq2 hq3 hq4 hq5]
++ hfo0 hfo1 hfo2 hfo3 hfo4 hfo5 hq0 hq1 hq2 hq3 hq4 hq5 seed]
 + [dclk drstn ddata ddeclp ddecbp doff0 doff1 doff2 doff3 doff4 doff5 dhold
-+ dhfo0 dhfo1 dhfo2 dhfo3 dhfo4 dhfo5 dhq0 dhq1 dhq2 dhq3 dhq4 dhq5] tologic
++ dhfo0 dhfo1 dhfo2 dhfo3 dhfo4 dhfo5 dhq0 dhq1 dhq2 dhq3 dhq4 dhq5 dseed] tologic
 .model tologic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 
-alogic [dhq5 dhq4 dhq3 dhq2 dhq1 dhq0 dhfo5 dhfo4 dhfo3 dhfo2 dhfo1 dhfo0 dhold
+alogic [dseed dhq5 dhq4 dhq3 dhq2 dhq1 dhq0 dhfo5 dhfo4 dhfo3 dhfo2 dhfo1 dhfo0 dhold
 + doff5 doff4 doff3 doff2 doff1 doff0 ddecbp ddeclp ddata drstn dclk]
 + [dresumed ddone dwindow drestarted dsettled drail dqpark dfopark
 + dq5 dq4 dq3 dq2 dq1 dq0 dfo5 dfo4 dfo3 dfo2 dfo1 dfo0] logic

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from riofil import bench  # noqa: E402
 from riofil.acquire import acquire  # noqa: E402
-from riofil.deck import inline  # noqa: E402
+from riofil.frozen import frozen as frozen_deck  # noqa: E402
+from riofil.predict import start_codes  # noqa: E402
 from riofil.spectrum import harmonic_dbc  # noqa: E402
 from riofil.waveform import read_table  # noqa: E402
 
@@ -32,31 +33,8 @@ def printed(output, name):
     raise SystemExit(f"settled: no '{name} =' line in the ngspice output")
 
 
-def frozen(fo_code, q_code, source):
-    lines = [inline(ROOT / "cells/riofil.spice", ROOT), inline(ROOT / "cells/biquad.spice", ROOT),
-             "vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
-    for prefix, code in (("fo", fo_code), ("q", q_code)):
-        for bit in range(6):
-            rail = "codehigh" if (code >> bit) & 1 else "0"
-            lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
-    lines += [source,
-              "bdrivep drivep 0 v=v(vcm)+0.075*v(datasig)",
-              "bdriven driven 0 v=v(vcm)-0.075*v(datasig)",
-              "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "rdatapin data 0 50", "rstrobe strobe 0 50",
-              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
-              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
-              "cportp outp 0 100f", "cportn outn 0 100f",
-              "xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5",
-              "+ outp outn vcm clk dec_lp dec_bp vdd 0 riofil",
-              # The strobe is held low, so both output latches hold. Without
-              # a start state for them the operating point failed at ss_cold.
-              ".nodeset v(dec_lp)=0 v(xdut.xcomplp.decb)={vdd} v(dec_bp)=0 v(xdut.xcompbp.decb)={vdd}"]
-    return "\n".join(lines) + "\n"
-
-
 def small_signal(directory, fo_code, q_code):
-    body = frozen(fo_code, q_code, "vdatasig datasig 0 dc 0 ac 1") + """
+    body = frozen_deck(ROOT, fo_code, q_code, "vdatasig datasig 0 dc 0 ac 1") + """
 .control
 set num_threads=1
 option sparse
@@ -91,11 +69,13 @@ def distortion(directory, fo_code, q_code, gain_10m):
     # gain_10m is output volts per volt of datasig, so this gives 300 mVppd out
     amplitude = OUTPUT_VPPD / 2 / gain_10m
     source = f"vdatasig datasig 0 sin(0 {amplitude:.6g} {HD3_HZ:g})"
-    body = frozen(fo_code, q_code, source) + """
+    # Five periods after 0.3 us and a 0.2 ns step gave HD3 within 0.01 dB of
+    # ten periods at 0.1 ns (tt), at a third of the CPU.
+    body = frozen_deck(ROOT, fo_code, q_code, source) + """
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.05n 1.35u 0 0.1n
+tran 0.05n 0.85u 0 0.2n
 set wr_singlescale
 set numdgt=12
 set wr_vecnames
@@ -107,12 +87,13 @@ wrdata hd3.dat v(outp) v(outn)
     output = table["v(outp)"] - table["v(outn)"]
     keep = table["time"] > 0.3e-6
     swing = float(output[keep].max() - output[keep].min())
-    return harmonic_dbc(table["time"][keep], output[keep], HD3_HZ, 3, periods=10), swing
+    return harmonic_dbc(table["time"][keep], output[keep], HD3_HZ, 3, periods=5), swing
 
 
 def main():
     directory = Path(bench.environment("SIGNOFF_DIR", "settled"))
-    fo_code, q_code = acquire("settled", directory, ROOT)
+    seed = start_codes("settled", directory, ROOT)
+    fo_code, q_code = acquire("settled", directory, ROOT, seed=seed)
     print(f"fo_code = {fo_code}")
     print(f"q_code = {q_code}")
     small = small_signal(directory, fo_code, q_code)

@@ -5,11 +5,11 @@
 * reference diode, 6 units of the DAC source
 xmpd ibias ibias vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=6
 
-* Base of 13 LSB. With fo spread 1.69 to 1 over the corners and fo rising
-* as the 0.58 power of current, base 17 cannot keep every settled code
-* 12 LSB off the rails. 13 centres the corners at about 12.5 LSB, at the
-* price of a 2.3% step at the fast corner's code.
-xmpb vcm ibias vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=13
+* Base of 16 LSB. The settled codes run from 10 (ff_cold with mismatch) to
+* 53 (ss_hot), each 8 LSB plus half a span of about 1.5 LSB from its rail.
+* A smaller base moves ss_hot toward the top rail, and a larger one costs
+* supply current at full codes (2.17 mA at 16).
+xmpb vcm ibias vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u m=16
 
 * Each bit steers its source either to the replica or to a dump diode, so
 * a source's drain moves only by tens of mV and does not kick the ibias line.

@@ -310,6 +310,54 @@ kept the codes (32 and 31) but moved the delay from -38.5 to -22.8 ps, at
 331 points per bit and 2.7 times the CPU, so the delay figures carry an
 error of about 16 ps from the solver at reltol 1e-3.
 
+Where a loop run's CPU goes, and the third pass on cost
+-------------------------------------------------------
+
+A profile of a loop run (perf, ss_hot, 30 s of one ngspice) put 57% of the
+time in the PSP103 model's evaluation and another 18% in the pow, log and
+exp calls that it makes, so a run costs in proportion to its time points,
+its Newton iterations (about four a point) and its 220 transistors. Every
+change of the solver that removed points moved a park by an LSB. The cost
+was therefore taken out of the benches around the loop (hand runs at tt,
+seeds 1 and 2 where the bench has mismatch):
+
+* Comparators bench: the bias and the DAC, which only set vcm there, run
+  alone to an operating point, and a source holds that vcm in the
+  transient, which then evaluates 76 transistors instead of 118. Four
+  alternating samples follow the walk instead of eight. CPU fell from 72 to
+  37 s a run. The mismatch draws of the comparators differ from before,
+  because the netlist order changed, so the seeds are new samples.
+  reltol 1e-3 in this bench saved 40% more but stopped 2 of 36 runs with a
+  time step too small at the strobe and moved comp_lp's lag at ss_hot by
+  10 ps, so it stays at 1e-4.
+* Distortion deck: five periods of 10 MHz after 0.3 us at a 0.2 ns step
+  instead of ten at 0.1 ns. HD3 was -42.529 against -42.531 dBc. The
+  step alone halved the deck's CPU (65 against 125 s over the old record),
+  and the shorter record takes off a further third.
+* Supply current deck: a 200 ps step and reltol 1e-3 instead of 20 ps and
+  1e-4 gave 2.10508 against 2.1055 mA, in 49 against 173 s.
+* Acquisitions for the settled and drift benches stop when both codes park
+  rather than when the delay window opens, and the bench wrapper waits 4
+  bits after the park instead of 8 before the window or a restart.
+* An acquisition that only has to find the settled codes (the restart runs
+  of the loop bench, the settled and drift benches) starts its search from
+  codes that riofil/predict.py takes from the frozen filter's bandpass at
+  fo code 32 and q codes 16 and 48. At ss_hot it predicted 53 and 35 against
+  the loop's 53 and 34, and an ss_hot restart run took 175 instead of 209
+  bits (38 transitions to the park instead of 64, with a start 2 LSB off).
+  The delay runs still acquire from reset.
+* signoff/integ.toml and signoff/riofil.toml run side by side in `make
+  signoff`.
+
+Three more changes were tried and dropped. Trapezoidal integration took
+18% fewer points per bit, but the ss_hot restart from +8 settled in 82
+transitions instead of 36 and at fo code 55 instead of 56. Strobe edges from a tanh source,
+which sets no breakpoints, removed 3% of the points at tt, ss_hot and
+ff_cold, but the supply current deck stopped at 263 ns, ff_cold seed 1 at
+203 ns and an ss_hot restart at 53 ns, each with a time step too small,
+so the strobe stays a pulse source. A 1 ns maximum step removed 2% of the
+points in the ss_hot restart from +8 with the same codes.
+
 The ss_cold, seed 2 time-step stop did not recur by hand
 ---------------------------------------------------------
 
@@ -524,6 +572,35 @@ so ss_hot sits 7 LSB from the top rail, one short of that rule, and a
 smaller plate would put ff_cold's seeds and the drawn CMFB margin out
 instead.
 
+ss_hot's fo code sat one LSB inside its margin
+----------------------------------------------
+
+With 20 um plates ss_hot parked fo at 56 with nominal models, 7 LSB from the
+top rail, while the span that the search measures there is 2 to 3 LSB wide
+(edges at 55 and 57 or 58 in the ss_hot restart from +8, which clipped at
+63). The corners need currents from 25.5 to 69 units of the DAC, a spread
+of 43.5 codes, and the rule of 8 LSB plus half a span leaves 44 codes
+between the rails, so the spread fits only if the base of the DAC puts it
+in the middle. The base went from 13 to 16 units, which moves every code
+down by three (hand runs of the loop deck, extracted integrator, base 16):
+
+==========  ===============  ====================  =================
+corner      fo code          fo code with          supply current at
+            (nominal)        mismatch (seed 1, 2)  codes 63, 63 (mA)
+==========  ===============  ====================  =================
+tt          29               not run               2.170 (2.106 at base 13)
+ss_hot      53               not run
+ff_cold     14               10, 10
+==========  ===============  ====================  =================
+
+The drawn X2's CMFB margin did not move (50.29 degrees at ff_cold, where
+code 63 is the worst). The supply current grows by the three units at full
+codes and stays under 2.2 mA. ff_cold's nominal run resumed its parked fo
+code in the delay window and moved it between 12 and 15 (fo_code_wander_lsb
+3), where base 13 held code 17 still in the same run. Both have the same DAC
+current, so the loop meets a different decision pattern there rather than
+a different filter. The delay over the window was -23.6 ps.
+
 The settled bench's operating point failed at ss_cold
 -----------------------------------------------------
 
@@ -604,3 +681,38 @@ CI they give 3.62 mV (lp) and 4.42 mV (bp), and comp_lp's worst lag grew to
 at 3 sigma, a sigma of 2.4 mV, so the drift budget is still missed by about
 half. The drift bench's two seeds gave -64.7 and -96.8 ps while
 parked (ss_hot row drift_parked).
+
+Four sizings of the StrongARM's cross-coupled pairs were tried against the
+budget (comparators bench, tt):
+
+=========  =====================  =====================  ===========================
+pairs      comp_lp sigma (mV)     comp_bp sigma (mV)     what stopped it
+=========  =====================  =====================  ===========================
+2/0.13 um  4.53 (30 seeds)        5.62 (30 seeds)        offset, CI run of aa01e9a
+3/0.3 um   3.62 (30 seeds)        4.42 (30 seeds)        offset, kept
+4/0.5 um   2.59 (10 seeds)        3.12 (10 seeds)        51 ps lag at ss_hot and
+                                                         1.7 ns to resolve 1 mV
+5/0.6 um   3.13 (10 seeds)        5.16 (10 seeds)        offset no better, lag up
+                                                         to 24 ps at tt
+=========  =====================  =====================  ===========================
+
+Each sizing moves the budget as well as the offset, because a larger latch
+regenerates more slowly and its lag comes out of the same 200 ps. With the
+worst lag of the first three (27, 34 and 51 ps) the budget allows a sigma
+of 2.6, 2.4 and 2.1 mV, against 4.53, 3.62 and 2.59 mV measured, so none
+meets it, and the fourth sizing gave no smaller offset than the third (the
+5/0.6 um run was the committed bench at reltol 1e-3, the others at 1e-4).
+The rest of the offset is in the preamp pair and the StrongARM's input
+pair, which are on nodes whose load sets the output pole (comp_lp sits on
+the 100 fF port node) or the preamp's delay and with it the lag. Offset
+cancellation would be the next step, and it is a new front end. The drift bench's seeds stay inside the row, and the 3-sigma
+case is left to the model's drift row.
+
+comp_bp's 4.42 mV against 2.67 mV widens the spread of settled Q codes,
+which R4 bounds by the rails. The loop shows how little Q moves with it:
+seeds with comp_bp offsets of +5.7 and -2.8 mV settled q at the nominal code
+at tt (31, 31, 31) and within one code of it at the other corners (ss_cold
+36, 37, 35; ff_cold 24, 25, 23), so 3 sigma (13 mV) moves q by about 3 codes.
+The settled q codes of 23 to 37 then stay 20 codes or more from either rail,
+well beyond 8 LSB plus half a span.
+

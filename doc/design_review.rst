@@ -215,8 +215,13 @@ signoff/pending.
      - major
      - The budget, with the measured split and lag, is in
        doc/design_notes.rst. The new comp_lp has no sampling switches, so
-       no input history, and its preamp devices have 10 um2 each. Its
-       offset over 30 seeds and the drift bench's figures are in the README.
+       no input history, and its preamp devices have 10 um2 each. Not met:
+       four sizings of the StrongARM's cross-coupled pairs gave 4.53, 3.62,
+       2.59 and 3.13 mV for comp_lp, and each larger latch lagged more,
+       which shrinks the budget (2.6, 2.4 and 2.1 mV for the first three).
+       Offset cancellation is the next step. comp_bp's wider Q spread is
+       shown from the loop to keep the settled q codes 20 codes or more
+       from the rails.
      - comparators bench (offset_lp, offset_bp over 30 seeds); the budget
        in doc/design_notes.rst; the drift bench
    * - T5

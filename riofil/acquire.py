@@ -14,7 +14,7 @@ ACQUIRE_CONTROL = """
 set num_threads=1
 save v(settled) v(window) v(done) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4) v(fo5)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-stop when v(window) > 1.0
+stop when v(settled) > 1.0
 stop when v(done) > 1.0
 run
 set wr_singlescale
@@ -26,14 +26,18 @@ wrdata {name}.dat v(settled) v(window) v(vddd) v(fo0) v(fo1) v(fo2) v(fo3) v(fo4
 """
 
 
-def acquire(bench_name, directory, root, name="acquire", conditions=""):
+def acquire(bench_name, directory, root, name="acquire", conditions="", seed=None):
     """Settled (fo, q) codes of one acquisition from reset.
 
     conditions holds deck lines placed ahead of the loop, for example a
-    temperature and supply that override the corner's.
+    temperature and supply that override the corner's. seed, a pair of
+    codes, starts the search there instead of at mid-scale.
     """
+    start = ""
+    if seed is not None:
+        start = f".param hold_fo={seed[0]} hold_q={seed[1]} seed_codes=1\n"
     body = (conditions + "\n.param start_lsb=0\n" + inline(root / "benches/loop_core.inc", root)
-            + ACQUIRE_CONTROL.replace("{name}", name))
+            + "\n" + start + ACQUIRE_CONTROL.replace("{name}", name))
     bench.run_deck(bench_name, directory, name, body, root)
     table = read_table(directory / f"{name}.dat", ["v(settled)", "v(vddd)", *BITS[0], *BITS[1]])
     time = table["time"]
@@ -42,6 +46,6 @@ def acquire(bench_name, directory, root, name="acquire", conditions=""):
         raise bench.BenchError(f"{bench_name}: the loop never parked both codes in {name}")
     fo = measure.decode_code([table[column] for column in BITS[0]], threshold)
     q = measure.decode_code([table[column] for column in BITS[1]], threshold)
-    # the run stops as the window opens, 8 bits after the park, so the last
-    # sample holds the codes that the loop settled on
+    # the run stops as settled rises at the park, so the last sample holds
+    # the codes that the loop settled on
     return int(fo[-1]), int(q[-1])

@@ -4,18 +4,19 @@
 // It acquires from reset and records the first codes at which both searches park. With a
 // zero start offset it then marks one PRBS-7 period for the delay measurement, otherwise it
 // presets both codes to the recorded codes plus the offset and waits for both to park again.
+// With seed set, the acquisition starts from the given codes instead of mid-scale, searching.
 // With hold_park set it skips the acquisition and holds the given codes, parked, through
 // the wait and one marked period. It then lets the logic run for up to 64 bits
 // and, if a code leaves its park, waits for both to park again. A run that has not parked
 // after 255 bits of acquisition or of settling gives up and raises done, so it ends early.
 module loop_bench (
-    input  wire [23:0] din,
+    input  wire [24:0] din,
     output wire [19:0] dout
 );
 
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
                          RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6;
-  localparam logic [7:0] WAIT_BITS = 8'd8, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
+  localparam logic [7:0] WAIT_BITS = 8'd4, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
                          GIVE_UP_BITS = 8'd255;
 
   wire              strobe = din[0];
@@ -24,6 +25,7 @@ module loop_bench (
   wire              hold_park = din[11];
   wire        [5:0] hold_fo = din[17:12];
   wire        [5:0] hold_q = din[23:18];
+  wire              seed = din[24];
 
   logic [5:0] fo_code, q_code;
   logic       fo_parked, q_parked, fo_rail, q_rail;
@@ -71,8 +73,13 @@ module loop_bench (
       preset_q <= 6'd0;
     end else begin
       // a held pair is loaded again every period, so no decision moves it
-      preset <= hold_park && (phase == ACQUIRE || phase == WAIT || phase == WINDOW);
+      preset <= hold_park && (phase == ACQUIRE || phase == WAIT || phase == WINDOW)
+                || seed && phase == ACQUIRE && count == 8'd0;
       preset_park <= hold_park;
+      if (seed && !hold_park && phase == ACQUIRE && count == 8'd0) begin
+        preset_fo <= hold_fo;
+        preset_q <= hold_q;
+      end
       case (phase)
         ACQUIRE:
           if (hold_park) begin

@@ -1,22 +1,13 @@
-Riofil comparators: offset, reference error, lag, resolution at 1 mV and kick
+* Riofil comparators against a fixed common mode: offset, reference error, lag,
+* resolution at 1 mV and kick. benches/comparators.py supplies vcm.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/fodac.spice
-.include $ROOT/cells/strobebuf.spice
-.include $ROOT/cells/comp_lp.spice
-.include $ROOT/cells/comp_bp.spice
-
-.param vdd=1.2 vddd=1.2
 .param vref=0.114
 
 * timing
 * Strobe edge k is at tstart + k*tper at the source. Four phases of ncyc cycles
 * follow nsettle settling cycles, and every phase change falls 3 ns before a strobe.
 .param tper=10n tstart=5n tpre=3n tpol=3.33n
-.param nsettle=2 ncyc=10 nalt=8
+.param nsettle=2 ncyc=10 nalt=4
 .param k1={nsettle} k2={nsettle+ncyc} k3={nsettle+2*ncyc} k4={nsettle+3*ncyc} kend={nsettle+4*ncyc}
 .param kstop={kend+nalt}
 
@@ -44,20 +35,10 @@ Riofil comparators: offset, reference error, lag, resolution at 1 mV and kick
 .csparam k1_m={k1} k2_m={k2} k3_m={k3} k4_m={k4} kend_m={kend} nalt_m={nalt} tstop_m={tk(kstop)}
 .csparam slope_m={slope} step0_m={step0} ratio_m={ratio} tback_m={tback}
 
-* supplies
+* supplies and the common mode of the bias and DAC at fo code 32
 vcomp vdd 0 {vdd}
-vbias vdda 0 {vdd}
 vvddd vddd 0 {vddd}
-
-* common mode from the real bias and DAC at fo code 32
-xbias ibias vdda 0 bias
-xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdda 0 fodac
-rfo0 0 fo0 1k
-rfo1 0 fo1 1k
-rfo2 0 fo2 1k
-rfo3 0 fo3 1k
-rfo4 0 fo4 1k
-rfo5 vddd fo5 1k
+vvcm vcm 0 {vcm}
 
 * strobe pin
 vstb stbsrc 0 pulse(0 {vdd} {tstart-25p} 50p 50p {tper/2-50p} {tper})

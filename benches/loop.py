@@ -1,0 +1,55 @@
+"""Closed-loop bench: acquisition from reset and the settled delay, or a restart from +-8 LSB.
+
+Run by signoff as a command bench, once per corner, sample and start, from the project root.
+A restart run first predicts the settled codes from the frozen filter and starts its own
+acquisition there, since only the park that it reaches matters to the restart.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from riofil import bench, loop_post  # noqa: E402
+from riofil.deck import inline  # noqa: E402
+from riofil.predict import start_codes  # noqa: E402
+
+ROOT = Path.cwd()
+DEFAULTS = re.compile(r"^\.param (vdd|start_lsb)=.*$", re.MULTILINE)
+
+
+def start_lsb():
+    text = os.environ.get("SIGNOFF_START_LSB", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise bench.BenchError(f"loop: start_lsb of '{text}' is not a number") from None
+    if value != int(value):
+        raise bench.BenchError(f"loop: start_lsb of {value:g} is not a whole LSB")
+    return int(value)
+
+
+def main():
+    directory = Path(bench.environment("SIGNOFF_DIR", "loop"))
+    start = start_lsb()
+    # the deck's own defaults give way to the corner's supplies and this run's start
+    deck = DEFAULTS.sub("", inline(ROOT / "benches/loop.sp", ROOT).split("\n", 1)[1])
+    seed = ""
+    if start != 0:
+        fo_code, q_code = start_codes("loop", directory, ROOT)
+        seed = f".param hold_fo={fo_code} hold_q={q_code} seed_codes=1\n"
+    body = f".param start_lsb={start}\n" + deck.replace(".control", seed + ".control", 1)
+    bench.run_deck("loop", directory, "loop", body, ROOT)
+    results = loop_post.figures(directory)
+    if start != 0:
+        results["seeded_fo_code"] = fo_code
+        results["seeded_q_code"] = q_code
+        results["seeded_acquire_transitions"] = results.pop("acquire_transitions")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
