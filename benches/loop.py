@@ -1,8 +1,9 @@
-"""Closed-loop bench: acquisition from reset and the settled delay, or a restart from +-8 LSB.
+"""Closed-loop bench: the settled delay after an acquisition, or a restart from +-8 LSB.
 
 Run by signoff as a command bench, once per corner, sample and start, from the project root.
-A restart run first predicts the settled codes from the frozen filter and starts its own
-acquisition there, since only the park that it reaches matters to the restart.
+The nominal run at the typical corner acquires from reset. Every other run first predicts
+the settled codes from the frozen filter and starts its own acquisition there, since only
+the park that it reaches matters to its rows.
 """
 
 import os
@@ -36,14 +37,16 @@ def main():
     start = start_lsb()
     # the deck's own defaults give way to the corner's supplies and this run's start
     deck = DEFAULTS.sub("", inline(ROOT / "benches/loop.sp", ROOT).split("\n", 1)[1])
+    header = Path(bench.environment("SIGNOFF_HEADER", "loop")).read_text()
+    from_reset = start == 0 and "_mismatch" not in header and os.environ.get("SIGNOFF_CORNER") == "tt"
     seed = ""
-    if start != 0:
+    if not from_reset:
         fo_code, q_code = start_codes("loop", directory, ROOT)
         seed = f".param hold_fo={fo_code} hold_q={q_code} seed_codes=1\n"
     body = f".param start_lsb={start}\n" + deck.replace(".control", seed + ".control", 1)
     bench.run_deck("loop", directory, "loop", body, ROOT)
     results = loop_post.figures(directory)
-    if start != 0:
+    if not from_reset:
         results["seeded_fo_code"] = fo_code
         results["seeded_q_code"] = q_code
         results["seeded_acquire_transitions"] = results.pop("acquire_transitions")

@@ -339,13 +339,16 @@ seeds 1 and 2 where the bench has mismatch):
 * Acquisitions for the settled and drift benches stop when both codes park
   rather than when the delay window opens, and the bench wrapper waits 4
   bits after the park instead of 8 before the window or a restart.
-* An acquisition that only has to find the settled codes (the restart runs
-  of the loop bench, the settled and drift benches) starts its search from
-  codes that riofil/predict.py takes from the frozen filter's bandpass at
-  fo code 32 and q codes 16 and 48. At ss_hot it predicted 53 and 35 against
-  the loop's 53 and 34, and an ss_hot restart run took 175 instead of 209
-  bits (38 transitions to the park instead of 64, with a start 2 LSB off).
-  The delay runs still acquire from reset.
+* An acquisition that only has to find the settled codes starts its search
+  from codes that riofil/predict.py takes from the frozen filter's bandpass
+  at fo code 32 and q codes 16 and 48. At ss_hot it predicted 53 and 35
+  against the loop's 53 and 34, and an ss_hot restart run took 175 instead
+  of 209 bits (38 transitions to the park instead of 64, with a start 2 LSB
+  off). This applies to every loop run but the nominal one at tt, which
+  still acquires from reset, and to the settled and drift benches. A seeded
+  delay run parks where the run from reset parks: ss_hot nominal 53 with
+  22.3 against 22.2 ps, ss_hot seed 1 47 with 12.0 against 12.2 ps, in 213
+  and 232 bits instead of 266 and 251.
 * signoff/integ.toml and signoff/riofil.toml run side by side in `make
   signoff`.
 
