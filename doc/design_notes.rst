@@ -361,6 +361,62 @@ ff_cold, but the supply current deck stopped at 263 ns, ff_cold seed 1 at
 so the strobe stays a pulse source. A 1 ns maximum step removed 2% of the
 points in the ss_hot restart from +8 with the same codes.
 
+The figures at a tighter tolerance, and what is left to cut
+-----------------------------------------------------------
+
+The nominal tt loop deck of ``signoff sim signoff/riofil.toml loop --corner
+tt --samples 0`` (commit 92b2777, extracted integrator, acquisition from
+reset) was run again by hand with reltol 1e-4 in place of 1e-3:
+
+=====================  ============  ============
+figure                 reltol 1e-3   reltol 1e-4
+=====================  ============  ============
+acquire_transitions    30            30
+settled codes          29, 31        29, 31
+delay_ps               -24.92        -25.62
+single_run_ps          -21.50        -22.28
+long_run_ps            -28.33        -28.96
+kick_out_mv            2.51          2.49
+kick_x1_mv             0.115         0.087
+points per bit         173           335
+analysis CPU           309 s         526 s
+=====================  ============  ============
+
+So the delay figures of the present circuit carry well under 1 ps from
+the solver, where the first front end's carried about 16 ps. Of the 309 s,
+278 s were the matrix load (device evaluation), and 8,323 of 43,338 time
+points (19%) were rejected and recomputed (18,092 of 85,725 at 1e-4).
+
+Three more places were looked at, by hand on the same day, one ngspice per
+run and up to eight sharing the machine:
+
+* The seeded acquisitions are at the search's own floor. The park study's
+  loop (model/study.py, 27 cases of fo and Q optimum and PRBS-7 phase) took
+  a mean of 41.8 to 45.2 transitions to park from a preset anywhere within
+  +-4 LSB of the park in both codes, against 37 to 101 from reset: the
+  confirmations of four classes at both edges of both codes cost that, so a
+  better prediction would not shorten them. The transistor loop took 38
+  (ss_hot nominal, tt restarts) to 72 (ss_hot seed 2) from its seeds.
+* A shorter walk in the comparators bench (8 cycles of ratio 0.55 from
+  14 mV instead of 10 of 0.6 from 16 mV; 30.6 mV reach, 0.21 mV last step)
+  took 17% of the points and 12% of the CPU off a run at ss_hot. comp_lp's
+  figures moved by less than 0.6 ps and 0.1 mV, but comp_bp's lag at seed 1
+  moved from 23.4 to 14.3 ps and its offset from 1.88 to 1.30 mV (seed 2:
+  11.0 to 10.8 ps). comp_bp's threshold therefore depends on the walk's path
+  by about 0.6 mV at that seed, which is more than either walk's last step,
+  and the lag_bp figures carry about that much (10 ps). The walk stays at
+  10 cycles; the path dependence is noted and not chased here.
+* The drift bench at ss_hot with its two seeds took 8.75 minutes of wall
+  time and 31.7 CPU-minutes (user 1,885 s and sys 16 s): per seed two
+  acquisitions of 1.6 to 2.8 minutes and two parked runs of 4.3 to 7.1
+  minutes. About 3 minutes of each parked run is the delay window, and the
+  rest is the watch and the re-park after the codes resume (15 and 30
+  transitions from low to high, 33 and 69 from high to low). The re-park of
+  69 transitions, seed 1 from 1.32 V, 125 C to 1.08 V, -40 C, is longer than
+  the 64 that the specification allows a restart from +-8 LSB; it is not a
+  row, and it is noted here. The re-park is what the drift bench is asked to
+  show, so it stays.
+
 The ss_cold, seed 2 time-step stop did not recur by hand
 ---------------------------------------------------------
 
@@ -638,6 +694,32 @@ ff_wcs          5.7           53.7           -45, -41      -54, -51
 Every crossing holds its limit but one. X2's CMFB loop at ss_bcs, with
 fo code 63 and q code 0, has 42.0 degrees. It had 43.2 degrees with the
 22.7 um plates, and it is listed in signoff/pending.
+
+The same run again after the DAC base went from 13 to 16 units and the
+comparators bench moved to a fixed common mode (``signoff run
+crossings/crossings.toml``, commit 92b2777 with the loop bench's as_printed
+key, schematic; the comparators' seeds are new draws):
+
+==============  ============  =============  ============  ============
+crossing        start-up CM   CMFB margin    lag lp (ps)   lag bp (ps)
+                error (mV)    (deg)
+==============  ============  =============  ============  ============
+ff_hot_low      22.9          53.5           13, 6         -5, -13
+tt_bcs          13.5          51.6           8, 4          -10, -16
+ss_bcs          35.3          39.4           58, 48        39, 29
+ff_wcs          5.7           53.6           -34, -37      -44, -48
+==============  ============  =============  ============  ============
+
+X2's margin at ss_bcs fell to 39.4 degrees with the larger DAC current.
+There its loop at fo 63, q 0 has a DC loop gain of only 1.9 and crosses at
+60 MHz (2.9 at fo 0, q 0 with 54.8 degrees; 4.2 at fo 63, q 63 with 62.5
+degrees), and the output stage's diode loads have 64 mV of headroom at
+codes 63, 63, against 117 mV at ss_hot in CI. So at the top of the fo range
+the loads run short of headroom there, and the CM loop loses its gain. A
+mend needs headroom at code 63 at the slow, low-supply end with bcs
+resistors (wider loads or a lower common mode), which moves every block of
+the filter, and it is not made yet. comp_lp's lag at ss_bcs (58 ps at seed
+1) is the nearest of the crossings to its 60 ps.
 
 Drift budget of a parked fo code
 --------------------------------
