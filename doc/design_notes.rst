@@ -721,6 +721,61 @@ resistors (wider loads or a lower common mode), which moves every block of
 the filter, and it is not made yet. comp_lp's lag at ss_bcs (58 ps at seed
 1) is the nearest of the crossings to its 60 ps.
 
+Attempts on X2's CMFB margin at the ss_bcs crossing
+---------------------------------------------------
+
+Ten variants of the transconductors were run through the cmfb bench at
+the four crossings (``signoff sim crossings/crossings.toml cmfb``,
+schematic) and at the four CI corners (``signoff sim signoff/riofil.toml
+cmfb``; schematic, except for the first three rows, whose CI corners
+simulated the integrator drawn with the new sizes), on 2026-12-21 from
+commit caf51a6 in a scratch copy. Every change is to every gm instance
+unless the row says otherwise; the figure is the worst node and code
+extreme in degrees.
+
+=============================================  ======  ===============  ===============
+change                                         ss_bcs  other crossings  CI corners
+=============================================  ======  ===============  ===============
+none (extracted integrator at the CI corners)  39.4    51.6 tt_bcs      50.3 ff_cold
+none, schematic                                39.4    51.6 tt_bcs      52.7 ff_cold
+sense caps 4 to 5.5 um                         43.9    53.4 ff_wcs      53.2 tt
+sense caps 4 to 8 um                           48.7    53.2 ff_wcs      53.0 tt
+sense caps 10 um in integ's gm only            43.7    53.6 ff_wcs      53.3 ff_cold
+CMFB pair 8.4/0.35 to 5.6/0.23 um              46.9    47.4 tt_bcs      42.0 ss_cold
+sense caps 8 um, C1 18.33 um, C2 18.75 um      47.3    53.2 ff_wcs      52.9 ff_cold
+sense caps 10 um, C1 16.24 um, C2 17.76 um     47.8    53.2 ff_wcs      52.9 ff_cold
+GmQ's CMFB pair 12/0.5 to 8.4/0.35 um          39.9    51.5 tt_bcs      52.5 ff_cold
+loads 4.9/0.24 um, diode 0.98/0.24 um          37.4    45.8 tt_bcs      46.4 ff_cold
+loads 2.67/0.13 um, diode 0.53/0.13 um         43.2    53.6 tt_bcs      53.7 ff_cold
+the last with 8 um sense caps, C1 18.33 um     51.2    53.3 tt_bcs      53.4 ff_cold
+and C2 18.75 um
+=============================================  ======  ===============  ===============
+
+X2's loop is the one that starts at -180 degrees (the positive CM loop
+through X1 and X2 exceeds unity when X2's CMFB is broken), so its margin
+grows with its loop gain, which moves the crossover into the phase lead
+that the sense capacitors give near 100 to 200 MHz. At ss_bcs, fo 63, q 0
+its DC loop gain is only 1.9 (4.2 at q 63), and X2 sits about 100 mV above
+X1 at codes 63, 63 (the integrator's loads have 467 mV of vsd there against
+568 mV for the other transconductors). Larger sense capacitors raise the
+lead, but each adds its area to the differential load of its node, so C1
+and C2 have to give that back, and the sense capacitors of Gmo load the
+port node with nothing to trim. Shorter loads lift the mirror pole.
+
+Only the last row meets 50 degrees at every corner and crossing. The
+settled bench (``signoff sim signoff/riofil.toml settled --corner
+ss_hot,ff_cold --schematic``) then moved the settled codes from fo 49,
+q 34 to 50, 29 at ss_hot and from 12, 24 to 9, 20 at ff_cold, so ff_cold's
+mismatch seeds would sit inside the 8 LSB plus half a span that a restart
+needs at the bottom rail; the noise at ss_hot rose from 0.72 to 0.79 mV
+(0.8 mV stretch), the DC gain fell by 0.6 to 1.3 dB, and the loads' gate
+area halves, which scales their share of each transconductor's offset by
+about 1.4. It is not taken. A mend that holds every row needs more CMFB
+loop gain at the top fo code at the slow, low-supply, hot end (for example
+a CMFB amplifier with gain of its own, or headroom from a lower common
+mode), with the fo range centred again after it, and the row stays in
+signoff/pending with these attempts.
+
 Drift budget of a parked fo code
 --------------------------------
 
