@@ -714,7 +714,7 @@ X2's margin at ss_bcs fell to 39.4 degrees with the larger DAC current.
 There its loop at fo 63, q 0 has a DC loop gain of only 1.9 and crosses at
 60 MHz (2.9 at fo 0, q 0 with 54.8 degrees; 4.2 at fo 63, q 63 with 62.5
 degrees), and the output stage's diode loads have 64 mV of headroom at
-codes 63, 63, against 117 mV at ss_hot in CI. So at the top of the fo range
+codes 63, 63, against 111 mV at ss_hot in the CI run of f30cbab. So at the top of the fo range
 the loads run short of headroom there, and the CM loop loses its gain. A
 mend needs headroom at code 63 at the slow, low-supply end with bcs
 resistors (wider loads or a lower common mode), which moves every block of
@@ -847,6 +847,18 @@ pair, which are on nodes whose load sets the output pole (comp_lp sits on
 the 100 fF port node) or the preamp's delay and with it the lag. Offset
 cancellation would be the next step, and it is a new front end. The drift bench's seeds stay inside the row, and the 3-sigma
 case is left to the model's drift row.
+
+With the comparators bench on a fixed common mode the netlist order, and
+with it the mismatch draws, changed. The same circuit's 30 new seeds give
+2.49 mV (lp) and 4.09 mV (bp) in the CI run of f30cbab, against 3.62 and
+4.42 mV from the old draws: a sigma from 30 seeds has a standard error of
+about 13%, so the two lp figures are about two standard errors apart, and
+neither is the circuit's sigma to better than that. In the same run the
+worst lag_lp is 42.0 ps (ss_cold, seed 1) and the widest pattern split is
+42 ps (ff_cold, seed 1), which leaves (200 - 42 - 42 - 20) / 16.7 = 5.7 mV
+at 3 sigma, a sigma of 1.9 mV, so comp_lp is about 30% over the budget.
+The drift bench's two seeds gave +61.8, -48.4, +48.3 and -78.4 ps while
+parked.
 
 comp_bp's 4.42 mV against 2.67 mV widens the spread of settled Q codes,
 which R4 bounds by the rails. The loop shows how little Q moves with it:

@@ -219,9 +219,12 @@ signoff/pending.
        four sizings of the StrongARM's cross-coupled pairs gave 4.53, 3.62,
        2.59 and 3.13 mV for comp_lp, and each larger latch lagged more,
        which shrinks the budget (2.6, 2.4 and 2.1 mV for the first three).
-       Offset cancellation is the next step. comp_bp's wider Q spread is
-       shown from the loop to keep the settled q codes 20 codes or more
-       from the rails.
+       Offset cancellation is the next step. Over 30 new draws (the
+       bench on a fixed common mode, CI run of f30cbab) comp_lp gives
+       2.49 mV and comp_bp 4.09 mV, against 1.9 mV that the budget allows
+       with that run's worst lag and split (42 ps each). comp_bp's wider Q
+       spread is shown from the loop to keep the settled q codes 20 codes
+       or more from the rails.
      - comparators bench (offset_lp, offset_bp over 30 seeds); the budget
        in doc/design_notes.rst; the drift bench
    * - T5
@@ -261,15 +264,23 @@ signoff/pending.
        a slow corner took over 8 minutes of CPU, before the drift runs and
        the extraction were added.
      - major
-     - Not met. Six solver settings gave no cheaper run at equal figures
-       (design notes), so a loop run still costs 290 to 510 s of CPU. The
-       second front end's faster runs and the slow corners' parking brought
-       CI from 48.5 to 32.3 minutes and from 275.6 to 209.6 CPU-minutes on
-       8 cores (CI run of 5878eb3), still over both aims, and a 2-core
-       machine would need about 110 minutes of its 120. The README's cost table
-       gives each bench's share, and a run at reltol 1e-4 shows that the
-       codes hold and the delay moves by about 16 ps.
-     - README (CPU table and the CI run's wall and CPU time)
+     - Met for the present build, not yet for the whole specification.
+       Solver settings gave no cheaper run at equal figures (design
+       notes). The cost came out of the benches around the loop: the
+       comparators bench on a fixed common mode, shorter distortion and
+       supply-current decks, acquisitions that stop at the park and start
+       from codes predicted from the frozen filter, and the two
+       configurations side by side. The CI run of f30cbab took 28.2
+       minutes and 172.1 CPU-minutes on 8 cores (about 90 minutes on 2).
+       The README's table gives each bench's share and estimates about 46
+       CPU-minutes more for the model, the logic bench, the flow and their
+       faults, about 218 in all, so the aim holds for the whole
+       specification only with cheaper runs than today's. CPU time on this
+       machine varied by a factor of 2 within an hour for the same deck, so
+       points are recorded beside it. A loop run at reltol 1e-4 keeps the
+       codes and moves the delay by 0.7 ps.
+     - README (cost table, the CI run's wall and CPU time, the estimate of
+       what the unbuilt parts add)
    * - T9
      - acquire_transitions counted from t = 0, a few transitions before
        reset is released.

@@ -29,7 +29,7 @@ follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit 5878eb3 (`.ci/run` in a
+Every figure below comes from the CI run of commit f30cbab (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
 RTL, unless its row names another run. "extracted" means the loop or bench
 simulated the drawn integrator's extraction with the rest as schematics; no
@@ -37,57 +37,63 @@ other block is drawn yet.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|
-| settled delay, typical (within +-100 ps) | -24.3 ps | | | | extracted, loop bench |
-| settled delay, 2 mismatch seeds (within +-200 ps) | -21.6, -6.7 ps | +38.1, +33.2 ps | +27.2, +10.2 ps | -91.2, -32.1 ps | extracted, loop bench |
-| settling from -8 / +8 LSB (at most 64 transitions) | 46 / 40 | 46 / 36 | 48 / 48 | 49 / 34 | extracted, loop bench |
-| settled codes (fo, q): nominal; seeds 1 and 2 | 32, 31; 26, 31; 28, 31 | 56, 34; 49, 34; 53, 34 | 52, 36; 42, 37; 45, 35 | 17, 24; 13, 25; 13, 23 | extracted, loop and settled benches |
-| response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.3 dB | 22.3 dB | extracted, settled bench |
-| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.4 dBc | -35.3 dBc | extracted, settled bench |
+| settled delay, typical (within +-100 ps) | -24.9 ps | | | | extracted, loop bench |
+| settled delay, 2 mismatch seeds (within +-200 ps) | -54.1, -9.1 ps | +12.0, +31.7 ps | +31.6, +6.3 ps | -98.7, -39.6 ps | extracted, loop bench |
+| settling from -8 / +8 LSB (at most 64 transitions) | 43 / 43 | 43 / 43 | 62 / 59 | 55 / 46 | extracted, loop bench |
+| settled codes (fo, q): nominal; seeds 1 and 2 | 29, 31; 24, 32; 25, 31 | 53, 34; 47, 34; 50, 34 | 48, 35; 38, 35; 42, 35 | 14, 24; 10, 25; 10, 23 | extracted, settled and loop benches |
+| response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.5 dB | 22.2 dB | extracted, settled bench |
+| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.2 dBc | -35.3 dBc | extracted, settled bench |
 | output noise, 1 kHz to 1 GHz (stretch, at most 0.8 mVrms) | 0.56 mV | 0.72 mV | 0.51 mV | 0.46 mV | extracted, .noise estimate |
-| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 82.7 MHz, 0.79 | 80.9 MHz, 0.82 | 82.2 MHz, 0.76 | 82.9 MHz, 0.77 | extracted, settled bench |
-| CMFB phase margin, worst node and code extreme (at least 50 deg) | 51.3 deg | 52.1 deg | 52.2 deg | 50.3 deg | extracted, cmfb bench |
-| headroom at codes 63, 63: PMOS loads, DAC sources | 305, 427 mV | 117, 226 mV | 244, 295 mV | 484, 599 mV | extracted, cmfb bench |
-| start-up, worst CM error (at most 50 mV) | 11.6 mV | 26.8 mV | 16.4 mV | 7.8 mV | extracted, startup bench |
-| supply current at codes 63, 63 (at most 2.2 mA) | 2.11 mA | | | | extracted, idd bench |
-| output disturbance by the comparators (project's own, at most 5 mV) | 2.6, 2.6 mV | 1.4, 1.3 mV | 2.5, 2.3 mV | 4.5, 4.6 mV | extracted, loop bench |
-| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.11, 0.11 mV | 0.13, 0.11 mV | 0.12, 0.09 mV | 0.28, 0.20 mV | extracted, loop bench |
-| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | seed 1: +55.0 and -64.7 ps, seed 2: +49.9 and -82.8 ps (ss process) | | | extracted, drift bench |
-| lowpass comparator lag from the strobe pin (project's own, within +-30 ps at tt, +-60 ps) | -2.5, -11.4 ps | +32.0, +19.1 ps | +34.3, +23.4 ps | -14.5, -19.2 ps | schematic, comparators bench |
-| bandpass comparator lag from the strobe pin (project's own, within +-60 ps) | -19.8, -26.7 ps | +16.2, +5.2 ps | +23.6, +12.3 ps | -31.9, -34.7 ps | schematic, comparators bench |
-| decision at 1 mV, lp / bp (project's own, at most 3.5 ns) | 0.57 / 0.63 ns | 0.94 / 1.04 ns | 0.85 / 0.89 ns | 0.37 / 0.40 ns | schematic, comparators bench |
-| comparator offset sigma, 30 seeds (stretch) | lp 3.62 mV, bp 4.42 mV | | | | schematic, comparators bench |
+| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 82.7 MHz, 0.79 | 80.9 MHz, 0.82 | 81.4 MHz, 0.77 | 83.0 MHz, 0.77 | extracted, settled bench |
+| CMFB phase margin, worst node and code extreme (at least 50 deg) | 51.2 deg | 51.6 deg | 52.2 deg | 50.3 deg | extracted, cmfb bench |
+| headroom at codes 63, 63: PMOS loads, DAC sources | 296, 426 mV | 111, 223 mV | 238, 294 mV | 477, 598 mV | extracted, cmfb bench |
+| start-up, worst CM error (at most 50 mV) | 11.8 mV | 28.5 mV | 17.0 mV | 7.9 mV | extracted, startup bench |
+| supply current at codes 63, 63 (at most 2.2 mA) | 2.17 mA | | | | extracted, idd bench |
+| output disturbance by the comparators (project's own, at most 5 mV) | 2.5, 2.6 mV | 1.5, 1.3 mV | 2.6, 2.3 mV | 4.5, 4.6 mV | extracted, loop bench |
+| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.14, 0.08 mV | 0.13, 0.11 mV | 0.11, 0.09 mV | 0.28, 0.22 mV | extracted, loop bench |
+| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | seed 1: +61.8 and -48.4 ps, seed 2: +48.3 and -78.4 ps (ss process) | | | extracted, drift bench |
+| lowpass comparator lag from the strobe pin (project's own, within +-30 ps at tt, +-60 ps) | -2.9, -7.6 ps | +38.7, +29.2 ps | +42.0, +30.1 ps | -13.2, -15.7 ps | schematic, comparators bench |
+| bandpass comparator lag from the strobe pin (project's own, within +-60 ps) | -17.5, -22.9 ps | +23.4, +11.0 ps | +32.2, +17.8 ps | -30.0, -33.0 ps | schematic, comparators bench |
+| decision at 1 mV, lp / bp (project's own, at most 3.5 ns) | 0.58 / 0.62 ns | 0.97 / 1.04 ns | 0.84 / 0.90 ns | 0.39 / 0.41 ns | schematic, comparators bench |
+| comparator offset sigma, 30 seeds (stretch) | lp 2.49 mV, bp 4.09 mV | | | | schematic, comparators bench |
 | park error over 576 cases, offsets 0 and 3 sigma, lag 0 and 30 ps | -30 to +50 ps, none beyond +-100 ps | | | | model, `make study` |
 | fo code wander after the park, 635 bits | 0 LSB in all 576 cases | | | | model, `make study` |
 
-Two seeds are given as "seed 1, seed 2". The comparators' alternating
-+-1 mV samples flipped every time at every corner. In the drift runs three
-of the four parked pairs resumed and parked again, after 15 to 33
-transitions. The pattern split at the port is -21 ps after a single-bit run
-and -28 ps after a longer one at tt (single_run_ps, long_run_ps), and up to
-41 ps apart at the other corners and seeds.
+Two seeds are given as "seed 1, seed 2"; the nominal codes are the settled
+bench's, and the seeds' come from the delay runs. The comparators'
+alternating +-1 mV samples flipped every time at every corner. In the drift
+runs all four parked pairs resumed and parked again, after 15 to 69
+transitions (69 from 1.32 V, 125 C to 1.08 V, -40 C at seed 1, more than
+the 64 that a restart from +-8 LSB is allowed; not a row). The pattern split
+at the port is -21.5 ps after a single-bit run and -28.3 ps after a longer
+one at tt (single_run_ps, long_run_ps), and up to 42 ps apart at the other
+corners and seeds (ff_cold, seed 1).
 
-A loop run at tt with reltol 1e-4 instead of 1e-3 (the tt deck of the CI run
-of aa01e9a, whose comparators had 2/0.13 um cross-coupled pairs, by hand)
-kept the settled codes at 32 and 31 and moved the delay from -38.5 to
--22.8 ps, at 331 points per bit against 172 and 2.7 times the CPU.
+The nominal tt loop deck of commit 92b2777 (the same cells and deck as this
+run), run by hand with reltol 1e-4 instead of 1e-3, kept the
+acquisition (30 transitions) and the settled codes (29, 31), and gave a
+delay of -25.6 against -24.9 ps and kicks of 2.49 and 0.09 mV against 2.51
+and 0.11 mV, at 335 points per bit against 173 and 1.7 times the CPU
+(doc/design_notes.rst).
 
 What is not met stands in signoff/pending, with its figure and reason. Every
 transistor row of the specification and the project's own rows hold at
 every corner. X2's CMFB margin misses at one of the specification's
-crossings (42.0 deg at ss, 1.08 V, 125 C with bcs passives; `make
-crossings`), and the model, the logic's own bench and flow, two planted
-faults and the datasheet are not built yet. Beyond the rows, ss_hot settles
-its fo code at 56, 7 LSB from the rail against the 8 LSB plus half a span
-that a restart needs, the comparators' offsets (3.62 and 4.42 mV sigma) are
-over the 2 and 2.67 mV of the architecture's budget, Q settles at 0.76 to
-0.82 rather than 0.7 with VREF at 114 mV, and CI is over its time aims
-(below).
+crossings (39.4 deg at ss, 1.08 V, 125 C with bcs passives, fo 63, q 0;
+`make crossings`, schematic); ten variants of the CMFB were tried, and the
+one that met 50 deg moved ff_cold's fo code into its rail margin. The model,
+the logic's own bench and flow, two planted faults and the datasheet are not
+built yet. Beyond the rows, the comparators' offsets (2.49 and 4.09 mV
+sigma) are over the 2 and 2.67 mV of the architecture's budget, and the
+drift budget of a parked code with the worst lag and split of this run
+(42 ps each) allows 1.9 mV for comp_lp; Q settles at 0.77 to 0.82 rather
+than 0.7 with VREF at 114 mV.
 
 ### The drawn integrator
 
 `signoff run signoff/integ.toml` in the same CI run: zero DRC errors in the
 kit's KLayout deck, an LVS match (Magic and netgen), 5,632 um2, and a CMFB
-phase margin of 51.3 deg (tt), 52.1 deg (ss_hot), 52.2 deg (ss_cold) and
+phase margin of 51.2 deg (tt), 51.6 deg (ss_hot), 52.2 deg (ss_cold) and
 50.3 deg (ff_cold) (extracted, at X2 of the schematic biquad, fo and Q codes
 0 and 63). The integrating plates are 20 um since the comparators changed
 (doc/design_notes.rst). Its planted fault (a finger of the input pair wired
@@ -99,19 +105,49 @@ layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The same CI run took 32.2 minutes of wall time for `make check` (32.3 for
-the whole of `.ci/run`) and 209.6 CPU-minutes (user 12,480 s plus sys 94 s)
-on 8 cores, over the aims of 30 minutes and 180 CPU-minutes. A machine with
-2 cores would need about 110 minutes of its 120. The shares:
+The same CI run took 28.0 minutes of wall time for `make check` (28.2 for
+the whole of `.ci/run`) and 172.1 CPU-minutes (user 10,229.9 s plus sys
+97.2 s) on 8 cores, inside the aims of 30 minutes and 180 CPU-minutes. A
+machine with 2 cores would need about 90 minutes of its 120 at the same
+speed. The shares, as the sum over each bench's decks of the time from
+deck to log (one ngspice a deck, so about its CPU time; it reads high where
+runs waited for a core, as at the end, where each drift run holds two):
 
-| bench | runs | CPU-minutes | note |
+| bench | runs | minutes | note |
 |---|---|---|---|
-| loop | 17 | 106.3 | 164 to 184 accepted points per bit, 241 to 583 s a run |
-| comparators | 30 seeds at tt, 2 seeds at three more corners | 40.1 | 58 to 81 s a run |
-| drift, settled, cmfb, integ.toml, idd, startup and its planted fault, unit tests | 2, 4, 4, 1, 1, 4 and 4, 1 | 63.2 (the rest) | each drift sample runs two acquisitions and two parked runs, about 18 CPU-minutes by the wall time of its four runs |
+| loop | 17 | 92.8 | 163 to 184 accepted points per bit, 211 to 418 s of CPU a run; the seeded acquisitions took 38 to 72 transitions |
+| drift | 2 seeds, each two acquisitions and two parked runs on two threads | 41.7 | the last bench to start (signoff orders the locked rows first), so it sets the end of CI; 31.7 CPU-minutes by hand the same day |
+| comparators | 30 seeds at tt, 2 seeds at three more corners | 21.4 | 27 to 46 s a run |
+| settled | 4 | 10.7 | acquisition, .ac, .noise, HD3 |
+| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 4.5 | |
+| integ.toml, the build and the unit tests | 1, 1, 38 tests | about 3 | the unit tests take 57 s |
 
-Six solver settings were tried against the loop deck, and none was cheaper
-at equal figures (doc/design_notes.rst), so the cost stays open.
+CPU time on this machine varies with the hour: the comparators deck of
+ss_hot, seed 1 (10,260 accepted points either time) took 21.6 s by hand at
+12:36, 41.6 s in this CI run at 13:27 and 42.0 s by hand at 13:47, while the
+loop decks took the same in CI as by hand (tt 309.8 and 308.8 s). The
+accepted time points do not vary, so the cost of a change is judged by its
+points and its CPU together.
+
+What the parts not built yet add, estimated from the runs above (the
+specification's rows and faults under signoff/pending):
+
+| part | runs | CPU-minutes, estimate | basis |
+|---|---|---|---|
+| model bench | 4 corners | about 20 | block benches (.op and .ac of each transconductor at several codes, node capacitance, output stage, comparator lag and .noise) under a minute, one seeded transistor acquisition stopped at the park 1.5 to 3 minutes, the model's records about 2 minutes |
+| the model row's planted fault | 4 corners, the model bench again | about 20 | a fault reruns its row at every corner |
+| logic bench with the reset test, and its planted fault | 2 | about 1 | Icarus on the RTL |
+| flow | 1 | about 5 | the stock OpenROAD flow on adapt |
+| datasheet | 1 | under 1 | Python from values.csv |
+
+That is about 46 CPU-minutes more, about 218 in all at today's cost, over
+the 180 of the aim, so the whole specification does not fit at the present
+cost of a run. The places left are the drift bench (two of its four
+acquisitions could be the re-parks of its parked runs, about 5 CPU-minutes,
+at the price of a longer last bench), a model bench that keeps its
+transistor acquisition short (seeded, stopped at the park), and the loop
+decks' points (solver settings
+that removed points moved a park by an LSB, doc/design_notes.rst).
 
 ## Running it
 
@@ -126,7 +162,8 @@ On a fresh machine of this kind, from the repository root:
 
 `make check` builds the stimulus, the co-simulated logic and the layout from
 source, runs the unit tests (`python3 -m pytest`), then `signoff run` on every
-configuration in signoff/ (integ.toml, then riofil.toml), whole. `make study`
+configuration in signoff/ (integ.toml and riofil.toml side by side), whole,
+and prints each one's log. `make study`
 runs the behavioural study of the park rule and rewrites its tables in
 doc/park_study.txt, and `make pending` prints what is not met yet.
 
@@ -149,7 +186,7 @@ built yet.
 | layout/ | the gdstk script that draws integ from the netlists' sizes, its make targets and picture |
 | rtl/ | the adaptation logic (adapt, adapt_search) and the bench wrapper used in the loop deck |
 | benches/ | the ngspice decks and command benches that signoff runs |
-| riofil/ | Python measurements (delay, settling, kick, code wander, HD3), the acquisition and the PRBS-7 stimulus |
+| riofil/ | Python measurements (delay, settling, kick, code wander, HD3), the acquisition, the start-code prediction and the PRBS-7 stimulus |
 | model/ | the behavioural study of the park rule, which grows into the loop model |
 | sizing/ | the gm/ID sweep and the sizing script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
