@@ -417,6 +417,59 @@ run and up to eight sharing the machine:
   row, and it is noted here. The re-park is what the drift bench is asked to
   show, so it stays.
 
+xtrtol 2 on the present loop
+----------------------------
+
+The loop bench was run once more at all four corners with xtrtol 2 in the
+loop deck (``signoff sim signoff/riofil.toml loop --samples 2``, 17 runs,
+extracted integrator, from caf51a6) and compared with the CI run of
+f30cbab:
+
+* accepted points per bit fell by 16 to 17% (ff_cold seed 1: 182 to 152)
+  and Newton iterations by 14% (ss_hot seed 1: 155,437 to 133,028);
+* the nine delay runs parked on the same codes, with delays within 0.4 ps
+  (tt seed 2: -9.07 and -9.38 ps) and kicks within 0.06 mV;
+* the tt run from reset took 39 transitions to the same park instead of 30;
+* the restarts at tt, ss_hot and ss_cold settled in the same counts (43,
+  43; 43, 43; 62, 59), but at ff_cold the first park came out at q 25
+  instead of 24, and both restarts from it then took 77 transitions,
+  against 55 and 46 from q 24 and the 64 that the row allows.
+
+So xtrtol stays at ngspice's forced 1.
+
+The ff_cold restarts do not hold at a tighter tolerance
+-------------------------------------------------------
+
+The two ff_cold restart decks of the CI run of f30cbab were run again by
+hand with reltol 1e-4 instead of 1e-3 (same cells, extracted integrator,
+one ngspice each):
+
+=====================  ==============  ==============  ==============
+                       reltol 1e-3     reltol 1e-4     xtrtol 2
+                       (CI)            (by hand)       (loop bench)
+=====================  ==============  ==============  ==============
+first park (fo, q)     14, 24          14, 24          14, 25
+seeded acquisition     38              53              48
+settling from +8       46              73              77
+settling from -8       55              73              77
+=====================  ==============  ==============  ==============
+
+Both starts reach fo 14, q 24 within about 10 to 15 transitions of the
+restart at either tolerance, and spend the rest in the dead-band search
+around the park, so the count is the search's, and it follows the
+solver's path. The park study's ideal loop (model/study.py, no offsets, 42
+cases of fo optimum 10 to 36, q optimum 24 and 24.5 and three PRBS-7
+phases) settles from +-8 in 33 to 63 transitions: the rule's own worst case
+sits one transition under the row's 64, and a seeded search from within
++-4 LSB of the park costs about 43 on its own (above). settle_corners at
+ff_cold therefore holds in CI only on the path that reltol 1e-3 takes, and
+is not shown to hold. The ss_cold restart decks, run the same way at reltol 1e-4,
+kept their acquisition (51 transitions), first park (48, 35) and counts
+(59 from +8, 62 from -8) exactly. The mend is in the park rule: a search near the park
+that costs fewer transitions without losing the class confirmations that
+hold the park against offset, to be worked out in the loop model first.
+It is not made here.
+
 The ss_cold, seed 2 time-step stop did not recur by hand
 ---------------------------------------------------------
 

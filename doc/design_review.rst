@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design work, by
 reading and with small numpy models of an ideal biquad and the park logic.
 A second reading of the plan added cases S1 to S3, and a review of the
 first cut (its netlists, the loop bench's waveforms at tt and the open
-rows) added T1 to T9. Each row gives the
+rows) added T1 to T9, and loop runs at a tighter tolerance added T10.
+Each row gives the
 failing case, its severity, the fix, and the test or run that covers it.
 Where the covering part is not built yet, the row names its key in
 signoff/pending.
@@ -264,7 +265,8 @@ signoff/pending.
        a slow corner took over 8 minutes of CPU, before the drift runs and
        the extraction were added.
      - major
-     - Met for the present build, not yet for the whole specification.
+     - The time aims are met for the present build, not yet for the whole
+       specification, and one row's figure moves with the tolerance (T10).
        Solver settings gave no cheaper run at equal figures (design
        notes). The cost came out of the benches around the loop: the
        comparators bench on a fixed common mode, shorter distortion and
@@ -277,8 +279,9 @@ signoff/pending.
        faults, about 218 in all, so the aim holds for the whole
        specification only with cheaper runs than today's. CPU time on this
        machine varied by a factor of 2 within an hour for the same deck, so
-       points are recorded beside it. A loop run at reltol 1e-4 keeps the
-       codes and moves the delay by 0.7 ps.
+       points are recorded beside it. The tt loop run at reltol 1e-4
+       keeps the codes and moves the delay by 0.7 ps, but the ff_cold
+       restarts go from 55 and 46 to 73 and 73 transitions (T10).
      - README (cost table, the CI run's wall and CPU time, the estimate of
        what the unbuilt parts add)
    * - T9
@@ -287,4 +290,16 @@ signoff/pending.
      - minor
      - The count starts at the release of rst_n.
      - tests/test_loop_post.py (acquisition counted from the release)
-
+   * - T10
+     - The ff_cold restarts settle in 55 and 46 transitions in CI (reltol
+       1e-3), but in 73 and 73 at reltol 1e-4 and in 77 and 77 with xtrtol
+       2, against 64. Both starts reach the settled codes within about 15
+       transitions and spend the rest in the dead-band search, whose cost
+       near the park is about 43 transitions in the park study. The
+       ss_cold restarts kept 59 and 62 at reltol 1e-4.
+     - major
+     - Not mended. The park rule needs a cheaper search near the park that
+       keeps its class confirmations; the loop model is the place to find
+       it.
+     - loop bench (settle_corners, CI at reltol 1e-3); the hand runs at
+       reltol 1e-4 in doc/design_notes.rst

@@ -39,7 +39,7 @@ other block is drawn yet.
 |---|---|---|---|---|---|
 | settled delay, typical (within +-100 ps) | -24.9 ps | | | | extracted, loop bench |
 | settled delay, 2 mismatch seeds (within +-200 ps) | -54.1, -9.1 ps | +12.0, +31.7 ps | +31.6, +6.3 ps | -98.7, -39.6 ps | extracted, loop bench |
-| settling from -8 / +8 LSB (at most 64 transitions) | 43 / 43 | 43 / 43 | 62 / 59 | 55 / 46 | extracted, loop bench |
+| settling from -8 / +8 LSB (at most 64 transitions) | 43 / 43 | 43 / 43 | 62 / 59 | 55 / 46 (73 / 73 at reltol 1e-4, by hand) | extracted, loop bench |
 | settled codes (fo, q): nominal; seeds 1 and 2 | 29, 31; 24, 32; 25, 31 | 53, 34; 47, 34; 50, 34 | 48, 35; 38, 35; 42, 35 | 14, 24; 10, 25; 10, 23 | extracted, settled and loop benches |
 | response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.5 dB | 22.2 dB | extracted, settled bench |
 | HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.2 dBc | -35.3 dBc | extracted, settled bench |
@@ -74,11 +74,22 @@ run), run by hand with reltol 1e-4 instead of 1e-3, kept the
 acquisition (30 transitions) and the settled codes (29, 31), and gave a
 delay of -25.6 against -24.9 ps and kicks of 2.49 and 0.09 mV against 2.51
 and 0.11 mV, at 335 points per bit against 173 and 1.7 times the CPU
-(doc/design_notes.rst).
+(doc/design_notes.rst). The two ff_cold restart decks of this CI run did
+move: at reltol 1e-4 they parked first on the same codes (14, 24) but then
+took 73 and 73 transitions to settle from +8 and -8, against 46 and 55 in
+CI and the 64 of the row, and with xtrtol 2 (the whole loop bench) 77 and
+77. Both starts reach the settled codes within about 15 transitions and
+spend the rest in the dead-band search around the park, so the count
+follows the solver's path, and settle_corners at ff_cold is not shown to
+hold (design review T10). The ss_cold restart decks at reltol 1e-4 kept
+their first park (48, 35) and their counts (59 and 62) exactly.
 
 What is not met stands in signoff/pending, with its figure and reason. Every
 transistor row of the specification and the project's own rows hold at
-every corner. X2's CMFB margin misses at one of the specification's
+every corner in this CI run, but settle_corners at ff_cold holds there only
+on the path that reltol 1e-3 takes (above); signoff judges the CI figure,
+so the row is not in signoff/pending, and the park rule's search is where
+it has to be mended. X2's CMFB margin misses at one of the specification's
 crossings (39.4 deg at ss, 1.08 V, 125 C with bcs passives, fo 63, q 0;
 `make crossings`, schematic); ten variants of the CMFB were tried, and the
 one that met 50 deg moved ff_cold's fo code into its rail margin. The model,
@@ -124,7 +135,7 @@ runs waited for a core, as at the end, where each drift run holds two):
 
 CPU time on this machine varies with the hour: the comparators deck of
 ss_hot, seed 1 (10,260 accepted points either time) took 21.6 s by hand at
-12:36, 41.6 s in this CI run at 13:27 and 42.0 s by hand at 13:47, while the
+12:36, 41.6 s in this CI run at 13:27 and 42.0 s by hand at 13:43, while the
 loop decks took the same in CI as by hand (tt 309.8 and 308.8 s). The
 accepted time points do not vary, so the cost of a change is judged by its
 points and its CPU together.
@@ -146,8 +157,8 @@ cost of a run. The places left are the drift bench (two of its four
 acquisitions could be the re-parks of its parked runs, about 5 CPU-minutes,
 at the price of a longer last bench), a model bench that keeps its
 transistor acquisition short (seeded, stopped at the park), and the loop
-decks' points (solver settings
-that removed points moved a park by an LSB, doc/design_notes.rst).
+decks' points (every solver setting that removed points moved a park or a
+restart's count, doc/design_notes.rst).
 
 ## Running it
 
