@@ -463,12 +463,23 @@ phases) settles from +-8 in 33 to 63 transitions: the rule's own worst case
 sits one transition under the row's 64, and a seeded search from within
 +-4 LSB of the park costs about 43 on its own (above). settle_corners at
 ff_cold therefore holds in CI only on the path that reltol 1e-3 takes, and
-is not shown to hold. The ss_cold restart decks, run the same way at reltol 1e-4,
-kept their acquisition (51 transitions), first park (48, 35) and counts
-(59 from +8, 62 from -8) exactly. The mend is in the park rule: a search near the park
-that costs fewer transitions without losing the class confirmations that
-hold the park against offset, to be worked out in the loop model first.
-It is not made here.
+is not shown to hold. The ss_cold restart decks, run the same way at
+reltol 1e-4, kept their acquisition (51 transitions), first park (48, 35)
+and counts (59 from +8, 62 from -8) exactly.
+
+Where a restart's transitions go, in the park study's loop (model/study.py's
+Loop and Case, run by hand with a log of both searches' states; 240
+restarts from +-8 at fo optima 10 to 28.5, q optima 24 and 24.5 and nine
+PRBS-7 phases, no offsets): 46.8 transitions on average and 61 at most.
+The codes came within 1 LSB of the park after 7 transitions (9 at most),
+and the rest went to q's low edge (about 9 after the walk), q's high edge
+(9.2), fo's low edge (8.1), fo's high edge (8.5) and the final check (3.5).
+Each edge costs about eight transitions because all four classes must agree
+at one code, so four edges in turn make the floor, and the transistor
+loop's departures from the ideal one take ff_cold past 64. The mend is in
+the park rule: a search near the park that costs fewer transitions without
+losing the class confirmations that hold the park against offset, to be
+worked out in the loop model first. It is not made here.
 
 The ss_cold, seed 2 time-step stop did not recur by hand
 ---------------------------------------------------------
