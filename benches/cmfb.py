@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from riofil import bench  # noqa: E402
+from riofil.deck import inline  # noqa: E402
 
 ROOT = Path.cwd()
 SENSE_NET = re.compile(r"(^|[_.])cm$")
@@ -205,8 +206,7 @@ def frame(fo_code, q_code):
               "* data driver idle at vcm, Q reference around vcm",
               "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
-              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
+              inline(ROOT / "benches/reference.inc", ROOT),
               "* comparators with their clock low, port driver, wires",
               comparator_loads(),
               "cportp outp 0 100f", "cportn outn 0 100f",

@@ -1,7 +1,7 @@
 * Riofil comparators against a fixed common mode: offset, reference error, lag,
 * resolution at 1 mV and kick. benches/comparators.py supplies vcm.
 
-.param vref=0.114
+.include $ROOT/benches/vref.inc
 
 * timing
 * Strobe edge k is at tstart + k*tper at the source. Four phases of ncyc cycles

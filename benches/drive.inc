@@ -17,11 +17,7 @@ rdatapin datadrv data 50
 vstrobe strobedrv 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
 rstrobe strobedrv strobe 50
 
-* Q reference, 114 mV around vcm
-brefp refpdrv 0 v=v(vcm)+0.057
-brefn refndrv 0 v=v(vcm)-0.057
-rrefp refpdrv vrefp 1k
-rrefn refndrv vrefn 1k
+.include $ROOT/benches/reference.inc
 
 * port driver input
 cportp outp 0 100f

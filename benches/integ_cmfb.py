@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from riofil import bench  # noqa: E402
+from riofil.deck import inline  # noqa: E402
 
 ROOT = Path.cwd()
 FO_CODES = [0, 63]
@@ -78,8 +79,7 @@ def loop_gain(directory, fo_code, q_code, cells):
               "xdac fo0 fo1 fo2 fo3 fo4 fo5 ibias vcm vdd 0 fodac",
               "bdrivep drivep 0 v=v(vcm)", "bdriven driven 0 v=v(vcm)",
               "rdrivep drivep inp 50", "rdriven driven inn 50",
-              "brefp refpdrv 0 v=v(vcm)+0.057", "brefn refndrv 0 v=v(vcm)-0.057",
-              "rrefp refpdrv vrefp 1k", "rrefn refndrv vrefn 1k",
+              inline(ROOT / "benches/reference.inc", ROOT),
               "cportp outp 0 100f", "cportn outn 0 100f",
               cmfb.wire_loads()]
     frame = "\n".join(lines)

@@ -28,10 +28,7 @@ bdrivep drivep 0 v=v(vcm)
 rdrivep drivep inp 50
 bdriven driven 0 v=v(vcm)
 rdriven driven inn 50
-brefp refpdrv 0 v=v(vcm)+0.057
-brefn refndrv 0 v=v(vcm)-0.057
-rrefp refpdrv vrefp 1k
-rrefn refndrv vrefn 1k
+.include $ROOT/benches/reference.inc
 cportp outp 0 100f
 cportn outn 0 100f
 
