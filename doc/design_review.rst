@@ -265,15 +265,19 @@ signoff/pending.
        a slow corner took over 8 minutes of CPU, before the drift runs and
        the extraction were added.
      - major
-     - The time aims are met for the present build, not yet for the whole
-       specification, and one row's figure moves with the tolerance (T10).
+     - Not met. The time aims held in one CI run of the present build and
+       not in the next, one row's figure moves with the tolerance (T10),
+       and the whole specification does not fit yet.
        Solver settings gave no cheaper run at equal figures (design
        notes). The cost came out of the benches around the loop: the
        comparators bench on a fixed common mode, shorter distortion and
        supply-current decks, acquisitions that stop at the park and start
        from codes predicted from the frozen filter, and the two
        configurations side by side. The CI run of f30cbab took 28.2
-       minutes and 172.1 CPU-minutes on 8 cores (about 90 minutes on 2).
+       minutes and 172.1 CPU-minutes on 8 cores (about 90 minutes on 2);
+       the run of 6758f6e, the same work with the same figures, took 35.1
+       minutes and 218.7 CPU-minutes, the tt loop deck 441.6 s of CPU
+       against 309.8 s at the same points.
        The README's table gives each bench's share and estimates about 46
        CPU-minutes more for the model, the logic bench, the flow and their
        faults, about 218 in all, so the aim holds for the whole

@@ -31,7 +31,9 @@ follows fo.
 
 Every figure below comes from the CI run of commit f30cbab (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
-RTL, unless its row names another run. "extracted" means the loop or bench
+RTL, unless its row names another run. The CI run of 6758f6e (the Q
+reference's drive moved into one include) gave every figure again, digit for
+digit. "extracted" means the loop or bench
 simulated the drawn integrator's extraction with the rest as schematics; no
 other block is drawn yet.
 
@@ -98,7 +100,8 @@ built yet. Beyond the rows, the comparators' offsets (2.49 and 4.09 mV
 sigma) are over the 2 and 2.67 mV of the architecture's budget, and the
 drift budget of a parked code with the worst lag and split of this run
 (42 ps each) allows 1.9 mV for comp_lp; Q settles at 0.77 to 0.82 rather
-than 0.7 with VREF at 114 mV.
+than 0.7 with VREF at 114 mV; and CI kept its time aims in one of its two
+runs on this commit line, not in the other (below).
 
 ### The drawn integrator
 
@@ -116,20 +119,25 @@ layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The same CI run took 28.0 minutes of wall time for `make check` (28.2 for
-the whole of `.ci/run`) and 172.1 CPU-minutes (user 10,229.9 s plus sys
-97.2 s) on 8 cores, inside the aims of 30 minutes and 180 CPU-minutes. A
-machine with 2 cores would need about 90 minutes of its 120 at the same
-speed. The shares, as the sum over each bench's decks of the time from
+The CI run of f30cbab took 28.0 minutes of wall time for `make check`
+(28.2 for the whole of `.ci/run`) and 172.1 CPU-minutes (user 10,229.9 s
+plus sys 97.2 s) on 8 cores, inside the aims of 30 minutes and 180
+CPU-minutes. The CI run of 6758f6e, the same work with the same figures two
+hours later, took 35.0 minutes for `make check` (35.1 in all) and 218.7
+CPU-minutes (user 12,993.6 s plus sys 125.6 s), over both aims: the tt loop
+deck took 441.6 s of CPU there against 309.8 s, at the same 173 points per
+bit. So the aims hold at this machine's better hours and not at its worse
+ones. A machine with 2 cores would need about 90 to 110 minutes of its
+120. The shares, as the sum over each bench's decks of the time from
 deck to log (one ngspice a deck, so about its CPU time; it reads high where
 runs waited for a core, as at the end, where each drift run holds two):
 
-| bench | runs | minutes | note |
+| bench | runs | minutes (f30cbab) | note |
 |---|---|---|---|
-| loop | 17 | 92.8 | 163 to 184 accepted points per bit, 211 to 418 s of CPU a run; the seeded acquisitions took 38 to 72 transitions |
-| drift | 2 seeds, each two acquisitions and two parked runs on two threads | 41.7 | the last bench to start (signoff orders the locked rows first), so it sets the end of CI; 31.7 CPU-minutes by hand the same day |
-| comparators | 30 seeds at tt, 2 seeds at three more corners | 21.4 | 27 to 46 s a run |
-| settled | 4 | 10.7 | acquisition, .ac, .noise, HD3 |
+| loop | 17 | 92.8 (130.1 in the run of 6758f6e) | 163 to 184 accepted points per bit, 211 to 418 s of CPU a run; the seeded acquisitions took 38 to 72 transitions |
+| drift | 2 seeds, each two acquisitions and two parked runs on two threads | 41.7 (46.5) | the last bench to start (signoff orders the locked rows first), so it sets the end of CI; 31.7 CPU-minutes by hand the same day |
+| comparators | 30 seeds at tt, 2 seeds at three more corners | 21.4 (22.3) | 27 to 46 s a run |
+| settled | 4 | 10.7 (14.0) | acquisition, .ac, .noise, HD3 |
 | cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 4.5 | |
 | integ.toml, the build and the unit tests | 1, 1, 38 tests | about 3 | the unit tests take 57 s |
 
@@ -151,9 +159,9 @@ specification's rows and faults under signoff/pending):
 | flow | 1 | about 5 | the stock OpenROAD flow on adapt |
 | datasheet | 1 | under 1 | Python from values.csv |
 
-That is about 46 CPU-minutes more, about 218 in all at today's cost, over
-the 180 of the aim, so the whole specification does not fit at the present
-cost of a run. The places left are the drift bench (two of its four
+That is about 46 CPU-minutes more, about 218 in all at the better hour's
+cost, over the 180 of the aim, so the whole specification does not fit at
+the present cost of a run. The places left are the drift bench (two of its four
 acquisitions could be the re-parks of its parked runs, about 5 CPU-minutes,
 at the price of a longer last bench), a model bench that keeps its
 transistor acquisition short (seeded, stopped at the park), and the loop
