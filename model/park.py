@@ -2,7 +2,7 @@
 
 CODE_MAX = 63
 MID_SCALE = 32
-Q_TOLERANCE = 1
+Q_SHIFT = 4
 
 LOW, HIGH, PARK, CHECK = 0, 1, 2, 3
 
@@ -19,6 +19,8 @@ class Search:
     def restart(self, code, parked=False):
         self.code = code
         self.state = PARK if parked else LOW
+        self.pair = False
+        self.last_step = 0
         self.armed = False
         self.marks = [0, 0, 0, 0]
         self.run_up = False
@@ -72,21 +74,58 @@ class Search:
                 self._finish(self.code, False, may_park)
             return False
 
-        # parked: resume after an agreeing run in every class, or step one LSB while tracking
+        if self.pair:
+            return self._pair(cls, up, track)
+
+        # parked: an agreeing run in every class steps the code one LSB, and a
+        # step straight back means that every class flips between the two codes
         if up != self.run_up:
             self.run_up = up
             self.marks = [0, 0, 0, 0]
         if self._mark(cls, self.confirm if track else self.resume):
-            at_rail = self.code == (CODE_MAX if up else 0)
-            if track:
-                self.marks = [0, 0, 0, 0]
-                if not at_rail:
-                    self.code += 1 if up else -1
-                    return True
-            elif not at_rail:
-                self.restart(self.code + (1 if up else -1))
-                self.armed = not up
+            self.marks = [0, 0, 0, 0]
+            step = 1 if up else -1
+            if self.code != (CODE_MAX if up else 0):
+                if self.last_step == -step:
+                    self.pair = True
+                    self.edge = min(self.code, self.code + step)
+                self.last_step = step
+                self.code += step
+                return True
         return False
+
+    def _pair(self, cls, up, track):
+        """Dither between the two codes of a pair, and slide it once every class asks past one end."""
+        low = self.edge
+        if (self.code == low) == up:
+            self.marks = [0, 0, 0, 0]
+            self.code = low + 1 if up else low
+            return False
+        if up != self.run_up:
+            self.run_up = up
+            self.marks = [0, 0, 0, 0]
+        if self._mark(cls, self.confirm if track else self.resume):
+            self.marks = [0, 0, 0, 0]
+            if 0 < low + 1 + (1 if up else -1) <= CODE_MAX:
+                self.edge += 1 if up else -1
+                self.code += 1 if up else -1
+                return True
+        return False
+
+    def position(self):
+        """Park position in half LSB: a pair sits between its codes."""
+        if self.pair and self.state in (PARK, CHECK):
+            return 2 * self.edge + 1
+        return 2 * self.code
+
+    def shift(self, step):
+        """Move a parked or held code, or a pair, by one LSB."""
+        if self.pair:
+            if 0 <= self.edge + step < CODE_MAX:
+                self.edge += step
+                self.code += step
+        elif 0 <= self.code + step <= CODE_MAX:
+            self.code += step
 
     def _take_low(self, code, rail):
         self.edge = code
@@ -97,14 +136,13 @@ class Search:
     def _finish(self, high_edge, high_rail, may_park):
         self.code = (self.edge + high_edge + 1) >> 1
         self.rail = self.edge_rail or high_rail
+        # no code between the edges: every class flips between the two
+        self.pair = high_edge == self.edge + 1 and not self.rail
+        self.last_step = 0
         self.marks = [0, 0, 0, 0]
         self.state = PARK if may_park else CHECK
         self.run_up = False
 
-    def reopen(self):
-        self.state = LOW
-        self.armed = False
-        self.marks = [0, 0, 0, 0]
 
 
 class Adapt:
@@ -128,7 +166,7 @@ class Adapt:
         self.q.restart(q_code, parked)
         self.fo.rail = False
         self.q.rail = False
-        self.q_ref = q_code
+        self.q_ref = 2 * q_code
         self.seen = 0
 
     def outputs(self):
@@ -154,11 +192,11 @@ class Adapt:
         fo, q = self.fo, self.q
 
         # q first, tracking by single steps while fo checks
-        q_before = q.code
+        q_before = q.position()
         q_step = q.next(valid, cls, q_up, track=fo.state == CHECK and q.state == PARK)
-        q_parked = q.state == PARK and (q.code == q_before or q_step)
+        q_parked = q.state == PARK and (q.position() == q_before or q_step)
 
-        fo_before = fo.code
+        fo_before = fo.position()
         fo_state = fo.state
         if fo_state in (LOW, HIGH):
             # fo takes no low edge while q searches, so its span is measured at one q code
@@ -167,7 +205,7 @@ class Adapt:
                 fo.marks = [0, 0, 0, 0]
             fo.next(valid, cls, fo_up, may_park=False)
             if fo_state == LOW and fo.state == HIGH:
-                self.q_ref = q.code
+                self.q_ref = q.position()
             if fo.state == CHECK:
                 self.seen = 0
         elif not q_parked:
@@ -175,9 +213,13 @@ class Adapt:
             fo.state = CHECK
             fo.marks = [0, 0, 0, 0]
             self.seen = 0
-        elif abs(q.code - self.q_ref) > Q_TOLERANCE:
-            # q parked away from the code that fo's span was measured at
-            fo.reopen()
+        elif abs(q.position() - self.q_ref) >= Q_SHIFT:
+            # two q LSB move fo's target by about one fo LSB, so fo follows q
+            step = 1 if q.position() > self.q_ref else -1
+            self.q_ref += step * Q_SHIFT
+            fo.shift(step)
+            fo.marks = [0, 0, 0, 0]
+            self.seen = 0
         else:
             fo_step = fo.next(valid, cls, fo_up, track=fo_state == CHECK)
             if fo_step or q_step:
@@ -189,6 +231,6 @@ class Adapt:
                     fo.state = PARK
                     fo.marks = [0, 0, 0, 0]
 
-        # a parked q counts its agreeing run at one fo code only
-        if fo.code != fo_before and q.state == PARK:
+        # a parked q counts its agreeing run at one fo position only
+        if fo.position() != fo_before and q.state == PARK:
             q.marks = [0, 0, 0, 0]

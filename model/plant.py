@@ -53,14 +53,16 @@ def augmented(wo, q):
 class Biquad:
     """Code laws and cached transition matrices. fo_scale and q_scale place the optimum between codes."""
 
-    def __init__(self, fo_scale, q_scale, lag=0.0):
+    def __init__(self, fo_scale, q_scale, lag=0.0, base=17.0, exponent=0.5):
         self.fo_scale = fo_scale
         self.q_scale = q_scale
         self.lag = lag
+        self.base = base
+        self.exponent = exponent
         self.cache = {}
 
     def wo(self, fo_code):
-        return self.fo_scale * np.sqrt(17.0 + fo_code)
+        return self.fo_scale * (self.base + fo_code) ** self.exponent
 
     def q(self, q_code):
         return self.q_scale * 1.02 ** (-q_code)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural study of the fo and Q park on an ideal biquad with the output pole."""
+"""Behavioural study of the fo and Q park on a biquad with the output pole, under the transistors' conditions."""
 
 import argparse
 import itertools
@@ -15,6 +15,7 @@ sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from park import Adapt, CODE_MAX, PARK  # noqa: E402
 from riofil.measure import code_wander  # noqa: E402
+from riofil.predict import DAC_BASE, FO_EXPONENT  # noqa: E402
 from plant import (AMPLITUDE, TARGET, VREF_RATIO, Biquad, prbs7, ramp_end,  # noqa: E402
                    ramp_start, settled_response)
 
@@ -22,14 +23,34 @@ W_BARE = 2 * np.pi * 70e6
 Q_BARE = 0.7
 SLOPE = 57e6
 SETTLE_LIMIT = 64
+SETTLE_P95 = 48
+ACQUIRE_GOAL = 100
 ACQUIRE_LIMIT = 400
 HOLD_BITS = 635
 DRIFT_BITS = 1600
 DRIFT_SPAN = 0.04
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Transistor conditions at each corner's settled codes, from the CI run of
+# 22538c1 (extracted integrator): settled codes of the nominal die, the lowpass
+# comparator's lag at those codes (comparators bench by hand, at code 32 where
+# the settled code was not run), and the four classes' crossing delays about
+# their mean in the tt delay window (falling after a long run, falling after a
+# single bit, rising after a long run, rising after a single bit).
+CLASS_SPLIT_TT = (-4.05e-12, 8.05e-12, -3.35e-12, -0.65e-12)
+CORNERS = {
+    "tt": {"fo": 29, "q": 31, "lag": -5e-12},
+    "ss_hot": {"fo": 53, "q": 34, "lag": 93e-12},
+    "ss_cold": {"fo": 48, "q": 35, "lag": 42e-12},
+    "ff_cold": {"fo": 14, "q": 24, "lag": -28e-12},
+}
+# comparator offset sigma over 30 seeds (comparators bench), and the decision
+# noise: the port's integrated noise from the settled bench's .noise (0.46 to
+# 0.72 mVrms), an estimate
+SIGMA_LP = 2.49e-3
+SIGMA_BP = 4.09e-3
+NOISE = 0.7e-3
 
-# operating point of the ideal loop
 
 def optimum():
     """wo and Q where the mean delay is the target and the mean X1 at the sample is VREF."""
@@ -50,46 +71,78 @@ def optimum():
 
 
 class Case:
-    def __init__(self, fo_opt, q_opt, phase=0, lp_offset=0.0, bp_offset=0.0, lag=0.0):
+    """One die and data phase: optimum codes (fractional), offsets, lag, class split and noise."""
+
+    def __init__(self, fo_opt, q_opt, phase=0, lp_offset=0.0, bp_offset=0.0, lag=0.0,
+                 corner=None, split=None, noise=0.0, seed=1):
         self.fo_opt, self.q_opt = fo_opt, q_opt
         self.phase = phase
         self.lp_offset, self.bp_offset = lp_offset, bp_offset
         self.lag = lag
+        self.corner = corner
+        self.split = split
+        self.noise = noise
+        self.seed = seed
 
 
 class Loop:
-    """The biquad, the two comparators and the logic, one bit at a time."""
+    """The biquad, the two comparators and the logic, one bit at a time.
+
+    With a corner, the fo law is the DAC's (base plus code to a power) and
+    each class's crossing is moved to the transistors' split by a per-class
+    threshold on the lowpass comparator.
+    """
 
     def __init__(self, case, wo_opt, q_value, adapt):
-        fo_scale = wo_opt / np.sqrt(17.0 + case.fo_opt)
+        if case.corner is None:
+            base, exponent = 17.0, 0.5
+        else:
+            base, exponent = float(DAC_BASE), FO_EXPONENT
+        fo_scale = wo_opt / (base + case.fo_opt) ** exponent
         q_scale = q_value * 1.02 ** case.q_opt
         self.case = case
-        self.biquad = Biquad(fo_scale, q_scale, case.lag)
+        self.biquad = Biquad(fo_scale, q_scale, case.lag, base, exponent)
         self.bits = prbs7(case.phase)
         self.adapt = adapt
+        self.class_threshold = np.zeros(4)
+        if case.split is not None:
+            delays, _, classes = settled_response(wo_opt, q_value, lag=case.lag)
+            for k in range(4):
+                ideal = delays[classes == k].mean() - delays.mean()
+                polarity = 1.0 if k >= 2 else -1.0
+                self.class_threshold[k] = -polarity * SLOPE * (case.split[k] - ideal)
+        self.rng = np.random.default_rng(case.seed)
         self.z = np.zeros(5)
         self.z[:3] = AMPLITUDE if self.bits[-1] else -AMPLITUDE
         self.n = 0
         self.log = []
+        self.trace = []
 
     def codes(self):
         return self.adapt.fo.code, self.adapt.q.code
 
+    def parked(self):
+        return self.adapt.fo.state == PARK and self.adapt.q.state == PARK
+
     def bit(self, preset=None, frozen=False):
         bit = self.bits[self.n % len(self.bits)]
         previous = self.bits[(self.n - 1) % len(self.bits)]
+        before = self.bits[(self.n - 2) % len(self.bits)]
+        cls = (2 if bit else 0) + (1 if previous != before else 0)
         fo, q = self.codes()
         ramp, to_sample, to_fall, to_next = self.biquad.matrices(fo, q)
         z = ramp_end(ramp @ ramp_start(self.z, previous, bit), bit)
         z = to_sample @ z
         vref = VREF_RATIO * AMPLITUDE
-        dec_lp = z[2] + self.case.lp_offset > 0
-        dec_bp = z[0] + self.case.bp_offset > (vref if bit else -vref)
+        noise_lp, noise_bp = self.rng.normal(0.0, self.case.noise, 2) if self.case.noise else (0.0, 0.0)
+        dec_lp = z[2] + self.case.lp_offset + self.class_threshold[cls] + noise_lp > 0
+        dec_bp = z[0] + self.case.bp_offset + noise_bp > (vref if bit else -vref)
         z = to_fall @ z
         if not frozen:
             self.log.append((bit, dec_lp, dec_bp, preset))
             self.adapt.step(bit, dec_lp, dec_bp, preset)
         fo, q = self.codes()
+        self.trace.append((fo, q))
         self.z = self.biquad.matrices(fo, q)[3] @ z
         self.n += 1
         return bit != previous
@@ -102,292 +155,239 @@ class Loop:
         while transitions < limit:
             if self.bit():
                 transitions += 1
-            if self.adapt.fo.state == PARK and self.adapt.q.state == PARK:
+            if self.parked():
                 return transitions
         return None
 
     def hold(self, bits):
-        fo_codes, q_codes = [], []
+        start = len(self.trace)
         for _ in range(bits):
             self.bit()
-            fo_codes.append(self.adapt.fo.code)
-            q_codes.append(self.adapt.q.code)
-        return code_wander(fo_codes), code_wander(q_codes)
+        held = self.trace[start:]
+        return code_wander([c[0] for c in held]), code_wander([c[1] for c in held]), held
 
-    def delay_error(self):
-        fo, q = self.codes()
-        delays, _, _ = settled_response(self.biquad.wo(fo), self.biquad.q(q))
-        return (delays.mean() - TARGET) * 1e12
+    def delay_of(self, codes):
+        delays, _, _ = settled_response(self.biquad.wo(codes[0]), self.biquad.q(codes[1]))
+        return delays.mean()
+
+    def delay_error(self, held=None):
+        """Delay less the lagged target, in ps, at the present codes or averaged over held codes."""
+        if held is None:
+            held = [self.codes()]
+        cache = {}
+        total = 0.0
+        for codes in held:
+            if codes not in cache:
+                cache[codes] = self.delay_of(codes)
+            total += cache[codes]
+        return (total / len(held) - TARGET - self.case.lag) * 1e12
+
+    def fo_step_ps(self):
+        code = self.case.fo_opt
+        q = self.biquad.q(self.case.q_opt)
+        low = settled_response(self.biquad.wo(code - 0.5), q)[0].mean()
+        high = settled_response(self.biquad.wo(code + 0.5), q)[0].mean()
+        return (low - high) * 1e12
+
+    def flips(self):
+        """Each fo class's flip code, apparent to the comparator, and the noise in codes."""
+        step = self.fo_step_ps() * 1e-12
+        delays, _, classes = settled_response(self.biquad.wo(self.case.fo_opt), self.biquad.q(self.case.q_opt),
+                                              lag=self.case.lag)
+        flips = []
+        for k in range(4):
+            polarity = 1.0 if k >= 2 else -1.0
+            shift = delays[classes == k].mean() - delays.mean()
+            shift -= polarity * (self.case.lp_offset + self.class_threshold[k]) / SLOPE
+            flips.append(self.case.fo_opt + shift / step)
+        return flips, self.case.noise / SLOPE / step
+
+    def span_exists(self):
+        """True where a code lies inside the flips' span, three noise sigma from every flip."""
+        flips, noise = self.flips()
+        margin = 3 * noise
+        low, high = min(flips) + margin, max(flips) - margin
+        return np.floor(high) > low and np.floor(high) >= np.ceil(low)
 
 
-def run_case(case, wo_opt, q_value, confirm, resume):
+def run_case(case, wo_opt, q_value, resume):
     """Acquire from reset, hold, then restart from the settled codes +8 and -8."""
-    adapt = Adapt(confirm, resume)
+    adapt = Adapt(1, resume)
     loop = Loop(case, wo_opt, q_value, adapt)
     for _ in range(4):
         loop.bit(frozen=True)
-    result = {"acquire": loop.settle(ACQUIRE_LIMIT)}
+    result = {"acquire": loop.settle(ACQUIRE_LIMIT), "step": loop.fo_step_ps(), "span": loop.span_exists()}
     if result["acquire"] is None:
         result["error"] = loop.delay_error()
         return result, loop
     settled = loop.codes()
     result["settled"] = settled
-    result["error"] = loop.delay_error()
-    result["wander"] = loop.hold(HOLD_BITS)
-    result["error_held"] = loop.delay_error()
+    fo_wander, q_wander, held = loop.hold(HOLD_BITS)
+    result["wander"] = (fo_wander, q_wander)
+    result["error"] = loop.delay_error(held)
     for offset in (8, -8):
         start = tuple(min(max(c + offset, 0), CODE_MAX) for c in settled)
         count = loop.settle(ACQUIRE_LIMIT, preset=start)
         codes = loop.codes()
+        _, _, held = loop.hold(2 * 127)
         result[offset] = (count, max(abs(codes[0] - settled[0]), abs(codes[1] - settled[1])),
-                          loop.delay_error())
+                          loop.delay_error(held))
     return result, loop
 
 
-# slow drift of the optimum with the codes parked
+# drift of the optimum with the codes parked
 
 def drift_run(loop, direction, steps=80):
     """Park, then ramp fo by DRIFT_SPAN over DRIFT_BITS in steps.
 
-    Returns one row per step: drift, codes and whether both were parked at the step's start,
-    and the drift at which either code first left PARK (None if never)."""
+    Returns the worst delay error at the end of each step (the codes at that
+    instant, less the lagged target) and the final one, or None if the loop
+    never parked."""
     for _ in range(4):
         loop.bit(frozen=True)
     if loop.settle(ACQUIRE_LIMIT) is None:
-        return None, None
+        return None
     for _ in range(HOLD_BITS // 5):
         loop.bit()
     base = loop.biquad.fo_scale
-    rows = []
-    resumed = None
+    first = loop.codes()
+    worst = 0.0
     for k in range(1, steps + 1):
-        drift = direction * DRIFT_SPAN * k / steps
-        loop.biquad.fo_scale = base * (1 + drift)
+        loop.biquad.fo_scale = base * (1 + direction * DRIFT_SPAN * k / steps)
         loop.biquad.cache.clear()
-        parked = loop.adapt.fo.state == PARK and loop.adapt.q.state == PARK
-        rows.append((drift, loop.codes(), parked))
+        start = len(loop.trace)
         for _ in range(DRIFT_BITS // steps):
             loop.bit()
-            if resumed is None and not (loop.adapt.fo.state == PARK and loop.adapt.q.state == PARK):
-                resumed = drift
-    loop.biquad.fo_scale = base
-    return rows, resumed
+        worst = max(worst, loop.delay_error(loop.trace[start:]), key=abs)
+    _, _, held = loop.hold(127)
+    final = loop.delay_error(held)
+    return worst, final, first, loop.codes()
 
 
 def drift_log(loop):
     drift_run(loop, 1, steps=20)
 
 
-def settled_error(loop, codes):
-    delays, _, _ = settled_response(loop.biquad.wo(codes[0]), loop.biquad.q(codes[1]))
-    return (delays.mean() - TARGET) * 1e12
-
-
 def drift_table(wo_opt, q_value, quick):
-    print("\n== drift: fo ramped by +-%.0f%% over %d bits after parking, comp_bp offset zero =="
-          % (DRIFT_SPAN * 100, DRIFT_BITS))
-    print("Worst delay is the settled delay error of the parked codes at the end of each step,")
-    print("over every step that began with both codes parked.")
-    print("comp_lp mV  fo opt  ramp  first resume at %  worst delay parked ps  delay after ramp ps  codes")
-    fractions = (0.0,) if quick else (0.0, 0.5)
-    for lp in (0.0, 4.5e-3, 12e-3):
-        for frac in fractions:
-            for direction in (1, -1):
-                case = Case(35 + frac, 28 + (frac + 0.37) % 1.0, 26, lp, 0.0)
-                loop = Loop(case, wo_opt, q_value, Adapt())
-                base = loop.biquad.fo_scale
-                rows, resumed = drift_run(loop, direction)
-                if rows is None:
-                    print("%10.1f  %6.2f  %+4d  not parked" % (lp * 1e3, case.fo_opt, direction))
-                    continue
-                worst = 0.0
-                for drift, codes, parked in rows:
-                    if parked:
-                        loop.biquad.fo_scale = base * (1 + drift)
-                        worst = max(worst, abs(settled_error(loop, codes)), key=abs)
-                loop.biquad.fo_scale = base * (1 + rows[-1][0])
-                final = settled_error(loop, loop.codes())
-                if not (loop.adapt.fo.state == PARK and loop.adapt.q.state == PARK):
-                    final = float("nan")
-                first = rows[0][1]
-                print("%10.1f  %6.2f  %+4d  %17s  %21.0f  %19.0f  %s -> %s"
-                      % (lp * 1e3, case.fo_opt, direction,
-                         "none" if resumed is None else "%+.2f" % (resumed * 100), worst, final,
-                         first, loop.codes()))
-
-
-# legacy rule for the review case: the first edge is taken where the first disagreement is seen
-
-class FirstDisagreement:
-    """fo alone, Q held parked at its code."""
-
-    def __init__(self, q_code):
-        self.fo = type("Code", (), {})()
-        self.q = type("Code", (), {})()
-        self.fo.code, self.fo.state = 32, "walk"
-        self.q.code, self.q.state = q_code, PARK
-        self.direction = 0
-        self.marks = set()
-        self.data_last = False
-        self.trans_last = False
-
-    def step(self, data, dec_lp, dec_bp, preset=None):
-        transition = data != self.data_last
-        cls = (2 if data else 0) + (1 if self.trans_last else 0)
-        self.data_last, self.trans_last = data, transition
-        if not transition or self.fo.state == PARK:
-            return
-        step = -1 if dec_lp == data else 1
-        if self.fo.state == "walk":
-            if self.direction == 0:
-                self.direction = step
-            if step == self.direction:
-                self.fo.code += step
-            else:
-                self.first = self.fo.code
-                self.fo.state = "cross"
-        elif step == -self.direction:
-            self.marks.add(cls)
-            if len(self.marks) == 4:
-                last = self.fo.code + step
-                self.fo.code = (self.first + last + 1) >> 1
-                self.fo.state = PARK
-        else:
-            self.marks = set()
-            self.fo.code += step
-
-
-def review_case(wo_opt, q_value, confirm, resume, phases):
-    """fo alone with Q parked, 4 mV on comp_lp, the fo optimum where one LSB is about 45 ps."""
-    fo_opt, q_opt = 19.6, 32
+    print("\n== drift: fo moved by +-%.0f%% over %d bits after parking ==" % (DRIFT_SPAN * 100, DRIFT_BITS))
+    print("Delay is the mean over each step's bits less the lagged target, worst over the ramp;")
+    print("after is the mean over one period at the end. comp_bp offset as listed.")
+    print("corner   comp_lp mV  comp_bp mV  ramp  worst ps  after ps  codes")
+    corners = ("tt", "ff_cold") if quick else tuple(CORNERS)
+    offsets = ((0.0, 0.0), (3 * SIGMA_LP, 0.0), (-3 * SIGMA_LP, 0.0), (3 * SIGMA_LP, 3 * SIGMA_BP))
+    if quick:
+        offsets = offsets[:2]
     rows = []
-    for phase in phases:
-        case = Case(fo_opt, q_opt, phase, lp_offset=4e-3)
-        row = [phase]
-        for controller in (FirstDisagreement(q_opt), Adapt(confirm, resume)):
-            if isinstance(controller, Adapt):
-                controller.q.state = PARK
-                controller.q.code = q_opt
-            loop = Loop(case, wo_opt, q_value, controller)
-            for _ in range(4):
-                loop.bit(frozen=True)
-            transitions = 0
-            while controller.fo.state != PARK and transitions < ACQUIRE_LIMIT:
-                transitions += loop.bit()
-            row += [controller.fo.code, transitions, loop.delay_error()]
-        rows.append(row)
-    return rows, Loop(Case(fo_opt, q_opt), wo_opt, q_value, Adapt())
+    for name in corners:
+        for lp, bp in offsets:
+            for direction in (1, -1):
+                case = corner_case(name, 0.37, 0.61, 26, lp, bp)
+                loop = Loop(case, wo_opt, q_value, Adapt())
+                outcome = drift_run(loop, direction)
+                if outcome is None:
+                    print("%-8s %10.2f  %10.2f  %+4d  not parked" % (name, lp * 1e3, bp * 1e3, direction))
+                    rows.append(None)
+                    continue
+                worst, final, first, last = outcome
+                rows.append(worst)
+                print("%-8s %10.2f  %10.2f  %+4d  %8.0f  %8.0f  %s -> %s"
+                      % (name, lp * 1e3, bp * 1e3, direction, worst, final, first, last))
+    missed = sum(1 for r in rows if r is None or abs(r) > 200)
+    print("drift runs with the delay beyond 200 ps or never parked: %d of %d" % (missed, len(rows)))
 
 
-def class_flips(loop, lp_offset):
-    """Mean delay, about the target, at which each fo class changes its decision."""
-    fo_code = loop.case.fo_opt
-    delays, _, classes = settled_response(loop.biquad.wo(fo_code), loop.biquad.q(loop.case.q_opt))
-    skew = lp_offset / SLOPE
-    flips = []
-    for k, name in enumerate(("falling, long run", "falling, single", "rising, long run", "rising, single")):
-        apparent = delays[classes == k].mean() - delays.mean() + (-skew if k >= 2 else skew)
-        flips.append((name, -apparent * 1e12))
-    return flips
+# grid under the transistors' conditions
+
+def corner_case(name, fo_fraction, q_fraction, phase, lp, bp, seed=1, noise=NOISE):
+    corner = CORNERS[name]
+    return Case(corner["fo"] + fo_fraction, corner["q"] + q_fraction, phase, lp, bp, corner["lag"],
+                corner=name, split=CLASS_SPLIT_TT, noise=noise, seed=seed)
 
 
-# sweeps
+def grid(quick):
+    if quick:
+        lp_steps = (-3, 0, 3)
+        bp_steps = (0, 3)
+        fractions = ((0.5, 0.4),)
+        phases = (26,)
+        corners = ("tt", "ff_cold")
+    else:
+        lp_steps = (-3, -2, -1, -0.5, 0, 0.5, 1, 2, 3)
+        bp_steps = (-3, -1, 0, 1, 3)
+        fractions = ((0.1, 0.4), (0.5, 0.9), (0.9, 0.2))
+        phases = (0, 63)
+        corners = tuple(CORNERS)
+    cases = []
+    for index, (name, lp, bp, (ffo, fq), phase) in enumerate(
+            itertools.product(corners, lp_steps, bp_steps, fractions, phases)):
+        cases.append(corner_case(name, ffo, fq, phase, lp * SIGMA_LP, bp * SIGMA_BP, seed=index + 1))
+    return cases
+
 
 def percentiles(values):
     values = np.asarray(values, dtype=float)
     if len(values) == 0:
         return "no cases"
     q = np.percentile(values, [0, 5, 50, 95, 100])
-    return "min %7.1f  p5 %7.1f  median %7.1f  p95 %7.1f  max %7.1f" % tuple(q)
+    return "min %6.1f  p5 %6.1f  median %6.1f  p95 %6.1f  max %6.1f" % tuple(q)
 
 
-def offset_sets(quick):
-    sets = [("zero", 0.0, 0.0, 0.0)]
-    for lp in (12e-3, 4.5e-3):
-        for s_lp, s_bp in itertools.product((1, -1), (1, -1)):
-            sets.append(("3 sigma, lp %.1f mV" % (lp * 1e3), s_lp * lp, s_bp * 8e-3, 0.0))
-    if quick:
-        sets = sets[:2] + sets[5:6]
-    return sets
-
-
-def sweep(wo_opt, q_value, confirm, resume, quick):
-    fractions = (0.0, 0.5) if quick else (0.0, 0.25, 0.5, 0.75)
-    distances = ((3, -4),) if quick else ((3, -4), (-5, 2))
-    phases = (26,) if quick else (0, 26, 63, 101)
-    lags = (0.0, 30e-12)
-    results = []
-    for frac, (dfo, dq), phase, (group, lp, bp, _), lag in itertools.product(
-            fractions, distances, phases, offset_sets(quick), lags):
-        case = Case(32 + dfo + frac, 32 + dq + (frac + 0.37) % 1.0, phase, lp, bp, lag)
-        result, loop = run_case(case, wo_opt, q_value, confirm, resume)
-        result["group"] = group
-        result["lag"] = lag
-        result["case"] = case
-        results.append(result)
-    return results
-
-
-def report_sweep(results, title):
-    print("\n== %s ==" % title)
-    print("cases %d" % len(results))
-    for lag in (0.0, 30e-12):
-        for group in dict.fromkeys(r["group"] for r in results):
-            chosen = [r for r in results if r["group"] == group and r["lag"] == lag]
-            errors = [r["error"] for r in chosen]
-            errors += [r[o][2] for r in chosen if "settled" in r for o in (8, -8) if r[o][0] is not None]
-            beyond = np.mean(np.abs(errors) > 100) if errors else 0.0
-            print("park error, ps, offsets %-20s lag %2.0f ps: %s  beyond 100 ps %5.1f%% of %d"
-                  % (group, lag * 1e12, percentiles(errors), 100 * beyond, len(errors)))
-
-    for group in dict.fromkeys(r["group"] for r in results):
-        chosen = [r for r in results if r["group"] == group]
-        print("offsets %s" % group)
+def report_grid(results, resume):
+    print("\n== grid, resume %d: %d cases ==" % (resume, len(results)))
+    print("comp_lp offsets -3 to +3 sigma of %.2f mV, comp_bp -3 to +3 sigma of %.2f mV, decision noise %.1f mV"
+          % (SIGMA_LP * 1e3, SIGMA_BP * 1e3, NOISE * 1e3))
+    misses = []
+    for name in dict.fromkeys(r["case"].corner for r in results):
+        chosen = [r for r in results if r["case"].corner == name]
+        step = np.mean([r["step"] for r in chosen])
+        print("\n%s: fo step %.1f ps per LSB at code %d, lag %+.0f ps"
+              % (name, step, CORNERS[name]["fo"], CORNERS[name]["lag"] * 1e12))
         acquire = [r["acquire"] for r in chosen]
         failed = sum(a is None for a in acquire)
-        print("  transitions to park from reset:      %s  not parked within %d: %d"
-              % (percentiles([a for a in acquire if a is not None]), ACQUIRE_LIMIT, failed))
+        over = sum(a is None or a > ACQUIRE_GOAL for a in acquire)
+        print("  from reset:        %s  over %d: %d, not parked: %d"
+              % (percentiles([a for a in acquire if a is not None]), ACQUIRE_GOAL, over, failed))
         for offset in (8, -8):
             counts = [r[offset][0] for r in chosen if "settled" in r]
             missing = sum(c is None for c in counts)
             counts = [c for c in counts if c is not None]
             over = sum(c > SETTLE_LIMIT for c in counts) + missing
-            print("  transitions to park from settled %+d: %s  over %d: %d of %d"
+            p95 = np.percentile(counts, 95) if counts else float("nan")
+            print("  restart %+d:        %s  over %d: %d of %d"
                   % (offset, percentiles(counts), SETTLE_LIMIT, over, len(counts) + missing))
-            distance = [r[offset][1] for r in chosen if "settled" in r and r[offset][0] is not None]
-            print("    re-parked code distance from the first park, LSB 0, 1, 2...: %s" % np.bincount(distance).tolist())
-    print("code wander over %d bits after the first park, LSB p-p 0, 1, 2...:" % HOLD_BITS)
-    for group in dict.fromkeys(r["group"] for r in results):
-        chosen = [r for r in results if r["group"] == group and "wander" in r]
-        for index, name in ((0, "fo"), (1, "q")):
-            wander = [r["wander"][index] for r in chosen]
-            print("  offsets %-20s %-2s %s" % (group, name, np.bincount(wander).tolist()))
+            if over or p95 > SETTLE_P95:
+                misses.append("%s restart %+d: p95 %.1f, %d over %d" % (name, offset, p95, over, SETTLE_LIMIT))
+        errors = [r["error"] for r in chosen if "settled" in r]
+        limit = 0.5 * step + 20
+        beyond = [r for r in chosen if "settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20]
+        print("  park error, ps:    %s  beyond half a step + 20 ps: %d" % (percentiles(errors), len(beyond)))
+        if beyond:
+            misses.append("%s park error beyond %.0f ps in %d cases" % (name, limit, len(beyond)))
+        restart_errors = [r[o][2] for r in chosen if "settled" in r for o in (8, -8) if r[o][0] is not None]
+        print("  restart error, ps: %s" % percentiles(restart_errors))
+        for span in (True, False):
+            group = [r for r in chosen if "wander" in r and r["span"] == span]
+            for index, code in ((0, "fo"), (1, "q")):
+                counts = np.bincount([r["wander"][index] for r in group], minlength=1).tolist() if group else []
+                print("  wander after the park, %s, %-15s LSB p-p 0, 1, 2...: %s"
+                      % (code, "span exists" if span else "no span", counts))
+            fo_limit = 0 if span else 1
+            wide = sum(r["wander"][0] > fo_limit for r in group)
+            if wide:
+                misses.append("%s fo wander over %d LSB (%s) in %d cases"
+                              % (name, fo_limit, "span" if span else "pair", wide))
+    print("\ngoals missed: %d" % len(misses))
+    for miss in misses:
+        print("  " + miss)
+    return misses
 
 
-def span_table(wo_opt, q_value):
-    """Half span of the fo and Q dead-bands against comparator offset."""
-    delays, x1, classes = settled_response(wo_opt, q_value)
-    pattern = max(abs(delays[classes == k].mean() - delays.mean()) for k in range(4))
-    _, x1_low, _ = settled_response(wo_opt, q_value / 1.02)
-    x1_step = x1.mean() - x1_low.mean()
-    x1_pattern = max(abs(x1[classes == k].mean() - x1.mean()) for k in range(4))
-    fo_step = -(settled_response(wo_opt * 1.01, q_value)[0].mean() - delays.mean())
-    print("\n== dead-band half span against offset ==")
-    print("fo: pattern %.0f ps, %.1f ps per 1%% fo; q: pattern %.1f mV, %.2f mV per q LSB"
-          % (pattern * 1e12, fo_step * 1e12, x1_pattern * 1e3, x1_step * 1e3))
-    print("comp_lp offset mV   half span ps   fo drift ignored %")
-    for offset in (0.0, 2.0, 4.0, 4.5, 6.0, 8.0, 12.0):
-        half = pattern + offset * 1e-3 / SLOPE
-        print("%15.1f   %12.0f   %15.1f" % (offset, half * 1e12, half / fo_step))
-    print("comp_bp offset mV   half span q LSB")
-    for offset in (0.0, 4.0, 8.0):
-        print("%15.1f   %15.1f" % (offset, (x1_pattern + offset * 1e-3) / x1_step))
+# the U1 case: a nominal die at ff_cold, classes within one fo step
 
-
-def ps_per_lsb(loop, code):
-    delays = [settled_response(loop.biquad.wo(c), loop.biquad.q(loop.case.q_opt))[0].mean()
-              for c in (code - 0.5, code + 0.5)]
-    return (delays[0] - delays[1]) * 1e12
+def hunting_case(wo_opt, q_value, resume):
+    case = corner_case("ff_cold", 0.5, 0.4, 26, 0.0, 0.0, noise=0.0)
+    result, loop = run_case(case, wo_opt, q_value, resume)
+    return result, loop
 
 
 # RTL against the rule, cycle by cycle
@@ -401,7 +401,7 @@ module compare;
   reg [16:0] vectors [0:%(count)d];
   integer n, out;
 
-  adapt #(.CONFIRM(%(confirm)d), .RESUME(%(resume)d)) dut (.strobe(strobe), .rst_n(rst_n), .data(data), .dec_lp(dec_lp), .dec_bp(dec_bp),
+  adapt #(.RESUME(%(resume)d)) dut (.strobe(strobe), .rst_n(rst_n), .data(data), .dec_lp(dec_lp), .dec_bp(dec_bp),
              .preset(preset), .preset_park(1'b0), .preset_fo(preset_fo), .preset_q(preset_q),
              .fo_code(fo_code), .q_code(q_code), .fo_parked(fo_parked), .q_parked(q_parked),
              .fo_rail(fo_rail), .q_rail(q_rail));
@@ -425,7 +425,7 @@ endmodule
 """
 
 
-def compare_rtl(logs, confirm, resume, folder):
+def compare_rtl(logs, resume, folder):
     os.makedirs(folder, exist_ok=True)
     mismatches = 0
     cycles = 0
@@ -439,15 +439,14 @@ def compare_rtl(logs, confirm, resume, folder):
                 word = int(bit) | int(dec_lp) << 1 | int(dec_bp) << 2 | (preset is not None) << 3 | fo << 4 | q << 10
                 f.write("%05x\n" % word)
         with open(bench, "w") as f:
-            f.write(TESTBENCH % {"count": len(log), "vectors": vectors, "output": output,
-                                "confirm": confirm, "resume": resume})
+            f.write(TESTBENCH % {"count": len(log), "vectors": vectors, "output": output, "resume": resume})
         binary = os.path.join(folder, "compare_%d.vvp" % index)
         sources = [os.path.join(ROOT, "rtl", name) for name in ("adapt_search.sv", "adapt.sv")] + [bench]
         subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
                        check=True, capture_output=True)
         subprocess.run(["vvp", "-n", binary], check=True, capture_output=True)
 
-        adapt = Adapt(confirm, resume)
+        adapt = Adapt(1, resume)
         with open(output) as f:
             lines = f.read().split("\n")
         for n, (bit, dec_lp, dec_bp, preset) in enumerate(log):
@@ -465,9 +464,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--quick", action="store_true", help="few cases, for tests")
     parser.add_argument("--rtl", action="store_true", help="compare rtl/adapt.sv with the rule in Icarus")
-    parser.add_argument("--confirm", type=int, default=1)
     parser.add_argument("--resume", type=int, default=2)
-    parser.add_argument("--counts", action="store_true", help="also sweep the confirm and resume counts")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "logic"))
     args = parser.parse_args()
     started = time.process_time()
@@ -475,39 +472,41 @@ def main():
     wo_opt, q_value = optimum()
     print("operating point: fo %.2f MHz (%.1f%% above the bare biquad), Q %.3f (%.1f%%)"
           % (wo_opt / 2 / np.pi / 1e6, (wo_opt / W_BARE - 1) * 100, q_value, (q_value / Q_BARE - 1) * 100))
-    span_table(wo_opt, q_value)
 
-    print("\n== review case: fo alone, Q parked, comp_lp 4 mV ==")
-    rows, loop = review_case(wo_opt, q_value, args.confirm, args.resume, (26,) if args.quick else (0, 26, 63, 101))
-    print("fo step at the optimum %.1f ps per LSB" % ps_per_lsb(loop, loop.case.fo_opt))
-    for name, flip in class_flips(loop, 4e-3):
-        print("  class %-18s changes at %+6.0f ps" % (name, flip))
-    print("phase   first-disagreement rule: code trans error ps   class-confirmed rule: code trans error ps")
-    for phase, code_a, count_a, error_a, code_b, count_b, error_b in rows:
-        print("%5d   %30d %5d %8.1f   %27d %5d %8.1f" % (phase, code_a, count_a, error_a, code_b, count_b, error_b))
+    print("\n== U1: nominal die at ff_cold, classes split as at tt, no offset, no noise ==")
+    result, loop = hunting_case(wo_opt, q_value, args.resume)
+    flips, _ = loop.flips()
+    print("fo step %.1f ps per LSB; class flip codes %s" % (result["step"], ", ".join("%.2f" % f for f in flips)))
+    if "settled" in result:
+        print("acquired in %d transitions at %s; fo wander %d LSB, q wander %d LSB over %d bits; error %+.1f ps"
+              % (result["acquire"], result["settled"], result["wander"][0], result["wander"][1], HOLD_BITS,
+                 result["error"]))
+        print("restarts +8 / -8: %s / %s transitions" % (result[8][0], result[-8][0]))
+    else:
+        print("never parked")
 
-    results = sweep(wo_opt, q_value, args.confirm, args.resume, args.quick)
-    report_sweep(results, "sweep, confirm %d, resume %d" % (args.confirm, args.resume))
+    results = []
+    for case in grid(args.quick):
+        result, _ = run_case(case, wo_opt, q_value, args.resume)
+        result["case"] = case
+        results.append(result)
+    report_grid(results, args.resume)
 
     drift_table(wo_opt, q_value, args.quick)
 
-    if args.counts:
-        for confirm, resume in ((1, 1), (2, 2), (1, 4)):
-            report_sweep(sweep(wo_opt, q_value, confirm, resume, True),
-                         "quick sweep, confirm %d, resume %d" % (confirm, resume))
-
     if args.rtl:
         logs = []
-        for case in (Case(35.25, 28.6, 26), Case(27.75, 34.1, 63, 12e-3, -8e-3, 30e-12),
-                     Case(33.5, 31.9, 101, -4.5e-3, 8e-3), Case(60.5, 59.2, 0, 12e-3, 8e-3),
-                     Case(35.75, 28.12, 0), Case(27.0, 34.37, 0), Case(35.5, 28.87, 63, 0.0, 0.0, 30e-12)):
-            _, loop = run_case(case, wo_opt, q_value, args.confirm, args.resume)
+        for case in (corner_case("tt", 0.5, 0.4, 26, 0.0, 0.0), corner_case("ff_cold", 0.5, 0.4, 26, 0.0, 0.0, noise=0.0),
+                     corner_case("ss_hot", 0.1, 0.9, 63, 3 * SIGMA_LP, -3 * SIGMA_BP),
+                     corner_case("tt", 0.9, 0.2, 0, -3 * SIGMA_LP, 3 * SIGMA_BP),
+                     Case(60.5, 59.2, 0, 12e-3, 8e-3), Case(3.5, 4.2, 0, -12e-3, -8e-3)):
+            _, loop = run_case(case, wo_opt, q_value, args.resume)
             logs.append(loop.log)
-        for lp, direction in ((0.0, 1), (12e-3, -1)):
-            loop = Loop(Case(35.5, 28.87, 26, lp, 0.0), wo_opt, q_value, Adapt(args.confirm, args.resume))
+        for name, lp in (("tt", 0.0), ("ss_cold", -3 * SIGMA_LP)):
+            loop = Loop(corner_case(name, 0.37, 0.61, 26, lp, 0.0), wo_opt, q_value, Adapt(1, args.resume))
             drift_log(loop)
             logs.append(loop.log)
-        cycles, mismatches = compare_rtl(logs, args.confirm, args.resume, args.folder)
+        cycles, mismatches = compare_rtl(logs, args.resume, args.folder)
         print("\n== rtl/adapt.sv against the rule ==")
         print("%d logs, %d strobe cycles, %d mismatches" % (len(logs), cycles, mismatches))
 

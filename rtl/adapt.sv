@@ -5,8 +5,10 @@
 // and whether the previous bit followed a transition), and each code runs its own dead-band
 // search. fo takes its low edge only while q is parked, holds while q searches, and ends its
 // search in CHECK, where both codes track by single steps until each sees its decisions both
-// ways. Only then does fo park, so a parked pair sits inside both spans. A preset with
-// preset_park restores saved codes as parked, and they resume only as a parked pair would.
+// ways. Only then does fo park, so parked codes sit inside both spans. Every two q LSB that
+// q's park position moves after fo's low edge move fo by one LSB, because one q LSB moves
+// fo's target by about half an fo LSB. A preset with preset_park restores saved codes as
+// parked.
 module adapt #(
     parameter int CONFIRM = 1,
     parameter int RESUME = 2
@@ -36,13 +38,13 @@ module adapt #(
   logic       transition, valid;
   logic [1:0] cls;
   logic       fo_up, q_up;
-  logic [5:0] fo_next, q_next;
   logic [1:0] fo_state, fo_state_next, q_state, q_state_next;
   logic       fo_step, q_step;
-  logic [5:0] q_ref;
+  logic [6:0] q_ref, q_position, q_position_next, fo_position, fo_position_next;
+  logic signed [7:0] q_moved;
   logic [3:0] seen, seen_next;
-  logic       q_settled, q_far, fo_searching;
-  logic       fo_disarm, fo_hold, fo_reopen, fo_track, fo_promote, q_track;
+  logic       q_settled, fo_searching;
+  logic       fo_disarm, fo_hold, fo_shift_up, fo_shift_down, fo_track, fo_promote, q_track;
 
   // decision and class
   assign transition = data ^ data_last;
@@ -53,27 +55,30 @@ module adapt #(
 
   // interlocks
   assign q_track = fo_state == CHECK && q_state == PARK;
-  assign q_settled = q_state_next == PARK && (q_next == q_code || q_step);
-  assign q_far = (q_next > q_ref) ? (q_next - q_ref > 6'd1) : (q_ref - q_next > 6'd1);
+  assign q_settled = q_state_next == PARK && (q_position_next == q_position || q_step);
+  assign q_moved = $signed({1'b0, q_position_next}) - $signed({1'b0, q_ref});
   assign fo_searching = fo_state == LOW || fo_state == HIGH;
   assign fo_disarm = fo_state == LOW && !q_settled;
   assign fo_hold = !fo_searching && !q_settled;
-  assign fo_reopen = !fo_searching && q_settled && q_far;
+  assign fo_shift_up = !fo_searching && q_settled && q_moved >= 8'sd4;
+  assign fo_shift_down = !fo_searching && q_settled && q_moved <= -8'sd4;
   assign fo_track = fo_state == CHECK;
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) q_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(q_up),
       .load(preset), .load_park(preset_park), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
-      .hold(1'b0), .reopen(1'b0), .promote(1'b0), .clear_run(fo_next != fo_code),
-      .code(q_code), .code_next(q_next), .state(q_state), .state_next(q_state_next),
-      .step(q_step), .rail(q_rail));
+      .hold(1'b0), .shift_up(1'b0), .shift_down(1'b0), .promote(1'b0),
+      .clear_run(fo_position_next != fo_position),
+      .code(q_code), .state(q_state), .state_next(q_state_next),
+      .step(q_step), .rail(q_rail), .position(q_position), .position_next(q_position_next));
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) fo_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(fo_up),
       .load(preset), .load_park(preset_park), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
-      .hold(fo_hold), .reopen(fo_reopen), .promote(fo_promote), .clear_run(1'b0),
-      .code(fo_code), .code_next(fo_next), .state(fo_state), .state_next(fo_state_next),
-      .step(fo_step), .rail(fo_rail));
+      .hold(fo_hold), .shift_up(fo_shift_up), .shift_down(fo_shift_down), .promote(fo_promote),
+      .clear_run(1'b0),
+      .code(fo_code), .state(fo_state), .state_next(fo_state_next),
+      .step(fo_step), .rail(fo_rail), .position(fo_position), .position_next(fo_position_next));
 
   // park once both codes have seen their decisions both ways at one code pair
   always_comb begin
@@ -81,9 +86,9 @@ module adapt #(
     fo_promote = 1'b0;
     if (fo_searching) begin
       if (fo_state_next == CHECK) seen_next = 4'd0;
-    end else if (!q_settled) begin
+    end else if (!q_settled || fo_shift_up || fo_shift_down) begin
       seen_next = 4'd0;
-    end else if (!q_far) begin
+    end else begin
       if (fo_step || q_step) begin
         seen_next = 4'd0;
       end else if (fo_state == CHECK && fo_state_next == CHECK && valid) begin
@@ -103,17 +108,19 @@ module adapt #(
       data_last <= 1'b0;
       transition_last <= 1'b0;
       primed <= 2'd0;
-      q_ref <= MID_SCALE;
+      q_ref <= {MID_SCALE, 1'b0};
       seen <= 4'd0;
     end else begin
       data_last <= data;
       transition_last <= transition;
       if (primed != 2'd2) primed <= primed + 2'd1;
       if (preset) begin
-        q_ref <= preset_q;
+        q_ref <= {preset_q, 1'b0};
         seen <= 4'd0;
       end else begin
-        if (fo_state == LOW && fo_state_next == HIGH) q_ref <= q_next;
+        if (fo_state == LOW && fo_state_next == HIGH) q_ref <= q_position_next;
+        else if (fo_shift_up) q_ref <= q_ref + 7'd4;
+        else if (fo_shift_down) q_ref <= q_ref - 7'd4;
         seen <= seen_next;
       end
     end

@@ -4,8 +4,10 @@
 // decision until a decision asks down, then steps down on every down decision until all
 // four classes agree up at one code, which becomes the low edge. In HIGH it steps up on
 // every up decision until all four classes agree down, and the code moves to the midpoint
-// of the two edges, parked or held in CHECK. A parked code restarts LOW after RESUME
-// agreeing decisions in every class, and a tracking code steps one LSB after CONFIRM.
+// of the two edges, parked or held in CHECK. Where the edges are adjacent, every class
+// flips between them, so the code dithers on the pair and slides it once every class asks
+// past one end. A parked code steps one LSB after RESUME agreeing decisions in every class
+// (CONFIRM while tracking), and a step straight back makes a pair of the two codes.
 module adapt_search #(
     parameter int CONFIRM = 1,
     parameter int RESUME = 2
@@ -22,26 +24,32 @@ module adapt_search #(
     input  logic       track,
     input  logic       disarm,
     input  logic       hold,
-    input  logic       reopen,
+    input  logic       shift_up,
+    input  logic       shift_down,
     input  logic       promote,
     input  logic       clear_run,
     output logic [5:0] code,
-    output logic [5:0] code_next,
     output logic [1:0] state,
     output logic [1:0] state_next,
     output logic       step,
-    output logic       rail
+    output logic       rail,
+    output logic [6:0] position,
+    output logic [6:0] position_next
 );
 
   localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, PARK = 2'd2, CHECK = 2'd3;
   localparam logic [5:0] MID_SCALE = 6'd32;
 
   logic       armed, armed_now, armed_next;
+  logic [5:0] code_next;
   logic [3:0][2:0] marks, marks_now, marks_next, marks_mark;
   logic       run_up, run_up_next;
   logic [5:0] edge_code, edge_next;
   logic       edge_rail, edge_rail_next;
   logic       rail_next;
+  logic       pair, pair_next;
+  logic [1:0] last_step, last_step_next;
+  logic       inward;
   logic       finish;
   logic       parked;
   logic [6:0] edge_sum;
@@ -52,6 +60,12 @@ module adapt_search #(
   assign armed_now = armed && !disarm;
   assign marks_now = disarm ? '0 : marks;
   assign parked = state == PARK || state == CHECK;
+  assign inward = (code == edge_code) == up;
+
+  // park position in half LSB: a pair sits between its two codes
+  assign position = (pair && parked) ? {edge_code, 1'b1} : {code, 1'b0};
+  assign position_next = (pair_next && (state_next == PARK || state_next == CHECK))
+                         ? {edge_next, 1'b1} : {code_next, 1'b0};
 
   // class marks with this decision counted
   always_comb begin
@@ -76,6 +90,8 @@ module adapt_search #(
     edge_next = edge_code;
     edge_rail_next = edge_rail;
     rail_next = rail;
+    pair_next = pair;
+    last_step_next = last_step;
     finish = 1'b0;
     step = 1'b0;
     edge_sum = 7'd0;
@@ -83,10 +99,16 @@ module adapt_search #(
     if (hold) begin
       state_next = CHECK;
       marks_next = '0;
-    end else if (reopen) begin
-      state_next = LOW;
-      armed_next = 1'b0;
+    end else if (shift_up || shift_down) begin
       marks_next = '0;
+      if (pair) begin
+        if (shift_up ? edge_code != 6'd62 : edge_code != 6'd0) begin
+          edge_next = shift_up ? edge_code + 6'd1 : edge_code - 6'd1;
+          code_next = shift_up ? code + 6'd1 : code - 6'd1;
+        end
+      end else if (shift_up ? code != 6'd63 : code != 6'd0) begin
+        code_next = shift_up ? code + 6'd1 : code - 6'd1;
+      end
     end else if (valid) begin
       case (state)
         LOW: begin
@@ -123,6 +145,7 @@ module adapt_search #(
                 finish = 1'b1;
                 edge_sum = {1'b0, code} + 7'd64;
                 rail_next = 1'b1;
+                pair_next = 1'b0;
               end else begin
                 code_next = code + 6'd1;
               end
@@ -137,6 +160,7 @@ module adapt_search #(
               finish = 1'b1;
               edge_sum = {1'b0, edge_code} + 7'd64;
               rail_next = 1'b1;
+              pair_next = 1'b0;
             end else begin
               code_next = code + 6'd1;
             end
@@ -146,27 +170,45 @@ module adapt_search #(
               finish = 1'b1;
               edge_sum = {1'b0, edge_code} + {1'b0, code} + 7'd1;
               rail_next = edge_rail;
+              // adjacent edges: every class flips between the two codes
+              pair_next = code == edge_code + 6'd1 && !edge_rail;
             end
           end
         end
 
         default: begin
-          marks_next = marks_mark;
-          run_up_next = up;
-          if (all_marked && track) begin
+          if (pair && inward) begin
+            // dither on the pair
             marks_next = '0;
-            if (!(up ? (code == 6'd63) : (code == 6'd0))) begin
-              code_next = up ? code + 6'd1 : code - 6'd1;
-              step = 1'b1;
+            code_next = up ? edge_code + 6'd1 : edge_code;
+          end else if (pair) begin
+            // every class past one end slides the pair
+            marks_next = marks_mark;
+            run_up_next = up;
+            if (all_marked) begin
+              marks_next = '0;
+              if (up ? edge_code <= 6'd61 : edge_code != 6'd0) begin
+                edge_next = up ? edge_code + 6'd1 : edge_code - 6'd1;
+                code_next = up ? code + 6'd1 : code - 6'd1;
+                step = 1'b1;
+              end
             end
-          end else if (all_marked && !(up ? (code == 6'd63) : (code == 6'd0))) begin
-            code_next = up ? code + 6'd1 : code - 6'd1;
-            state_next = LOW;
-            armed_next = !up;
-            run_up_next = 1'b0;
-            edge_next = 6'd0;
-            edge_rail_next = 1'b0;
-            marks_next = '0;
+          end else begin
+            marks_next = marks_mark;
+            run_up_next = up;
+            if (all_marked) begin
+              marks_next = '0;
+              if (!(up ? (code == 6'd63) : (code == 6'd0))) begin
+                code_next = up ? code + 6'd1 : code - 6'd1;
+                step = 1'b1;
+                last_step_next = up ? 2'd1 : 2'd2;
+                // a step straight back: every class flips between the two codes
+                if (last_step == (up ? 2'd2 : 2'd1)) begin
+                  pair_next = 1'b1;
+                  edge_next = up ? code : code - 6'd1;
+                end
+              end
+            end
           end
         end
       endcase
@@ -178,6 +220,7 @@ module adapt_search #(
       marks_next = '0;
       state_next = may_park ? PARK : CHECK;
       run_up_next = 1'b0;
+      last_step_next = 2'd0;
     end
   end
 
@@ -192,6 +235,8 @@ module adapt_search #(
       edge_code <= 6'd0;
       edge_rail <= 1'b0;
       rail <= 1'b0;
+      pair <= 1'b0;
+      last_step <= 2'd0;
     end else if (load) begin
       code <= load_code;
       state <= load_park ? PARK : LOW;
@@ -201,6 +246,8 @@ module adapt_search #(
       edge_code <= 6'd0;
       edge_rail <= 1'b0;
       rail <= 1'b0;
+      pair <= 1'b0;
+      last_step <= 2'd0;
     end else begin
       code <= code_next;
       state <= promote ? PARK : state_next;
@@ -210,6 +257,8 @@ module adapt_search #(
       edge_code <= edge_next;
       edge_rail <= edge_rail_next;
       rail <= rail_next;
+      pair <= pair_next;
+      last_step <= last_step_next;
     end
   end
 
