@@ -9,8 +9,12 @@ INTEG_GDS := build/gds/integ.gds
 
 layout: $(INTEG_GDS)
 
+# One build at a time on the machine, under a lock in the temporary folder.
+# The kit's PCell library writes its preprocessed modules there under fixed
+# names (via_stack_code_pre.py and others) and deletes them after import, so
+# two builds at once, from any two clones, crash.
 $(INTEG_GDS): layout/integ.py layout/pcells.py cells/integ.spice cells/gm.spice
-	$(PYTHON) layout/integ.py $@
+	flock "$${TMPDIR:-/tmp}/sg13g2_pycell_lib.lock" $(PYTHON) layout/integ.py $@
 
 # The kit's own KLayout LVS, run by hand next to signoff's Magic and netgen.
 # Its netlist reader knows devices by their SPICE letter, so the X lines of
