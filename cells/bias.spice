@@ -4,7 +4,9 @@
 
 * Beta multiplier, K = 4. The diode PMOS of the loop is the fodac reference
 * diode on ibias, so the DAC sees the multiplier current with no extra mirror.
-* The NMOS fingers match the input device finger, so gm tracks 1/R.
+* xm1 has the input device's L and an eighth of its width (0.675 against
+* 5.4 um), and at code 32 it carries an eighth of its current (6 DAC units
+* against 48), so both run at the same current density and gm tracks 1/R.
 xm1 vn vn vss vss sg13_lv_nmos w=0.675u l=0.5u ng=1 as=0.2295p ad=0.2295p ps=2.03u pd=2.03u
 xm2 d2 vn sr vss sg13_lv_nmos w=2.7u l=0.5u ng=4 as=0.7155p ad=0.513p ps=6.98u pd=4.22u
 xrs sr vss vss rppd w=1u l=60u
