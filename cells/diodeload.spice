@@ -3,7 +3,7 @@
 .subckt diodeload outp outn inp inn vcm vdd vss
 
 * Diodes, three fingers of gm's input device at its current density, so the
-* output stage's gain sits near 1.1 at every code and corner.
+* output stage's gain stays between 1.0 and 1.31 over every code and corner.
 xmdp outp outp vss vss sg13_lv_nmos w=4.05u l=0.5u ng=3 as=0.972p ad=0.972p ps=6.84u pd=6.84u
 xmdn outn outn vss vss sg13_lv_nmos w=4.05u l=0.5u ng=3 as=0.972p ad=0.972p ps=6.84u pd=6.84u
 
