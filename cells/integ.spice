@@ -5,8 +5,9 @@
 xgm inp inn outp outn vcm vdd vss gm
 
 * one capacitor per side to vss, so each side also sets the CM pole
-* 20 um puts the settled fo codes at 12 (ff_cold) to 56 (ss_hot). Smaller
-* plates leave the drawn X2 under 50 degrees of CMFB margin at ff_cold.
+* With the DAC base of 16, 20 um puts the settled fo codes at 10 (ff_cold
+* with mismatch) to 53 (ss_hot). Smaller plates leave the drawn X2 under
+* 50 degrees of CMFB margin at ff_cold.
 xcp outp vss cap_cmim w=20u l=20u
 xcn outn vss cap_cmim w=20u l=20u
 
