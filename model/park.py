@@ -8,7 +8,7 @@ LOW, HIGH, PARK, CHECK = 0, 1, 2, 3
 
 
 class Search:
-    """One code's search: find the last all-up code, cross to the first all-down code, park between."""
+    """One code's search: find the edge where every class agrees on the near side, cross to the far edge, park between."""
 
     def __init__(self, confirm, resume, code=MID_SCALE):
         self.confirm = confirm
@@ -26,6 +26,8 @@ class Search:
         self.run_up = False
         self.edge = 0
         self.edge_rail = False
+        self.mirror = False
+        self.walk_fresh = not parked
 
     def _mark(self, cls, limit):
         if self.marks[cls] < limit:
@@ -37,39 +39,50 @@ class Search:
         if not valid:
             return False
 
-        # walk in, or back down to the last all-up code
+        # The first decision sets the walk's direction, and the rest of the
+        # search runs mirrored when it walks down, so the edge nearer the
+        # start is found first and the span is crossed once.
+        if self.state == LOW and self.walk_fresh:
+            self.walk_fresh = False
+            self.mirror = not up
+        forward = up != self.mirror
+        step = -1 if self.mirror else 1
+        far_end = 0 if self.mirror else CODE_MAX
+        near_end = CODE_MAX if self.mirror else 0
+
+        # walk in, or back to the last code where every class agrees forward
         if self.state == LOW:
-            if up and not self.armed:
-                if self.code == CODE_MAX:
-                    self._take_low(CODE_MAX, True)
+            if forward and not self.armed:
+                if self.code == far_end:
+                    self._take_low(far_end, True)
                 else:
-                    self.code += 1
-            elif not up:
-                # a class that agreed one code up agrees here too, so only the dissenting class restarts
+                    self.code += step
+            elif not forward:
+                # a class that agreed one code on agrees here too, so only the dissenting class restarts
                 if not self.armed:
                     self.marks = [0, 0, 0, 0]
                 self.armed = True
                 self.marks[cls] = 0
-                if self.code == 0:
-                    self._take_low(0, True)
+                if self.code == near_end:
+                    self._take_low(near_end, True)
                 else:
-                    self.code -= 1
+                    self.code -= step
             elif self._mark(cls, self.confirm):
                 self._take_low(self.code, False)
-                if self.code == CODE_MAX:
-                    self._finish(CODE_MAX, True, may_park)
+                if self.code == far_end:
+                    self._finish(far_end, True, may_park)
                 else:
-                    self.code += 1
+                    self.code += step
             return False
 
-        # cross to the first all-down code
+        # cross to the first code where every class agrees back
         if self.state == HIGH:
-            if up:
+            if forward:
                 self.marks[cls] = 0
-                if self.code == CODE_MAX:
-                    self._finish(CODE_MAX, True, may_park)
+                if self.code == far_end:
+                    self._finish(far_end, True, may_park)
                 else:
-                    self.code += 1
+                    self.code += step
             elif self._mark(cls, self.confirm):
                 self._finish(self.code, False, may_park)
             return False
@@ -134,10 +147,13 @@ class Search:
         self.marks = [0, 0, 0, 0]
 
     def _finish(self, high_edge, high_rail, may_park):
+        # the midpoint rounds away from the start
         self.code = (self.edge + high_edge + 1) >> 1
         self.rail = self.edge_rail or high_rail
         # no code between the edges: every class flips between the two
-        self.pair = high_edge == self.edge + 1 and not self.rail
+        self.pair = abs(high_edge - self.edge) == 1 and not self.rail
+        if self.pair:
+            self.edge = min(self.edge, high_edge)
         self.last_step = 0
         self.marks = [0, 0, 0, 0]
         self.state = PARK if may_park else CHECK

@@ -3,6 +3,7 @@
 
 import argparse
 import itertools
+import multiprocessing
 import os
 import subprocess
 import sys
@@ -49,6 +50,8 @@ CORNERS = {
 # 0.72 mVrms), an estimate
 SIGMA_LP = 2.49e-3
 SIGMA_BP = 4.09e-3
+# comp_bp's 3-sigma offset in the architecture's budget
+BP_BUDGET = 8e-3
 NOISE = 0.7e-3
 
 
@@ -345,26 +348,30 @@ def report_grid(results, resume):
         acquire = [r["acquire"] for r in chosen]
         failed = sum(a is None for a in acquire)
         over = sum(a is None or a > ACQUIRE_GOAL for a in acquire)
-        print("  from reset:        %s  over %d: %d, not parked: %d"
+        print("  from reset:                         %s  over %d: %d, not parked: %d"
               % (percentiles([a for a in acquire if a is not None]), ACQUIRE_GOAL, over, failed))
         for offset in (8, -8):
-            counts = [r[offset][0] for r in chosen if "settled" in r]
-            missing = sum(c is None for c in counts)
-            counts = [c for c in counts if c is not None]
-            over = sum(c > SETTLE_LIMIT for c in counts) + missing
-            p95 = np.percentile(counts, 95) if counts else float("nan")
-            print("  restart %+d:        %s  over %d: %d of %d"
-                  % (offset, percentiles(counts), SETTLE_LIMIT, over, len(counts) + missing))
-            if over or p95 > SETTLE_P95:
-                misses.append("%s restart %+d: p95 %.1f, %d over %d" % (name, offset, p95, over, SETTLE_LIMIT))
+            for group, label in ((chosen, "every case"),
+                                 ([r for r in chosen if abs(r["case"].bp_offset) <= BP_BUDGET],
+                                  "comp_bp within %.0f mV" % (BP_BUDGET * 1e3))):
+                counts = [r[offset][0] for r in group if "settled" in r]
+                missing = sum(c is None for c in counts)
+                counts = [c for c in counts if c is not None]
+                over = sum(c > SETTLE_LIMIT for c in counts) + missing
+                p95 = np.percentile(counts, 95) if counts else float("nan")
+                print("  restart %+d, %-21s %s  over %d: %d of %d"
+                      % (offset, label + ":", percentiles(counts), SETTLE_LIMIT, over, len(counts) + missing))
+                if over or p95 > SETTLE_P95:
+                    misses.append("%s restart %+d, %s: p95 %.1f, %d over %d"
+                                  % (name, offset, label, p95, over, SETTLE_LIMIT))
         errors = [r["error"] for r in chosen if "settled" in r]
         limit = 0.5 * step + 20
         beyond = [r for r in chosen if "settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20]
-        print("  park error, ps:    %s  beyond half a step + 20 ps: %d" % (percentiles(errors), len(beyond)))
+        print("  park error, ps:                     %s  beyond half a step + 20 ps: %d" % (percentiles(errors), len(beyond)))
         if beyond:
             misses.append("%s park error beyond %.0f ps in %d cases" % (name, limit, len(beyond)))
         restart_errors = [r[o][2] for r in chosen if "settled" in r for o in (8, -8) if r[o][0] is not None]
-        print("  restart error, ps: %s" % percentiles(restart_errors))
+        print("  restart error, ps:                  %s" % percentiles(restart_errors))
         for span in (True, False):
             group = [r for r in chosen if "wander" in r and r["span"] == span]
             for index, code in ((0, "fo"), (1, "q")):
@@ -465,6 +472,7 @@ def main():
     parser.add_argument("--quick", action="store_true", help="few cases, for tests")
     parser.add_argument("--rtl", action="store_true", help="compare rtl/adapt.sv with the rule in Icarus")
     parser.add_argument("--resume", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1, help="worker processes for the grid")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "logic"))
     args = parser.parse_args()
     started = time.process_time()
@@ -485,9 +493,11 @@ def main():
     else:
         print("never parked")
 
+    cases = grid(args.quick)
+    with multiprocessing.Pool(args.jobs) as pool:
+        outcomes = pool.starmap(run_case, [(case, wo_opt, q_value, args.resume) for case in cases])
     results = []
-    for case in grid(args.quick):
-        result, _ = run_case(case, wo_opt, q_value, args.resume)
+    for case, (result, _) in zip(cases, outcomes):
         result["case"] = case
         results.append(result)
     report_grid(results, args.resume)

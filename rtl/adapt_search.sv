@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
-// Dead-band search for one 6-bit code. In LOW the code walks up one LSB per agreeing
-// decision until a decision asks down, then steps down on every down decision until all
-// four classes agree up at one code, which becomes the low edge. In HIGH it steps up on
-// every up decision until all four classes agree down, and the code moves to the midpoint
-// of the two edges, parked or held in CHECK. Where the edges are adjacent, every class
+// Dead-band search for one 6-bit code. In LOW the code walks one LSB per decision in the
+// direction of the first until a decision asks back, then steps back on every such decision
+// until all four classes agree forward at one code, the near edge. In HIGH it steps forward
+// on every forward decision until all four classes agree back, and the code moves to the
+// midpoint of the two edges, parked or held in CHECK. Where the edges are adjacent, every class
 // flips between them, so the code dithers on the pair and slides it once every class asks
 // past one end. A parked code steps one LSB after RESUME agreeing decisions in every class
 // (CONFIRM while tracking), and a step straight back makes a pair of the two codes.
@@ -48,6 +48,9 @@ module adapt_search #(
   logic       edge_rail, edge_rail_next;
   logic       rail_next;
   logic       pair, pair_next;
+  logic       mirror, mirror_now, mirror_next, walk_fresh, walk_fresh_next;
+  logic       forward;
+  logic [5:0] far_end, near_end, code_forward, code_back;
   logic [1:0] last_step, last_step_next;
   logic       inward;
   logic       finish;
@@ -61,6 +64,16 @@ module adapt_search #(
   assign marks_now = disarm ? '0 : marks;
   assign parked = state == PARK || state == CHECK;
   assign inward = (code == edge_code) == up;
+
+  // The first decision sets the walk's direction, and the search runs mirrored
+  // when it walks down, so the edge nearer the start is found first and the
+  // span is crossed once.
+  assign mirror_now = (state == LOW && walk_fresh) ? !up : mirror;
+  assign forward = up != mirror_now;
+  assign far_end = mirror_now ? 6'd0 : 6'd63;
+  assign near_end = mirror_now ? 6'd63 : 6'd0;
+  assign code_forward = mirror_now ? code - 6'd1 : code + 6'd1;
+  assign code_back = mirror_now ? code + 6'd1 : code - 6'd1;
 
   // park position in half LSB: a pair sits between its two codes
   assign position = (pair && parked) ? {edge_code, 1'b1} : {code, 1'b0};
@@ -92,6 +105,8 @@ module adapt_search #(
     rail_next = rail;
     pair_next = pair;
     last_step_next = last_step;
+    mirror_next = mirror;
+    walk_fresh_next = walk_fresh;
     finish = 1'b0;
     step = 1'b0;
     edge_sum = 7'd0;
@@ -110,29 +125,33 @@ module adapt_search #(
         code_next = shift_up ? code + 6'd1 : code - 6'd1;
       end
     end else if (valid) begin
+      if (state == LOW && walk_fresh) begin
+        mirror_next = !up;
+        walk_fresh_next = 1'b0;
+      end
       case (state)
         LOW: begin
-          if (up && !armed_now) begin
-            if (code == 6'd63) begin
+          if (forward && !armed_now) begin
+            if (code == far_end) begin
               edge_next = code;
               edge_rail_next = 1'b1;
               state_next = HIGH;
               marks_next = '0;
             end else begin
-              code_next = code + 6'd1;
+              code_next = code_forward;
             end
-          end else if (!up) begin
-            // a class that agreed one code up agrees here too, so only the dissenting class restarts
+          end else if (!forward) begin
+            // a class that agreed one code on agrees here too, so only the dissenting class restarts
             if (!armed_now) marks_next = '0;
             marks_next[cls] = 3'd0;
             armed_next = 1'b1;
-            if (code == 6'd0) begin
+            if (code == near_end) begin
               edge_next = code;
               edge_rail_next = 1'b1;
               state_next = HIGH;
               marks_next = '0;
             end else begin
-              code_next = code - 6'd1;
+              code_next = code_back;
             end
           end else begin
             marks_next = marks_mark;
@@ -141,28 +160,28 @@ module adapt_search #(
               edge_rail_next = 1'b0;
               state_next = HIGH;
               marks_next = '0;
-              if (code == 6'd63) begin
+              if (code == far_end) begin
                 finish = 1'b1;
-                edge_sum = {1'b0, code} + 7'd64;
+                edge_sum = {1'b0, code} + {1'b0, code} + 7'd1;
                 rail_next = 1'b1;
                 pair_next = 1'b0;
               end else begin
-                code_next = code + 6'd1;
+                code_next = code_forward;
               end
             end
           end
         end
 
         HIGH: begin
-          if (up) begin
+          if (forward) begin
             marks_next[cls] = 3'd0;
-            if (code == 6'd63) begin
+            if (code == far_end) begin
               finish = 1'b1;
-              edge_sum = {1'b0, edge_code} + 7'd64;
+              edge_sum = {1'b0, edge_code} + {1'b0, far_end} + 7'd1;
               rail_next = 1'b1;
               pair_next = 1'b0;
             end else begin
-              code_next = code + 6'd1;
+              code_next = code_forward;
             end
           end else begin
             marks_next = marks_mark;
@@ -171,7 +190,12 @@ module adapt_search #(
               edge_sum = {1'b0, edge_code} + {1'b0, code} + 7'd1;
               rail_next = edge_rail;
               // adjacent edges: every class flips between the two codes
-              pair_next = code == edge_code + 6'd1 && !edge_rail;
+              if ((code == edge_code + 6'd1 || edge_code == code + 6'd1) && !edge_rail) begin
+                pair_next = 1'b1;
+                if (code < edge_code) edge_next = code;
+              end else begin
+                pair_next = 1'b0;
+              end
             end
           end
         end
@@ -237,6 +261,8 @@ module adapt_search #(
       rail <= 1'b0;
       pair <= 1'b0;
       last_step <= 2'd0;
+      mirror <= 1'b0;
+      walk_fresh <= 1'b1;
     end else if (load) begin
       code <= load_code;
       state <= load_park ? PARK : LOW;
@@ -248,6 +274,8 @@ module adapt_search #(
       rail <= 1'b0;
       pair <= 1'b0;
       last_step <= 2'd0;
+      mirror <= 1'b0;
+      walk_fresh <= !load_park;
     end else begin
       code <= code_next;
       state <= promote ? PARK : state_next;
@@ -259,6 +287,8 @@ module adapt_search #(
       rail <= rail_next;
       pair <= pair_next;
       last_step <= last_step_next;
+      mirror <= mirror_next;
+      walk_fresh <= walk_fresh_next;
     end
   end
 
