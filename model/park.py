@@ -162,7 +162,13 @@ class Search:
 
 
 class Adapt:
-    """fo and Q searches with the decision classes, mirroring the registers of rtl/adapt.sv."""
+    """fo and Q searches with the decision classes, mirroring the registers of rtl/adapt.sv.
+
+    fo takes its near edge once q has stopped walking, and holds in CHECK while
+    q searches. Every Q_SHIFT half LSB that q moves carry fo's code, its near
+    edge or its park one LSB along, because one q LSB moves fo's target by
+    about half an fo LSB.
+    """
 
     def __init__(self, confirm=1, resume=2):
         self.confirm = confirm
@@ -215,13 +221,19 @@ class Adapt:
         fo_before = fo.position()
         fo_state = fo.state
         if fo_state in (LOW, HIGH):
-            # fo takes no low edge while q searches, so its span is measured at one q code
-            if fo_state == LOW and not q_parked:
+            # fo takes no low edge while q walks
+            if fo_state == LOW and q.state == LOW and not q.armed:
                 fo.armed = False
                 fo.marks = [0, 0, 0, 0]
             fo.next(valid, cls, fo_up, may_park=False)
-            if fo_state == LOW and fo.state == HIGH:
-                self.q_ref = q.position()
+            if fo.state in (LOW, HIGH) and abs(q.position() - self.q_ref) >= Q_SHIFT:
+                # fo's code, or its near edge once found, moves with q's code
+                step = 1 if q.position() > self.q_ref else -1
+                self.q_ref += step * Q_SHIFT
+                if fo.state == LOW and 0 <= fo.code + step <= CODE_MAX:
+                    fo.code += step
+                elif fo.state == HIGH and 0 <= fo.edge + step <= CODE_MAX:
+                    fo.edge += step
             if fo.state == CHECK:
                 self.seen = 0
         elif not q_parked:

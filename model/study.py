@@ -32,18 +32,19 @@ DRIFT_BITS = 1600
 DRIFT_SPAN = 0.04
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Transistor conditions at each corner's settled codes, from the CI run of
-# 22538c1 (extracted integrator): settled codes of the nominal die, the lowpass
-# comparator's lag at those codes (comparators bench by hand, at code 32 where
-# the settled code was not run), and the four classes' crossing delays about
-# their mean in the tt delay window (falling after a long run, falling after a
-# single bit, rising after a long run, rising after a single bit).
-CLASS_SPLIT_TT = (-4.05e-12, 8.05e-12, -3.35e-12, -0.65e-12)
+# Transistor conditions at each corner's settled codes: the nominal die's
+# settled codes (CI run of 22538c1), the lowpass comparator's lag at those
+# codes (comparators bench by hand, at code 32 where the settled code was not
+# run), and the four classes' crossing delays about their mean in the delay
+# window of each corner's nominal loop run from reset (falling after a long
+# run, falling after a single bit, rising after a long run, rising after a
+# single bit; hand runs of the loop bench on the pair park, extracted
+# integrator).
 CORNERS = {
-    "tt": {"fo": 29, "q": 31, "lag": -5e-12},
-    "ss_hot": {"fo": 53, "q": 34, "lag": 93e-12},
-    "ss_cold": {"fo": 48, "q": 35, "lag": 42e-12},
-    "ff_cold": {"fo": 14, "q": 24, "lag": -28e-12},
+    "tt": {"fo": 29, "q": 31, "lag": -5e-12, "split": (-3.4e-12, 8.3e-12, -3.3e-12, -1.5e-12)},
+    "ss_hot": {"fo": 53, "q": 34, "lag": 93e-12, "split": (-12.9e-12, 15.4e-12, -12.8e-12, 10.3e-12)},
+    "ss_cold": {"fo": 48, "q": 35, "lag": 42e-12, "split": (-16.8e-12, 23.1e-12, -17.1e-12, 10.8e-12)},
+    "ff_cold": {"fo": 14, "q": 24, "lag": -28e-12, "split": (13.0e-12, -6.7e-12, 13.3e-12, -19.6e-12)},
 }
 # comparator offset sigma over 30 seeds (comparators bench), and the decision
 # noise: the port's integrated noise from the settled bench's .noise (0.46 to
@@ -299,12 +300,94 @@ def drift_table(wo_opt, q_value, quick):
     print("drift runs with the delay beyond 200 ps or never parked: %d of %d" % (missed, len(rows)))
 
 
+# legacy rule for the review case: the first edge is taken where the first disagreement is seen
+
+class FirstDisagreement:
+    """fo alone, Q held parked at its code."""
+
+    def __init__(self, q_code):
+        self.fo = type("Code", (), {})()
+        self.q = type("Code", (), {})()
+        self.fo.code, self.fo.state = 32, "walk"
+        self.q.code, self.q.state = q_code, PARK
+        self.direction = 0
+        self.marks = set()
+        self.data_last = False
+        self.trans_last = False
+
+    def step(self, data, dec_lp, dec_bp, preset=None):
+        transition = data != self.data_last
+        cls = (2 if data else 0) + (1 if self.trans_last else 0)
+        self.data_last, self.trans_last = data, transition
+        if not transition or self.fo.state == PARK:
+            return
+        step = -1 if dec_lp == data else 1
+        if self.fo.state == "walk":
+            if self.direction == 0:
+                self.direction = step
+            if step == self.direction:
+                self.fo.code += step
+            else:
+                self.first = self.fo.code
+                self.fo.state = "cross"
+        elif step == -self.direction:
+            self.marks.add(cls)
+            if len(self.marks) == 4:
+                last = self.fo.code + step
+                self.fo.code = (self.first + last + 1) >> 1
+                self.fo.state = PARK
+        else:
+            self.marks = set()
+            self.fo.code += step
+
+
+def review_case(wo_opt, q_value, resume, phases):
+    """fo alone with Q parked, 4 mV on comp_lp, the fo optimum where one LSB is about 45 ps."""
+    fo_opt, q_opt = 19.6, 32
+    rows = []
+    for phase in phases:
+        case = Case(fo_opt, q_opt, phase, lp_offset=4e-3)
+        row = [phase]
+        for controller in (FirstDisagreement(q_opt), Adapt(1, resume)):
+            if isinstance(controller, Adapt):
+                controller.q.state = PARK
+                controller.q.code = q_opt
+            loop = Loop(case, wo_opt, q_value, controller)
+            for _ in range(4):
+                loop.bit(frozen=True)
+            transitions = 0
+            while controller.fo.state != PARK and transitions < ACQUIRE_LIMIT:
+                transitions += loop.bit()
+            row += [controller.fo.code, transitions, loop.delay_error()]
+        rows.append(row)
+    return rows, Loop(Case(fo_opt, q_opt), wo_opt, q_value, Adapt())
+
+
+def class_flips(loop, lp_offset):
+    """Mean delay, about the target, at which each fo class changes its decision."""
+    fo_code = loop.case.fo_opt
+    delays, _, classes = settled_response(loop.biquad.wo(fo_code), loop.biquad.q(loop.case.q_opt))
+    skew = lp_offset / SLOPE
+    flips = []
+    for k, name in enumerate(("falling, long run", "falling, single", "rising, long run", "rising, single")):
+        apparent = delays[classes == k].mean() - delays.mean() + (-skew if k >= 2 else skew)
+        flips.append((name, -apparent * 1e12))
+    return flips
+
+
+def ps_per_lsb(loop, code):
+    delays = [settled_response(loop.biquad.wo(c), loop.biquad.q(loop.case.q_opt))[0].mean()
+              for c in (code - 0.5, code + 0.5)]
+    return (delays[0] - delays[1]) * 1e12
+
+
+
 # grid under the transistors' conditions
 
 def corner_case(name, fo_fraction, q_fraction, phase, lp, bp, seed=1, noise=NOISE):
     corner = CORNERS[name]
     return Case(corner["fo"] + fo_fraction, corner["q"] + q_fraction, phase, lp, bp, corner["lag"],
-                corner=name, split=CLASS_SPLIT_TT, noise=noise, seed=seed)
+                corner=name, split=corner["split"], noise=noise, seed=seed)
 
 
 def grid(quick):
@@ -481,7 +564,16 @@ def main():
     print("operating point: fo %.2f MHz (%.1f%% above the bare biquad), Q %.3f (%.1f%%)"
           % (wo_opt / 2 / np.pi / 1e6, (wo_opt / W_BARE - 1) * 100, q_value, (q_value / Q_BARE - 1) * 100))
 
-    print("\n== U1: nominal die at ff_cold, classes split as at tt, no offset, no noise ==")
+    print("\n== review case: fo alone, Q parked, comp_lp 4 mV ==")
+    rows, loop = review_case(wo_opt, q_value, args.resume, (26,) if args.quick else (0, 26, 63, 101))
+    print("fo step at the optimum %.1f ps per LSB" % ps_per_lsb(loop, loop.case.fo_opt))
+    for name, flip in class_flips(loop, 4e-3):
+        print("  class %-18s changes at %+6.0f ps" % (name, flip))
+    print("phase   first-disagreement rule: code trans error ps   class-confirmed rule: code trans error ps")
+    for phase, code_a, count_a, error_a, code_b, count_b, error_b in rows:
+        print("%5d   %30d %5d %8.1f   %27d %5d %8.1f" % (phase, code_a, count_a, error_a, code_b, count_b, error_b))
+
+    print("\n== U1: nominal die at ff_cold, no offset, no noise ==")
     result, loop = hunting_case(wo_opt, q_value, args.resume)
     flips, _ = loop.flips()
     print("fo step %.1f ps per LSB; class flip codes %s" % (result["step"], ", ".join("%.2f" % f for f in flips)))

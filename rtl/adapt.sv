@@ -3,12 +3,12 @@
 // fo and Q adaptation from the two comparator decisions, clocked on the falling strobe edge.
 // Every data transition yields one fo and one Q decision, tagged with its class (new bit,
 // and whether the previous bit followed a transition), and each code runs its own dead-band
-// search. fo takes its low edge only while q is parked, holds while q searches, and ends its
-// search in CHECK, where both codes track by single steps until each sees its decisions both
-// ways. Only then does fo park, so parked codes sit inside both spans. Every two q LSB that
-// q's park position moves after fo's low edge move fo by one LSB, because one q LSB moves
-// fo's target by about half an fo LSB. A preset with preset_park restores saved codes as
-// parked.
+// search. fo takes its near edge once q has stopped walking, and ends its search in CHECK,
+// where it holds while q searches and then both codes track by single steps until each sees
+// its decisions both ways, so parked codes sit inside both spans. One q LSB moves fo's target
+// by about half an fo LSB, so every two q LSB that q moves carry fo's code (or its near edge
+// while it searches, or its park) one LSB along. A preset with preset_park restores saved
+// codes as parked.
 module adapt #(
     parameter int CONFIRM = 1,
     parameter int RESUME = 2
@@ -45,6 +45,7 @@ module adapt #(
   logic [3:0] seen, seen_next;
   logic       q_settled, fo_searching;
   logic       fo_disarm, fo_hold, fo_shift_up, fo_shift_down, fo_track, fo_promote, q_track;
+  logic       fo_carry_up, fo_carry_down, fo_carried, q_walking_next;
 
   // decision and class
   assign transition = data ^ data_last;
@@ -58,27 +59,35 @@ module adapt #(
   assign q_settled = q_state_next == PARK && (q_position_next == q_position || q_step);
   assign q_moved = $signed({1'b0, q_position_next}) - $signed({1'b0, q_ref});
   assign fo_searching = fo_state == LOW || fo_state == HIGH;
-  assign fo_disarm = fo_state == LOW && !q_settled;
+  assign fo_disarm = fo_state == LOW && q_walking_next;
   assign fo_hold = !fo_searching && !q_settled;
   assign fo_shift_up = !fo_searching && q_settled && q_moved >= 8'sd4;
   assign fo_shift_down = !fo_searching && q_settled && q_moved <= -8'sd4;
+  assign fo_carry_up = fo_searching && q_moved >= 8'sd4;
+  assign fo_carry_down = fo_searching && q_moved <= -8'sd4;
   assign fo_track = fo_state == CHECK;
 
+  // q never carries, and fo's walk is not needed outside
+  /* verilator lint_off PINCONNECTEMPTY */
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) q_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(q_up),
       .load(preset), .load_park(preset_park), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
-      .hold(1'b0), .shift_up(1'b0), .shift_down(1'b0), .promote(1'b0),
+      .hold(1'b0), .shift_up(1'b0), .shift_down(1'b0), .carry_up(1'b0), .carry_down(1'b0),
+      .promote(1'b0),
       .clear_run(fo_position_next != fo_position),
       .code(q_code), .state(q_state), .state_next(q_state_next),
-      .step(q_step), .rail(q_rail), .position(q_position), .position_next(q_position_next));
+      .step(q_step), .carried(), .walking_next(q_walking_next), .rail(q_rail), .position(q_position), .position_next(q_position_next));
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) fo_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(fo_up),
       .load(preset), .load_park(preset_park), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
-      .hold(fo_hold), .shift_up(fo_shift_up), .shift_down(fo_shift_down), .promote(fo_promote),
+      .hold(fo_hold), .shift_up(fo_shift_up), .shift_down(fo_shift_down),
+      .carry_up(fo_carry_up), .carry_down(fo_carry_down), .promote(fo_promote),
       .clear_run(1'b0),
       .code(fo_code), .state(fo_state), .state_next(fo_state_next),
-      .step(fo_step), .rail(fo_rail), .position(fo_position), .position_next(fo_position_next));
+      .step(fo_step), .carried(fo_carried), .walking_next(), .rail(fo_rail), .position(fo_position), .position_next(fo_position_next));
+
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // park once both codes have seen their decisions both ways at one code pair
   always_comb begin
@@ -118,9 +127,8 @@ module adapt #(
         q_ref <= {preset_q, 1'b0};
         seen <= 4'd0;
       end else begin
-        if (fo_state == LOW && fo_state_next == HIGH) q_ref <= q_position_next;
-        else if (fo_shift_up) q_ref <= q_ref + 7'd4;
-        else if (fo_shift_down) q_ref <= q_ref - 7'd4;
+        if (fo_shift_up || fo_carried && fo_carry_up) q_ref <= q_ref + 7'd4;
+        else if (fo_shift_down || fo_carried && fo_carry_down) q_ref <= q_ref - 7'd4;
         seen <= seen_next;
       end
     end

@@ -26,12 +26,16 @@ module adapt_search #(
     input  logic       hold,
     input  logic       shift_up,
     input  logic       shift_down,
+    input  logic       carry_up,
+    input  logic       carry_down,
     input  logic       promote,
     input  logic       clear_run,
     output logic [5:0] code,
     output logic [1:0] state,
     output logic [1:0] state_next,
     output logic       step,
+    output logic       carried,
+    output logic       walking_next,
     output logic       rail,
     output logic [6:0] position,
     output logic [6:0] position_next
@@ -74,6 +78,7 @@ module adapt_search #(
   assign near_end = mirror_now ? 6'd63 : 6'd0;
   assign code_forward = mirror_now ? code - 6'd1 : code + 6'd1;
   assign code_back = mirror_now ? code + 6'd1 : code - 6'd1;
+  assign walking_next = state_next == LOW && !armed_next;
 
   // park position in half LSB: a pair sits between its two codes
   assign position = (pair && parked) ? {edge_code, 1'b1} : {code, 1'b0};
@@ -245,6 +250,20 @@ module adapt_search #(
       state_next = may_park ? PARK : CHECK;
       run_up_next = 1'b0;
       last_step_next = 2'd0;
+    end
+
+    // while searching, the code (or the near edge once found) follows the
+    // other code's move of this code's target
+    carried = 1'b0;
+    if ((carry_up || carry_down) && (state == LOW || state == HIGH)
+        && (state_next == LOW || state_next == HIGH)) begin
+      carried = 1'b1;
+      if (state_next == LOW) begin
+        if (carry_up ? code_next != 6'd63 : code_next != 6'd0)
+          code_next = carry_up ? code_next + 6'd1 : code_next - 6'd1;
+      end else if (carry_up ? edge_next != 6'd63 : edge_next != 6'd0) begin
+        edge_next = carry_up ? edge_next + 6'd1 : edge_next - 6'd1;
+      end
     end
   end
 
