@@ -33,8 +33,8 @@ loop: build
 # the park study's tables, kept in doc/ with the line that names their generator
 study:
 	@mkdir -p build/study
-	{ echo "Behavioural study of the park rule (model), written by 'python3 model/study.py --rtl' (make study)."; \
-	  echo; $(PYTHON) model/study.py --rtl --folder build/study; } > doc/park_study.txt
+	{ echo "Behavioural study of the park rule (model), written by 'python3 model/study.py --rtl --jobs 4' (make study)."; \
+	  echo; $(PYTHON) model/study.py --rtl --jobs 4 --folder build/study; } > doc/park_study.txt
 
 # the specification's crossings of its ranges, outside CI
 crossings: build

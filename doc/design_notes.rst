@@ -932,3 +932,106 @@ at tt (31, 31, 31) and within one code of it at the other corners (ss_cold
 The settled q codes of 23 to 37 then stay 20 codes or more from either rail,
 well beyond 8 LSB plus half a span.
 
+
+A parked fo code hunted where every class flips between two codes
+-----------------------------------------------------------------
+
+Without mismatch the four classes cross within about 12 ps of each other at
+tt (CI run of 22538c1), against an fo step of about 45 ps at tt and 60 to 70
+ps at ff_cold's codes, so no code lies inside a span: every class asks up at
+one code and down at the next. The first rule needed a code inside the span
+to park on, and a parked code resumed a full search after two agreeing
+decisions per class, so the nominal ff_cold run from reset parked and then
+moved fo between 12 and 15 inside its delay window. The study now runs the
+transistors' own class split, fo law and settled codes at each corner, and
+the case shows there too: the nominal ff_cold die (classes flipping within
+0.2 LSB of each other) acquired in 106 transitions and moved 2 LSB over 635
+bits with the first rule, and with the optimum 0.1 or 0.9 LSB from a code it
+never parked within 400 transitions. tests/test_park_rule.py keeps the case;
+it fails on the first rule and passes on the present one.
+
+The rule now keeps the pair. Where the search's two edges are adjacent, the
+code dithers between them, one step per decision, and the pair slides one
+code once every class has asked past one end twice in a row, so it follows
+drift both ways. A parked code whose classes all agree no longer restarts the
+search. It steps one LSB, and a step straight back makes a pair of the two
+codes, which catches the pairs that a search with one edge a code too wide
+leaves behind. The loop runs from reset at every corner (hand runs of the
+loop bench on the extracted integrator, nominal die) then held fo within one
+LSB over their delay windows: tt dithered 29 and 30 (90 and 37 of the 127
+strobes), ff_cold 13 and 14 (65 and 62), ss_hot and ss_cold held 53 and 49.
+
+The bench first read 3 LSB of wander at ff_cold and 2 at tt in those runs.
+Between 13 (001101) and 14 (001110) two bits switch, and their waveforms
+cross the logic threshold a few picoseconds apart, so every sample of the
+window decoded 12 or 15 for an instant. The wander is now read from the code
+at each strobe's rising edge, 5 ns after the codes change.
+
+A class-bracket rule broke under decision noise
+-----------------------------------------------
+
+The first redesign kept, for each class, the last code at which it asked up
+and the last at which it asked down, parked at the mean of the four flips
+once every class was bracketed to one LSB, and walked toward the nearest
+code that some class still needed. With the decisions made uncertain near
+their flip codes (0.7 mV of noise, the port's integrated noise from the
+settled bench's .noise, 0.38 q LSB), a class near its flip contradicted its
+own bracket every few visits and reopened it. Most 3-sigma cases of the study
+never parked within 400 transitions, and the nominal cases took 88 to 284.
+It also took 45 transitions for q alone with zero offset, because fo moved
+q's flips while q bracketed them. The rule was dropped, and the present one
+keeps the class-confirmed edges, which tolerate a noisy class.
+
+fo searching beside q
+---------------------
+
+After the pair park, most of a restart went to the two searches in turn: q's
+walk (9 transitions), its near edge (9), its crossing (10), then fo's near
+edge (8), crossing (7) and the final check (3), 45 on average with zero
+offset in the study. One q LSB moves fo's target by 0.35 (ff_cold) to 0.81
+(ss_hot) fo LSB, and one fo LSB moves q's by 0.40 to 0.80 q LSB (study's
+biquad), so edges measured while the other code moves are wrong by a
+fraction of that move. The attempts, each over the study's 1080 cases with
+each corner's class split (``python3 model/study.py --jobs 6`` on each
+variant of model/park.py by hand; restarts from +8 and -8 at p95 over the
+four corners, and parks beyond half a step plus 20 ps summed over them):
+
+=========================================  =================  ==============
+variant                                    restarts, p95      park error
+                                                              misses
+=========================================  =================  ==============
+fo waits for q's park, with the pair park  88 to 120          17
+the search starts toward its first         87 to 99           25
+decision
+fo takes its near edge once q stops        69 to 78           185
+walking, its edge carried by q
+the same, fo crosses only at a parked q    79 to 93           178
+fo's code and near edge carried by q       67 to 77           145
+(kept)
+the same with a carry ratio that follows   66 to 76           138
+fo's code
+the same, q carried by fo as well          66 to 74           171
+=========================================  =================  ==============
+
+Two earlier variants, fo searching beside q from the start with and without
+its edge carried, gave p95 of 69 to 83 and 145 to 188 misses with the tt
+split at every corner, and were dropped first.
+
+The kept rule searches in the direction of its first decision, so from
+above it finds the upper edge first and crosses its span once. fo takes its
+near edge once q has stopped walking, and every two q LSB that q moves
+carry fo's code (while it walks), its near edge (while it crosses) or its
+park one LSB along. With zero offset it settles from +-8 in 36 to 43
+transitions at p95 (at most 47) at all four corners, against 54 to 64 (at
+most 64) for the rule that waited, with no park beyond half a step plus 20
+ps (72 cases with and without decision noise, by hand). With offsets inside
+a smaller grid of the comparators' budget (comp_lp within 2 sigma of 2.49
+mV, comp_bp within 1 sigma of 4.09 mV) it settles in 51 to 65 at p95, and
+6 to 30 of 324 parks per corner miss the park error goal by up to 84 ps,
+where the rule that waited missed 3 to 9. The carry's fixed ratio of one fo
+LSB per two q LSB is wrong by up to 40% at the extreme codes, but a ratio
+that follows fo's code gave only 7 fewer misses, so most of the error is
+fo's edges taken at q codes that later move inside q's own span. Sharing
+the search between the codes is where the rest of U2 and U3 lies.
+On transistors the nominal restarts took 28 to 38 transitions at every corner
+(below).

@@ -558,7 +558,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="worker processes for the grid")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "logic"))
     args = parser.parse_args()
-    started = time.process_time()
+    started = time.time()
 
     wo_opt, q_value = optimum()
     print("operating point: fo %.2f MHz (%.1f%% above the bare biquad), Q %.3f (%.1f%%)"
@@ -612,7 +612,7 @@ def main():
         print("\n== rtl/adapt.sv against the rule ==")
         print("%d logs, %d strobe cycles, %d mismatches" % (len(logs), cycles, mismatches))
 
-    print("\ncpu time %.1f s" % (time.process_time() - started))
+    print("\nwall time %.1f s with %d worker processes for the grid" % (time.time() - started, args.jobs))
 
 
 if __name__ == "__main__":
