@@ -1,9 +1,9 @@
 """Closed-loop bench: the settled delay after an acquisition, or a restart from +-8 LSB.
 
 Run by signoff as a command bench, once per corner, sample and start, from the project root.
-The nominal run at the typical corner acquires from reset. Every other run first predicts
-the settled codes from the frozen filter and starts its own acquisition there, since only
-the park that it reaches matters to its rows.
+The nominal run at start_lsb 0 acquires from reset at every corner. Every other run first
+predicts the settled codes from the frozen filter and starts its own acquisition there, since
+only the park that it reaches matters to its rows.
 """
 
 import os
@@ -32,13 +32,30 @@ def start_lsb():
     return int(value)
 
 
+def nominal(header):
+    """True for the nominal die, False for a mismatch sample.
+
+    signoff leaves SIGNOFF_SEED empty for the nominal run, while both the
+    nominal run and sample 1 carry seed=1 in the header. The header's choice
+    of models must agree, so a change on either side fails here.
+    """
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        raise bench.BenchError("loop: SIGNOFF_SEED is not set; run this bench through signoff")
+    statistical = "_mismatch" in header
+    if (seed.strip() == "") == statistical:
+        raise bench.BenchError(f"loop: SIGNOFF_SEED of '{seed}' disagrees with the header's "
+                               f"{'mismatch' if statistical else 'nominal'} models")
+    return not statistical
+
+
 def main():
     directory = Path(bench.environment("SIGNOFF_DIR", "loop"))
     start = start_lsb()
     # the deck's own defaults give way to the corner's supplies and this run's start
     deck = DEFAULTS.sub("", inline(ROOT / "benches/loop.sp", ROOT).split("\n", 1)[1])
     header = Path(bench.environment("SIGNOFF_HEADER", "loop")).read_text()
-    from_reset = start == 0 and "_mismatch" not in header and os.environ.get("SIGNOFF_CORNER") == "tt"
+    from_reset = start == 0 and nominal(header)
     seed = ""
     if not from_reset:
         fo_code, q_code = start_codes("loop", directory, ROOT)

@@ -82,6 +82,7 @@ def figures(directory):
         results.update(measure.settle_transitions(
             time, table["v(data)"], threshold, restart, done, fo, q))
 
+    results["points"] = int(time.size)
     results["bits"] = time[-1] * 1e9 / BIT_NS
     results["points_per_bit"] = time.size / results["bits"]
     results["cpu_s"] = cpu_seconds(directory / "rusage.txt")

@@ -35,13 +35,15 @@ def write_run(folder, waves, fo_code=35, q_code=30, restart=False, x1=None):
 
 
 def test_figures_of_a_delay_run(tmp_path):
-    write_run(tmp_path, loop_waveforms(rise_ps=30.0, fall_ps=50.0, step_ns=0.02))
+    waves = loop_waveforms(rise_ps=30.0, fall_ps=50.0, step_ns=0.02)
+    write_run(tmp_path, waves)
     figures = loop_post.figures(tmp_path)
     assert figures["delay_ps"] == pytest.approx(40.0, abs=1.5)
     assert figures["settled_fo_code"] == 35
     assert figures["settled_q_code"] == 30
     assert figures["fo_code_wander_lsb"] == 0
     assert figures["cpu_s"] == 12.5
+    assert figures["points"] == waves["time"].size
     assert "settle_transitions" not in figures
     assert figures["kick_x1_mv"] < 1.0
 
