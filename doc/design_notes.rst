@@ -932,3 +932,17 @@ at tt (31, 31, 31) and within one code of it at the other corners (ss_cold
 The settled q codes of 23 to 37 then stay 20 codes or more from either rail,
 well beyond 8 LSB plus half a span.
 
+
+fo code wander read 63 LSB between the code bits' edges
+-------------------------------------------------------
+
+The loop bench took fo_code_wander_lsb as the peak to peak of the decoded fo
+code over every time point of the delay window. The six code bits cross the
+threshold a few picoseconds apart, so a point caught between them decodes to
+a code that the logic never set, and a step from 31 to 32 read as a wander
+of 63 LSB in the strobe-move run at tt (extracted),
+where the window held codes 30, 31 and 32. We now read the code at each
+rising strobe edge in the window, half a bit away from the falling clk edge
+at which the codes change. The same run then gave 2 LSB, and the nominal
+runs from reset kept their figures (0 LSB at tt, ss_hot and ss_cold, 3 LSB
+at ff_cold).

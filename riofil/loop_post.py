@@ -72,7 +72,9 @@ def figures(directory):
         window = measure.window_span(time, table["v(window)"], threshold)
         delay = measure.settled_delay(time, output, table["v(strobe)"], threshold, window)
         results.update(delay)
-        results["fo_code_wander_lsb"] = measure.code_wander(fo[(time > window[0]) & (time < window[1])])
+        strobes = measure.rising_edges(time, table["v(strobe)"], threshold)
+        strobes = strobes[(strobes > window[0]) & (strobes < window[1])]
+        results["fo_code_wander_lsb"] = measure.code_wander(measure.codes_at(time, fo, strobes))
         results["cm_unsettled_mv"] = cm_unsettled_mv(table, threshold, window)
         edges = measure.clock_edges(time, table["v(clk)"], threshold, window)
         x1 = table["v(xdut.x1p)"] - table["v(xdut.x1n)"]

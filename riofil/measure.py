@@ -149,6 +149,23 @@ def settle_transitions(time, data, data_threshold, restart, done, fo, q, toleran
             "final_fo_code": final_fo, "final_q_code": final_q}
 
 
+def codes_at(time, codes, instants):
+    """Code held at each instant, from the last sample at or before it.
+
+    The code bits switch at slightly different times, so a sample caught
+    between them decodes to a code that was never set (31 to 32 can pass
+    through 63). Sample only where the codes are still, at the strobe.
+    """
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no instants to sample the code at")
+    index = np.searchsorted(time, instants, side="right") - 1
+    if index.min() < 0:
+        raise MeasureError("an instant lies before the first sample")
+    return np.asarray(codes)[index]
+
+
 def code_wander(codes):
     """Peak-to-peak wander of a code record after parking, in LSB."""
     codes = np.asarray(codes)

@@ -11,7 +11,7 @@ def smooth_x1(time):
     return 0.12 * np.sin(2 * np.pi * 30e6 * time)
 
 
-def write_run(folder, waves, fo_code=35, q_code=30, restart=False, x1=None):
+def write_run(folder, waves, fo_code=35, q_code=30, restart=False, x1=None, fo_bits=None):
     time = waves["time"]
     columns = {"v(outp)": waves["output"] / 2 + 0.45, "v(outn)": -waves["output"] / 2 + 0.45,
                "v(strobe)": waves["strobe"], "v(data)": waves["data"],
@@ -22,6 +22,8 @@ def write_run(folder, waves, fo_code=35, q_code=30, restart=False, x1=None):
     for bit in range(6):
         columns[f"v(fo{bit})"] = np.full(time.shape, VDD * ((fo_code >> bit) & 1))
         columns[f"v(q{bit})"] = np.full(time.shape, VDD * ((q_code >> bit) & 1))
+    if fo_bits is not None:
+        columns.update({f"v(fo{bit})": wave for bit, wave in enumerate(fo_bits)})
     settle = ramp_wave(time, [(150e-9, 1)], 0.0, VDD, 0.1e-9)
     done = ramp_wave(time, [(time[-1] - 5e-9, 1)], 0.0, VDD, 0.1e-9)
     columns["v(settled)"] = settle
@@ -46,6 +48,17 @@ def test_figures_of_a_delay_run(tmp_path):
     assert figures["points"] == waves["time"].size
     assert "settle_transitions" not in figures
     assert figures["kick_x1_mv"] < 1.0
+
+
+def test_wander_counts_codes_held_at_the_strobe(tmp_path):
+    # fo hunts 31, 32, 31 inside the window, bit 5 switching 0.1 ns ahead of the rest
+    waves = loop_waveforms(rise_ps=0.0, fall_ps=0.0, step_ns=0.02)
+    time = waves["time"]
+    up, down = (20 + 50 * 10 + 8.5) * 1e-9, (20 + 80 * 10 + 8.5) * 1e-9
+    low_bits = ramp_wave(time, [(0.0, 1), (up, -1), (down, 1)], 0.0, VDD, 0.05e-9)
+    top_bit = ramp_wave(time, [(up - 0.1e-9, 1), (down - 0.1e-9, -1)], 0.0, VDD, 0.05e-9)
+    write_run(tmp_path, waves, fo_bits=[low_bits] * 5 + [top_bit])
+    assert loop_post.figures(tmp_path)["fo_code_wander_lsb"] == 1
 
 
 def test_kick_on_x1_is_found(tmp_path):

@@ -116,3 +116,22 @@ def test_pattern_split_known_answer():
     swapped = delay_of(loop_waveforms(rise_ps=10.0, fall_ps=10.0, single_ps=-60.0))
     assert swapped["single_run_ps"] == pytest.approx(-50.0, abs=1.5)
     assert swapped["long_run_ps"] == pytest.approx(10.0, abs=1.5)
+
+
+def test_codes_at_skip_a_decode_between_bit_edges():
+    time = np.linspace(0.0, 10.0, 1001)
+    codes = np.where(time < 5.0, 31, 32)
+    codes[500] = 63
+    instants = [2.0, 4.0, 6.0, 8.0]
+    assert list(measure.codes_at(time, codes, instants)) == [31, 31, 32, 32]
+    assert measure.code_wander(measure.codes_at(time, codes, instants)) == 1
+    assert measure.code_wander(codes) == 32
+
+
+def test_codes_at_needs_instants_inside_the_record():
+    time = np.linspace(1.0, 10.0, 91)
+    codes = np.full(time.shape, 7)
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, codes, [])
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, codes, [0.5, 2.0])
