@@ -1,7 +1,9 @@
 * Bench drive shared by the closed-loop decks: supplies, PRBS-7 data driver,
 * strobe, Q reference and the port driver's load. Bit 0 starts at 20 ns.
 
+.param strobe_move_ps=0
 .param strobe_first = {20n + 3.33n - 25p}
+.param strobe_move = {strobe_move_ps*1p}
 
 vsupply vdd 0 {vdd}
 
@@ -14,8 +16,14 @@ rdriven driven inn 50
 * data pin and strobe at logic levels
 bdatapin datadrv 0 v={vddd}*v(databit)
 rdatapin datadrv data 50
-vstrobe strobedrv 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
 rstrobe strobedrv strobe 50
+
+* strobe copies in place, moved late and moved early, picked by selectlate and selectearly
+vstrobeon strobeon 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
+vstrobelate strobelate 0 pulse(0 {vddd} {strobe_first + strobe_move} 50p 50p 4.95n 10n)
+vstrobeearly strobeearly 0 pulse(0 {vddd} {strobe_first - strobe_move} 50p 50p 4.95n 10n)
+bstrobe strobedrv 0 v=v(selectlate) > {vddd/2} ? v(strobelate)
++ : (v(selectearly) > {vddd/2} ? v(strobeearly) : v(strobeon))
 
 .include $ROOT/benches/reference.inc
 

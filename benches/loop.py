@@ -18,18 +18,26 @@ from riofil.deck import inline  # noqa: E402
 from riofil.predict import start_codes  # noqa: E402
 
 ROOT = Path.cwd()
-DEFAULTS = re.compile(r"^\.param (vdd|start_lsb)=.*$", re.MULTILINE)
+DEFAULTS = re.compile(r"^\.param (vdd|start_lsb|strobe_move_ps)=.*$", re.MULTILINE)
 
 
-def start_lsb():
-    text = os.environ.get("SIGNOFF_START_LSB", "0")
+def whole(variable, name, unit):
+    text = os.environ.get(variable, "0")
     try:
         value = float(text)
     except ValueError:
-        raise bench.BenchError(f"loop: start_lsb of '{text}' is not a number") from None
+        raise bench.BenchError(f"loop: {name} of '{text}' is not a number") from None
     if value != int(value):
-        raise bench.BenchError(f"loop: start_lsb of {value:g} is not a whole LSB")
+        raise bench.BenchError(f"loop: {name} of {value:g} is not a whole {unit}")
     return int(value)
+
+
+def start_lsb():
+    return whole("SIGNOFF_START_LSB", "start_lsb", "LSB")
+
+
+def strobe_move_ps():
+    return whole("SIGNOFF_STROBE_MOVE_PS", "strobe_move_ps", "picosecond")
 
 
 def nominal(header):
@@ -52,17 +60,21 @@ def nominal(header):
 def main():
     directory = Path(bench.environment("SIGNOFF_DIR", "loop"))
     start = start_lsb()
-    # the deck's own defaults give way to the corner's supplies and this run's start
+    move = strobe_move_ps()
+    if move and start:
+        raise bench.BenchError("loop: a strobe move runs from the park, so start_lsb must be 0")
+    # the deck's own defaults give way to the corner's supplies and this run's start and move
     deck = DEFAULTS.sub("", inline(ROOT / "benches/loop.sp", ROOT).split("\n", 1)[1])
     header = Path(bench.environment("SIGNOFF_HEADER", "loop")).read_text()
-    from_reset = start == 0 and nominal(header)
+    from_reset = start == 0 and move == 0 and nominal(header)
     seed = ""
     if not from_reset:
         fo_code, q_code = start_codes("loop", directory, ROOT)
         seed = f".param hold_fo={fo_code} hold_q={q_code} seed_codes=1\n"
-    body = f".param start_lsb={start}\n" + deck.replace(".control", seed + ".control", 1)
+    body = (f".param start_lsb={start} strobe_move_ps={move}\n"
+            + deck.replace(".control", seed + ".control", 1))
     bench.run_deck("loop", directory, "loop", body, ROOT)
-    results = loop_post.figures(directory)
+    results = loop_post.figures(directory, move)
     if not from_reset:
         results["seeded_fo_code"] = fo_code
         results["seeded_q_code"] = q_code

@@ -40,16 +40,19 @@ vhq3 hq3 0 {vddd*codebit(hold_q, 3)}
 vhq4 hq4 0 {vddd*codebit(hold_q, 4)}
 vhq5 hq5 0 {vddd*codebit(hold_q, 5)}
 
+* strobe moves after the park, off unless strobe_move_ps is set (drive.inc)
+vmove move 0 {vddd*(abs(strobe_move_ps) > 0 ? 1 : 0)}
+
 * logic: bridges in, the co-simulated bench wrapper, bridges out
 abridgein [clk rstn data dec_lp dec_bp off0 off1 off2 off3 off4 off5 hold
-+ hfo0 hfo1 hfo2 hfo3 hfo4 hfo5 hq0 hq1 hq2 hq3 hq4 hq5 seed]
++ hfo0 hfo1 hfo2 hfo3 hfo4 hfo5 hq0 hq1 hq2 hq3 hq4 hq5 seed move]
 + [dclk drstn ddata ddeclp ddecbp doff0 doff1 doff2 doff3 doff4 doff5 dhold
-+ dhfo0 dhfo1 dhfo2 dhfo3 dhfo4 dhfo5 dhq0 dhq1 dhq2 dhq3 dhq4 dhq5 dseed] tologic
++ dhfo0 dhfo1 dhfo2 dhfo3 dhfo4 dhfo5 dhq0 dhq1 dhq2 dhq3 dhq4 dhq5 dseed dmove] tologic
 .model tologic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 
-alogic [dseed dhq5 dhq4 dhq3 dhq2 dhq1 dhq0 dhfo5 dhfo4 dhfo3 dhfo2 dhfo1 dhfo0 dhold
+alogic [dmove dseed dhq5 dhq4 dhq3 dhq2 dhq1 dhq0 dhfo5 dhfo4 dhfo3 dhfo2 dhfo1 dhfo0 dhold
 + doff5 doff4 doff3 doff2 doff1 doff0 ddecbp ddeclp ddata drstn dclk]
-+ [dresumed ddone dwindow drestarted dsettled drail dqpark dfopark
++ [dfollowing dearly dlate dresumed ddone dwindow drestarted dsettled drail dqpark dfopark
 + dq5 dq4 dq3 dq2 dq1 dq0 dfo5 dfo4 dfo3 dfo2 dfo1 dfo0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loop_bench.vvp"]
 
@@ -71,6 +74,14 @@ rq4 q4drv q4 1k
 rq5 q5drv q5 1k
 
 * bench flags for the measurement, not part of the IP
-abridgeflag [dfopark dqpark drail dsettled drestarted dwindow ddone dresumed]
-+ [fopark qpark rail settled restarted window done resumed] toflag
+abridgeflag [dfopark dqpark drail dsettled drestarted dwindow ddone dresumed dfollowing]
++ [fopark qpark rail settled restarted window done resumed following] toflag
 .model toflag dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
+
+* Strobe selects for drive.inc. The logic changes them at the falling clk edge, about
+* 50 ps after the strobe pin's fall at tt and so before a late copy has fallen. They are
+* held back 1 ns to switch while every copy of the strobe is low.
+aholdlate dlate dlateheld selectdelay
+aholdearly dearly dearlyheld selectdelay
+.model selectdelay d_buffer(rise_delay=1n fall_delay=1n)
+abridgeselect [dlateheld dearlyheld] [selectlate selectearly] toflag

@@ -13,9 +13,13 @@ from .waveform import read_table
 
 BITS = [f"v(fo{bit})" for bit in range(6)], [f"v(q{bit})" for bit in range(6)]
 FLAGS = ["v(settled)", "v(restarted)", "v(window)", "v(done)"]
+MOVES = {"late": "v(selectlate)", "early": "v(selectearly)"}
+MOVE_FLAGS = [*MOVES.values(), "v(following)", "v(fopark)", "v(qpark)"]
 NODES = ["v(outp)", "v(outn)", "v(xdut.x1p)", "v(xdut.x1n)"]
 REQUIRED = [*NODES, "v(strobe)", "v(clk)", "v(rstn)", "v(data)", "v(vddd)", "v(vcm)",
-            *BITS[0], *BITS[1], *FLAGS]
+            *BITS[0], *BITS[1], *FLAGS, *MOVE_FLAGS]
+# a strobe placed more than this off its asked move means the selects are miswired
+MOVE_TOLERANCE_PS = 10.0
 
 
 def first_rise(time, flag, threshold):
@@ -43,7 +47,60 @@ def cm_unsettled_mv(table, threshold, window):
     return 1000 * max(moves) if moves else float("nan")
 
 
-def figures(directory):
+def strobe_moves(table, threshold, fo, q, output, move_ps):
+    """Delay against the strobe moved late by move_ps, then early by move_ps, and the re-parks.
+
+    Each move opens a follow span, which the bench wrapper closes once both
+    codes have left their park and parked again, or held it for its watch.
+    The delay window comes after the follow span, against the moved strobe.
+    """
+    time = table["time"]
+    strobe_rises = measure.rising_edges(time, table["v(strobe)"], threshold)
+    follows = measure.high_spans(time, table["v(following)"], threshold)
+    windows = measure.high_spans(time, table["v(window)"], threshold)
+    moves = {name: first_rise(time, table[column], threshold) for name, column in MOVES.items()}
+    if moves["late"] is None:
+        raise measure.MeasureError("the strobe never moved late")
+    before = strobe_rises[strobe_rises < moves["late"]]
+    home_ps = measure.strobe_phase_ps(before)
+    parked = (table["v(fopark)"] > threshold) & (table["v(qpark)"] > threshold)
+    results, delays = {}, []
+    for index, (name, sign) in enumerate((("late", 1), ("early", -1))):
+        if moves[name] is None:
+            raise measure.MeasureError(f"the strobe never moved {name}")
+        if index >= len(follows) or follows[index][1] is None:
+            raise measure.MeasureError(f"the codes never parked again after the {name} move")
+        start, end = follows[index]
+        if index >= len(windows) or windows[index][1] is None or windows[index][0] < end:
+            raise measure.MeasureError(f"no whole delay window after the {name} move")
+        window = windows[index]
+        if name == "late" and moves["early"] is not None and window[1] > moves["early"]:
+            raise measure.MeasureError("the late window runs past the early move")
+        inside = strobe_rises[(strobe_rises > window[0]) & (strobe_rises < window[1])]
+        moved_ps = measure.strobe_phase_ps(inside) - home_ps
+        if abs(moved_ps - sign * move_ps) > MOVE_TOLERANCE_PS:
+            raise measure.MeasureError(f"the {name} strobe moved {moved_ps:.1f} ps, "
+                                       f"not {sign * move_ps:g} ps")
+        span = (time > start) & (time < end)
+        left = bool(np.any(~parked[span]))
+        delay = measure.settled_delay(time, output, table["v(strobe)"], threshold, window)
+        results[f"strobe_{name}_move_ps"] = moved_ps
+        results[f"strobe_{name}_delay_ps"] = delay["delay_ps"]
+        results[f"strobe_{name}_repark_transitions"] = (
+            measure.count_transitions(time, table["v(data)"], threshold, start, end) if left else 0)
+        results[f"strobe_{name}_fo_code"] = int(measure.value_after(time, fo, window[0]))
+        results[f"strobe_{name}_q_code"] = int(measure.value_after(time, q, window[0]))
+        results[f"strobe_{name}_fo_wander_lsb"] = measure.code_wander(
+            measure.codes_at(time, fo, inside))
+        delays.append(delay["delay_ps"])
+    if len(windows) != 2:
+        raise measure.MeasureError(f"{len(windows)} delay windows in a strobe-move run, expected 2")
+    results["strobe_follow_delay_ps"] = measure.worst_signed(delays)
+    return results
+
+
+def figures(directory, move_ps=0):
+    """Figures of one run; move_ps, when not zero, asks for the strobe-move run's."""
     directory = Path(directory)
     table = read_table(directory / "loop.dat", REQUIRED)
     time = table["time"]
@@ -68,7 +125,13 @@ def figures(directory):
     if done is None:
         raise measure.MeasureError("the run ended before the bench wrapper raised done")
     restart = first_rise(time, table["v(restarted)"], threshold)
-    if restart is None:
+    moved = [name for name, column in MOVES.items()
+             if first_rise(time, table[column], threshold) is not None]
+    if move_ps:
+        results.update(strobe_moves(table, threshold, fo, q, output, move_ps))
+    elif moved:
+        raise measure.MeasureError(f"the strobe moved {moved[0]} in a run without a move")
+    elif restart is None:
         window = measure.window_span(time, table["v(window)"], threshold)
         delay = measure.settled_delay(time, output, table["v(strobe)"], threshold, window)
         results.update(delay)

@@ -63,6 +63,26 @@ def window_span(time, flag, threshold=0.5):
     return starts[0], end[0]
 
 
+def high_spans(time, flag, threshold=0.5):
+    """Start and end of every high stretch of a flag waveform, end None while still high."""
+    times, directions = crossings(time, flag, threshold, 0.0)
+    spans = []
+    for instant, direction in zip(times, directions):
+        if direction > 0:
+            spans.append([instant, None])
+        elif spans and spans[-1][1] is None:
+            spans[-1][1] = instant
+    return [tuple(span) for span in spans]
+
+
+def strobe_phase_ps(strobe_rises):
+    """Mean place of the strobe's rising edges within their bit, in ps."""
+    rises = np.asarray(strobe_rises, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("no strobe edges to place")
+    return 1e12 * float(np.mean(rises - BIT_S * np.floor(rises / BIT_S)))
+
+
 def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.01):
     """Mean zero-crossing delay of the output against the strobe, in ps.
 

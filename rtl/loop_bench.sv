@@ -9,13 +9,17 @@
 // the wait and one marked period. It then lets the logic run for up to 64 bits
 // and, if a code leaves its park, waits for both to park again. A run that has not parked
 // after 255 bits of acquisition or of settling gives up and raises done, so it ends early.
+// With move set, the park is followed by two strobe moves, late and then early, each
+// selected by its own flag. After each move we wait until both codes have left their park
+// and parked again (or have held it for 64 bits), then mark one period against the moved
+// strobe. A move that has not parked again after 255 bits gives up the same way.
 module loop_bench (
-    input  wire [24:0] din,
-    output wire [19:0] dout
+    input  wire [25:0] din,
+    output wire [22:0] dout
 );
 
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
-                         RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6;
+                         RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6, FOLLOW = 3'd7;
   localparam logic [7:0] WAIT_BITS = 8'd4, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
                          GIVE_UP_BITS = 8'd255;
 
@@ -26,6 +30,7 @@ module loop_bench (
   wire        [5:0] hold_fo = din[17:12];
   wire        [5:0] hold_q = din[23:18];
   wire              seed = din[24];
+  wire              move = din[25];
 
   logic [5:0] fo_code, q_code;
   logic       fo_parked, q_parked, fo_rail, q_rail;
@@ -35,6 +40,8 @@ module loop_bench (
   logic [7:0] count;
   logic [5:0] settled_fo, settled_q;
   logic       settled, restarted, window, done, clipped, resumed;
+  logic       strobe_late, strobe_early, following, left_park;
+  logic [1:0] moves;
 
   adapt logic_core (
       .strobe(strobe), .rst_n(rst_n), .data(din[2]), .dec_lp(din[3]), .dec_bp(din[4]),
@@ -71,6 +78,11 @@ module loop_bench (
       preset_park <= 1'b0;
       preset_fo <= 6'd0;
       preset_q <= 6'd0;
+      strobe_late <= 1'b0;
+      strobe_early <= 1'b0;
+      following <= 1'b0;
+      left_park <= 1'b0;
+      moves <= 2'd0;
     end else begin
       // a held pair is loaded again every period, so no decision moves it
       preset <= hold_park && (phase == ACQUIRE || phase == WAIT || phase == WINDOW)
@@ -105,7 +117,13 @@ module loop_bench (
         WAIT:
           if (count == WAIT_BITS) begin
             count <= 8'd1;
-            if (offset == 0) begin
+            if (move && moves == 2'd0) begin
+              strobe_late <= 1'b1;
+              moves <= 2'd1;
+              following <= 1'b1;
+              left_park <= 1'b0;
+              phase <= FOLLOW;
+            end else if (offset == 0) begin
               window <= 1'b1;
               phase <= WINDOW;
             end else begin
@@ -124,6 +142,13 @@ module loop_bench (
             count <= 8'd1;
             if (hold_park) begin
               phase <= WATCH;
+            end else if (move && moves == 2'd1) begin
+              strobe_late <= 1'b0;
+              strobe_early <= 1'b1;
+              moves <= 2'd2;
+              following <= 1'b1;
+              left_park <= 1'b0;
+              phase <= FOLLOW;
             end else begin
               done <= 1'b1;
               phase <= DONE;
@@ -140,6 +165,19 @@ module loop_bench (
             done <= 1'b1;
             phase <= DONE;
           end else begin
+            count <= count + 8'd1;
+          end
+        // a pair that holds its park through the watch counts as followed
+        FOLLOW:
+          if (fo_parked && q_parked && (left_park || count == WATCH_BITS)) begin
+            following <= 1'b0;
+            count <= 8'd1;
+            phase <= WAIT;
+          end else if (count == GIVE_UP_BITS) begin
+            done <= 1'b1;
+            phase <= DONE;
+          end else begin
+            if (!(fo_parked && q_parked)) left_park <= 1'b1;
             count <= count + 8'd1;
           end
         PRESET: begin
@@ -159,7 +197,7 @@ module loop_bench (
     end
   end
 
-  assign dout = {resumed, done, window, restarted, settled, fo_rail || q_rail || clipped,
-                 q_parked, fo_parked, q_code, fo_code};
+  assign dout = {following, strobe_early, strobe_late, resumed, done, window, restarted, settled,
+                 fo_rail || q_rail || clipped, q_parked, fo_parked, q_code, fo_code};
 
 endmodule

@@ -32,3 +32,16 @@ def test_missing_seed_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     with pytest.raises(BenchError):
         loop.nominal(NOMINAL)
+
+
+@pytest.mark.parametrize("text, value", [("100", 100), ("-100.0", -100), ("0", 0)])
+def test_strobe_move_read_in_whole_picoseconds(monkeypatch, text, value):
+    monkeypatch.setenv("SIGNOFF_STROBE_MOVE_PS", text)
+    assert loop.strobe_move_ps() == value
+
+
+@pytest.mark.parametrize("text", ["12.5", "late"])
+def test_strobe_move_not_whole_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_STROBE_MOVE_PS", text)
+    with pytest.raises(BenchError):
+        loop.strobe_move_ps()

@@ -30,6 +30,10 @@ def write_run(folder, waves, fo_code=35, q_code=30, restart=False, x1=None, fo_b
     columns["v(restarted)"] = settle if restart else np.zeros(time.shape)
     columns["v(window)"] = np.zeros(time.shape) if restart else waves["window"]
     columns["v(done)"] = done
+    columns["v(fopark)"] = settle
+    columns["v(qpark)"] = settle
+    for name in ("v(selectlate)", "v(selectearly)", "v(following)"):
+        columns[name] = np.zeros(time.shape)
     names = ["time", *columns]
     table = np.column_stack([time, *columns.values()])
     np.savetxt(folder / "loop.dat", table, header=" ".join(names), comments="")

@@ -174,7 +174,7 @@ On a fresh machine of this kind, from the repository root:
 
 | what | command |
 |---|---|
-| the closed loop at the typical corner (settled codes, delay, settling from both starts) | `make loop` |
+| the closed loop at the typical corner (settled codes, delay, settling from both starts, the strobe moves) | `make loop` |
 | the tests (what CI runs) | `.ci/run`, which installs the packages and then runs `make check` |
 | the drawn integrator's GDS, its picture, the kit's own LVS | `make layout`, `make layout-png`, `make lvs-kit` |
 | the specification's crossings of its ranges (outside CI) | `make crossings` |
