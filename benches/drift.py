@@ -60,13 +60,15 @@ def parked_run(directory, name, end, fo_code, q_code):
     repark = 0
     if resumed is not None:
         repark = measure.count_transitions(time, table["v(data)"], threshold, resumed, done)
-    return delay, resumed is not None, repark
+    return delay, resumed is not None, repark, time.size
 
 
 def sweep(directory, start, end):
     seed = start_codes("drift", directory, ROOT, conditions(start), f"predict_{start}")
     fo_code, q_code = acquire("drift", directory, ROOT, f"park_{start}", conditions(start), seed)
-    return (fo_code, q_code, *parked_run(directory, f"parked_{end}", end, fo_code, q_code))
+    acquired = read_table(directory / f"park_{start}.dat", ["v(settled)"])["time"].size
+    delay, resumed, repark, parked = parked_run(directory, f"parked_{end}", end, fo_code, q_code)
+    return fo_code, q_code, delay, resumed, repark, acquired + parked
 
 
 def main():
@@ -74,15 +76,18 @@ def main():
     # both directions at once, one ngspice each, to keep the bench's wall time near a loop run's
     with ThreadPoolExecutor(max_workers=len(SWEEPS)) as pool:
         results = list(pool.map(lambda ends: sweep(directory, *ends), SWEEPS))
-    delays = []
-    for (start, end), (fo_code, q_code, delay, resumed, repark) in zip(SWEEPS, results):
+    delays, points = [], 0
+    for (start, end), (fo_code, q_code, delay, resumed, repark, count) in zip(SWEEPS, results):
         print(f"{start}_to_{end}_fo_code = {fo_code}")
         print(f"{start}_to_{end}_q_code = {q_code}")
         print(f"{start}_to_{end}_delay_ps = {delay:.4g}")
         print(f"{start}_to_{end}_resumed = {int(resumed)}")
         print(f"{start}_to_{end}_repark_transitions = {repark}")
+        print(f"{start}_to_{end}_points = {count}")
         delays.append(delay)
+        points += count
     print(f"parked_delay_ps = {measure.worst_signed(delays):.4g}")
+    print(f"points = {points}")
 
 
 if __name__ == "__main__":
