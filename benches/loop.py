@@ -1,9 +1,10 @@
-"""Closed-loop bench: the settled delay after an acquisition, or a restart from +-8 LSB.
+"""Closed-loop bench: settled delay after an acquisition, restart from +-8 LSB, or strobe moves.
 
 Run by signoff as a command bench, once per corner, sample and start, from the project root.
 The nominal run at start_lsb 0 acquires from reset at every corner. Every other run first
 predicts the settled codes from the frozen filter and starts its own acquisition there, since
-only the park that it reaches matters to its rows.
+only the park that it reaches matters to its rows. A strobe-move run (strobe_move_ps) moves
+the strobe late and then early after that park and measures the delay after each.
 """
 
 import os
@@ -66,7 +67,8 @@ def main():
     # the deck's own defaults give way to the corner's supplies and this run's start and move
     deck = DEFAULTS.sub("", inline(ROOT / "benches/loop.sp", ROOT).split("\n", 1)[1])
     header = Path(bench.environment("SIGNOFF_HEADER", "loop")).read_text()
-    from_reset = start == 0 and move == 0 and nominal(header)
+    # every run checks the seed against the models, not only the one that acquires from reset
+    from_reset = nominal(header) and start == 0 and move == 0
     seed = ""
     if not from_reset:
         fo_code, q_code = start_codes("loop", directory, ROOT)

@@ -11,7 +11,7 @@ loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 NOMINAL = "* tt start_lsb=0.0\n.lib /kit/models/cornerMOSlv.lib mos_tt\n.option seed=1\n"
-SAMPLE = "* tt start_lsb=0.0 seed=1\n.lib /kit/models/cornerMOSlv_mismatch.lib mos_tt_mm\n.option seed=1\n"
+SAMPLE = "* tt start_lsb=0.0 sample 1\n.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1\n"
 
 
 def test_nominal_run_and_sample_one_told_apart(monkeypatch):

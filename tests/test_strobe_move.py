@@ -72,7 +72,8 @@ def test_strobe_moves_known_answer(tmp_path):
                                                  (-70.0, 20.0, -70.0), (20.0, -70.0, -70.0)])
 def test_strobe_follow_takes_the_worse_move_with_its_sign(tmp_path, late, early, worst):
     write_move_run(tmp_path, moving_waveforms(late_ps=late, early_ps=early))
-    assert loop_post.figures(tmp_path, 100)["strobe_follow_delay_ps"] == pytest.approx(worst, abs=1.5)
+    figures = loop_post.figures(tmp_path, 100)
+    assert figures["strobe_follow_delay_ps"] == pytest.approx(worst, abs=1.5)
 
 
 def test_strobe_moved_other_than_asked_fails(tmp_path):
