@@ -20,10 +20,6 @@ rq3 codes q3 1k
 rq4 codes q4 1k
 rq5 codes q5 1k
 
-* strobe in place
-vselectlate selectlate 0 0
-vselectearly selectearly 0 0
-
 xdut inp inn data strobe vrefp vrefn fo0 fo1 fo2 fo3 fo4 fo5 q0 q1 q2 q3 q4 q5
 + outp outn vcm clk dec_lp dec_bp vdd 0 riofil
 
