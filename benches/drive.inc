@@ -18,12 +18,18 @@ bdatapin datadrv 0 v={vddd}*v(databit)
 rdatapin datadrv data 50
 rstrobe strobedrv strobe 50
 
-* strobe copies in place, moved late and moved early, picked by selectlate and selectearly
+* A strobe move builds the strobe from three copies (in place, moved late, moved early),
+* picked by selectlate and selectearly. Every other run keeps the plain pulse source,
+* because the selecting B-source in its place moved a seeded park at ss_cold by a q code.
+.if (strobe_move_ps == 0)
+vstrobe strobedrv 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
+.else
 vstrobeon strobeon 0 pulse(0 {vddd} {strobe_first} 50p 50p 4.95n 10n)
 vstrobelate strobelate 0 pulse(0 {vddd} {strobe_first + strobe_move} 50p 50p 4.95n 10n)
 vstrobeearly strobeearly 0 pulse(0 {vddd} {strobe_first - strobe_move} 50p 50p 4.95n 10n)
 bstrobe strobedrv 0 v=v(selectlate) > {vddd/2} ? v(strobelate)
 + : (v(selectearly) > {vddd/2} ? v(strobeearly) : v(strobeon))
+.endif
 
 .include $ROOT/benches/reference.inc
 
