@@ -946,3 +946,31 @@ rising strobe edge in the window, half a bit away from the falling clk edge
 at which the codes change. The same run then gave 2 LSB, and the nominal
 runs from reset kept their figures (0 LSB at tt, ss_hot and ss_cold, 3 LSB
 at ff_cold).
+
+A B-source strobe moved a seeded park at ss_cold
+------------------------------------------------
+
+The strobe-move run needs a strobe that can move after the park, so the
+first version built every run's strobe from three copies of the pulse source
+through a B-source that picks one. With no move all three copies are the
+same waveform, yet the loop runs took other paths (extracted):
+
+=======================================  ==================  ==================
+run and figure                           pulse source        B-source
+=======================================  ==================  ==================
+tt nominal from reset, delay             -24.92 ps           -24.89 ps
+tt nominal from reset, accepted points   35,015              35,008
+ss_hot seeds 1 and 2, delay              +12.04, +31.70 ps   +12.12, +31.69 ps
+ss_cold seed 1, q code and delay         35, +31.63 ps       36, +49.88 ps
+ss_cold seed 1, transitions to the park  64                  71
+=======================================  ==================  ==================
+
+Two hand runs of the ss_cold seed 1 deck told the causes apart. With the
+plain pulse source back in place and everything else of the move (the select
+flags, their bridges and the longer .tran) the run gave the pulse source's
+figures exactly, and with only the .tran stop put back to 6.02 us it gave
+the B-source's. Most likely the B-source changes the solver's rounding, and
+a loop whose decisions sit near a comparator's threshold follows that to
+another code. The deck now uses ``.if (strobe_move_ps == 0)`` to keep the
+plain pulse source in every run without a move, and only the strobe-move run
+has the copies.
