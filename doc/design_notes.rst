@@ -961,11 +961,10 @@ loop bench on the extracted integrator, nominal die) then held fo within one
 LSB over their delay windows: tt dithered 29 and 30 (90 and 37 of the 127
 strobes), ff_cold 13 and 14 (65 and 62), ss_hot and ss_cold held 53 and 49.
 
-The bench first read 3 LSB of wander at ff_cold and 2 at tt in those runs.
-Between 13 (001101) and 14 (001110) two bits switch, and their waveforms
-cross the logic threshold a few picoseconds apart, so every sample of the
-window decoded 12 or 15 for an instant. The wander is now read from the code
-at each strobe's rising edge, 5 ns after the codes change.
+Those figures are the fo code at each strobe's rising edge. Read over every
+time point, as the bench first did, the dither read 3 LSB at ff_cold and 2
+at tt, because the bits of 13 (001101) and 14 (001110) cross the threshold a
+few picoseconds apart (next entry).
 
 A class-bracket rule broke under decision noise
 -----------------------------------------------
@@ -1035,3 +1034,45 @@ fo's edges taken at q codes that later move inside q's own span. Sharing
 the search between the codes is where the rest of U2 and U3 lies.
 On transistors the nominal restarts took 28 to 38 transitions at every corner
 (below).
+
+fo code wander read 63 LSB between the code bits' edges
+-------------------------------------------------------
+
+The loop bench took fo_code_wander_lsb as the peak to peak of the decoded fo
+code over every time point of the delay window. The six code bits cross the
+threshold a few picoseconds apart, so a point caught between them decodes to
+a code that the logic never set, and a step from 31 to 32 read as a wander
+of 63 LSB in the strobe-move run at tt (extracted),
+where the window held codes 30, 31 and 32. We now read the code at each
+rising strobe edge in the window, half a bit away from the falling clk edge
+at which the codes change. The same run then gave 2 LSB, and the nominal
+runs from reset kept their figures (0 LSB at tt, ss_hot and ss_cold, 3 LSB
+at ff_cold).
+
+A B-source strobe moved a seeded park at ss_cold
+------------------------------------------------
+
+The strobe-move run needs a strobe that can move after the park, so the
+first version built every run's strobe from three copies of the pulse source
+through a B-source that picks one. With no move all three copies are the
+same waveform, yet the loop runs took other paths (extracted):
+
+=======================================  ==================  ==================
+run and figure                           pulse source        B-source
+=======================================  ==================  ==================
+tt nominal from reset, delay             -24.92 ps           -24.89 ps
+tt nominal from reset, accepted points   35,015              35,008
+ss_hot seeds 1 and 2, delay              +12.04, +31.70 ps   +12.12, +31.69 ps
+ss_cold seed 1, q code and delay         35, +31.63 ps       36, +49.88 ps
+ss_cold seed 1, transitions to the park  64                  71
+=======================================  ==================  ==================
+
+Two hand runs of the ss_cold seed 1 deck told the causes apart. With the
+plain pulse source back in place and everything else of the move (the select
+flags, their bridges and the longer .tran) the run gave the pulse source's
+figures exactly, and with only the .tran stop put back to 6.02 us it gave
+the B-source's. Most likely the B-source changes the solver's rounding, and
+a loop whose decisions sit near a comparator's threshold follows that to
+another code. The deck now uses ``.if (strobe_move_ps == 0)`` to keep the
+plain pulse source in every run without a move, and only the strobe-move run
+has the copies.

@@ -63,6 +63,26 @@ def window_span(time, flag, threshold=0.5):
     return starts[0], end[0]
 
 
+def high_spans(time, flag, threshold=0.5):
+    """Start and end of every high stretch of a flag waveform, end None while still high."""
+    times, directions = crossings(time, flag, threshold, 0.0)
+    spans = []
+    for instant, direction in zip(times, directions):
+        if direction > 0:
+            spans.append([instant, None])
+        elif spans and spans[-1][1] is None:
+            spans[-1][1] = instant
+    return [tuple(span) for span in spans]
+
+
+def strobe_phase_ps(strobe_rises):
+    """Mean place of the strobe's rising edges within their bit, in ps."""
+    rises = np.asarray(strobe_rises, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("no strobe edges to place")
+    return 1e12 * float(np.mean(rises - BIT_S * np.floor(rises / BIT_S)))
+
+
 def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.01):
     """Mean zero-crossing delay of the output against the strobe, in ps.
 
@@ -147,6 +167,23 @@ def settle_transitions(time, data, data_threshold, restart, done, fo, q, toleran
     return {"settle_transitions": figure, "transitions": count,
             "fo_error_lsb": fo_error, "q_error_lsb": q_error,
             "final_fo_code": final_fo, "final_q_code": final_q}
+
+
+def codes_at(time, codes, instants):
+    """Code held at each instant, from the last sample at or before it.
+
+    The code bits switch at slightly different times, so a sample caught
+    between them decodes to a code that was never set (31 to 32 can pass
+    through 63). Sample only where the codes are still, at the strobe.
+    """
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no instants to sample the code at")
+    index = np.searchsorted(time, instants, side="right") - 1
+    if index.min() < 0:
+        raise MeasureError("an instant lies before the first sample")
+    return np.asarray(codes)[index]
 
 
 def code_wander(codes):
