@@ -14,7 +14,7 @@ from .waveform import read_table
 BITS = [f"v(fo{bit})" for bit in range(6)], [f"v(q{bit})" for bit in range(6)]
 FLAGS = ["v(settled)", "v(restarted)", "v(window)", "v(done)"]
 MOVES = {"late": "v(selectlate)", "early": "v(selectearly)"}
-MOVE_FLAGS = [*MOVES.values(), "v(following)", "v(fopark)", "v(qpark)"]
+MOVE_FLAGS = [*MOVES.values(), "v(following)"]
 NODES = ["v(outp)", "v(outn)", "v(xdut.x1p)", "v(xdut.x1n)"]
 REQUIRED = [*NODES, "v(strobe)", "v(clk)", "v(rstn)", "v(data)", "v(vddd)", "v(vcm)",
             *BITS[0], *BITS[1], *FLAGS, *MOVE_FLAGS]
@@ -48,11 +48,13 @@ def cm_unsettled_mv(table, threshold, window):
 
 
 def strobe_moves(table, threshold, fo, q, output, move_ps):
-    """Delay against the strobe moved late by move_ps, then early by move_ps, and the re-parks.
+    """Delay against the strobe moved late by move_ps, then early by move_ps, and the follow.
 
-    Each move opens a follow span, which the bench wrapper closes once both
-    codes have left their park and parked again, or held it for its watch.
-    The delay window comes after the follow span, against the moved strobe.
+    Each move opens a follow span, which the bench wrapper closes after a
+    fixed time with both codes parked. The delay window comes after it,
+    against the moved strobe. The follow counts the transitions from the
+    move to the last strobe before the window at which the codes were not
+    among those that the window holds.
     """
     time = table["time"]
     strobe_rises = measure.rising_edges(time, table["v(strobe)"], threshold)
@@ -63,7 +65,6 @@ def strobe_moves(table, threshold, fo, q, output, move_ps):
         raise measure.MeasureError("the strobe never moved late")
     before = strobe_rises[strobe_rises < moves["late"]]
     home_ps = measure.strobe_phase_ps(before)
-    parked = (table["v(fopark)"] > threshold) & (table["v(qpark)"] > threshold)
     results, delays = {}, []
     for index, (name, sign) in enumerate((("late", 1), ("early", -1))):
         if moves[name] is None:
@@ -81,13 +82,15 @@ def strobe_moves(table, threshold, fo, q, output, move_ps):
         if abs(moved_ps - sign * move_ps) > MOVE_TOLERANCE_PS:
             raise measure.MeasureError(f"the {name} strobe moved {moved_ps:.1f} ps, "
                                        f"not {sign * move_ps:g} ps")
-        span = (time > start) & (time < end)
-        left = bool(np.any(~parked[span]))
+        held = set(zip(measure.codes_at(time, fo, inside), measure.codes_at(time, q, inside)))
+        before = strobe_rises[(strobe_rises > start) & (strobe_rises < window[0])]
+        codes = zip(measure.codes_at(time, fo, before), measure.codes_at(time, q, before))
+        away = [instant for instant, pair in zip(before, codes) if pair not in held]
         delay = measure.settled_delay(time, output, table["v(strobe)"], threshold, window)
         results[f"strobe_{name}_move_ps"] = moved_ps
         results[f"strobe_{name}_delay_ps"] = delay["delay_ps"]
-        results[f"strobe_{name}_repark_transitions"] = (
-            measure.count_transitions(time, table["v(data)"], threshold, start, end) if left else 0)
+        results[f"strobe_{name}_follow_transitions"] = measure.count_transitions(
+            time, table["v(data)"], threshold, start, away[-1] if away else start)
         results[f"strobe_{name}_fo_code"] = int(measure.value_after(time, fo, window[0]))
         results[f"strobe_{name}_q_code"] = int(measure.value_after(time, q, window[0]))
         results[f"strobe_{name}_fo_wander_lsb"] = measure.code_wander(

@@ -10,9 +10,10 @@
 // and, if a code leaves its park, waits for both to park again. A run that has not parked
 // after 255 bits of acquisition or of settling gives up and raises done, so it ends early.
 // With move set, the park is followed by two strobe moves, late and then early, each
-// selected by its own flag. After each move we wait until both codes have left their park
-// and parked again (or have held it for 64 bits), then mark one period against the moved
-// strobe. A move that has not parked again after 255 bits gives up the same way.
+// selected by its own flag. A parked code follows a move by single steps without leaving
+// its park, so after each move we let the logic run for a fixed time (twice as long after
+// the early move, which is twice as far), wait for both codes to be parked, and mark one
+// period against the moved strobe. A move that is not parked after 255 bits gives up.
 module loop_bench (
     input  wire [25:0] din,
     output wire [22:0] dout
@@ -21,6 +22,7 @@ module loop_bench (
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
                          RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6, FOLLOW = 3'd7;
   localparam logic [7:0] WAIT_BITS = 8'd4, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
+                         FOLLOW_LATE_BITS = 8'd48, FOLLOW_EARLY_BITS = 8'd96,
                          GIVE_UP_BITS = 8'd255;
 
   wire              strobe = din[0];
@@ -40,7 +42,7 @@ module loop_bench (
   logic [7:0] count;
   logic [5:0] settled_fo, settled_q;
   logic       settled, restarted, window, done, clipped, resumed;
-  logic       strobe_late, strobe_early, following, left_park;
+  logic       strobe_late, strobe_early, following;
   logic [1:0] moves;
 
   adapt logic_core (
@@ -81,7 +83,6 @@ module loop_bench (
       strobe_late <= 1'b0;
       strobe_early <= 1'b0;
       following <= 1'b0;
-      left_park <= 1'b0;
       moves <= 2'd0;
     end else begin
       // a held pair is loaded again every period, so no decision moves it
@@ -121,7 +122,6 @@ module loop_bench (
               strobe_late <= 1'b1;
               moves <= 2'd1;
               following <= 1'b1;
-              left_park <= 1'b0;
               phase <= FOLLOW;
             end else if (offset == 0) begin
               window <= 1'b1;
@@ -147,7 +147,6 @@ module loop_bench (
               strobe_early <= 1'b1;
               moves <= 2'd2;
               following <= 1'b1;
-              left_park <= 1'b0;
               phase <= FOLLOW;
             end else begin
               done <= 1'b1;
@@ -167,9 +166,9 @@ module loop_bench (
           end else begin
             count <= count + 8'd1;
           end
-        // a pair that holds its park through the watch counts as followed
         FOLLOW:
-          if (fo_parked && q_parked && (left_park || count == WATCH_BITS)) begin
+          if (fo_parked && q_parked
+              && count >= (moves == 2'd1 ? FOLLOW_LATE_BITS : FOLLOW_EARLY_BITS)) begin
             following <= 1'b0;
             count <= 8'd1;
             phase <= WAIT;
@@ -177,7 +176,6 @@ module loop_bench (
             done <= 1'b1;
             phase <= DONE;
           end else begin
-            if (!(fo_parked && q_parked)) left_park <= 1'b1;
             count <= count + 8'd1;
           end
         PRESET: begin

@@ -12,7 +12,7 @@ from synthetic import VDD, moving_waveforms, ramp_wave
 CASES = Path(__file__).parent / "cases"
 
 
-def write_move_run(folder, waves, fo_code=29, q_code=31, unparked=None, give_up=None):
+def write_move_run(folder, waves, fo_code=29, q_code=31, fo_before=None, give_up=None):
     time = waves["time"]
     high = np.full(time.shape, VDD)
     settle = ramp_wave(time, [(150e-9, 1)], 0.0, VDD, 0.1e-9)
@@ -21,20 +21,20 @@ def write_move_run(folder, waves, fo_code=29, q_code=31, unparked=None, give_up=
                "v(vddd)": high, "v(vcm)": np.full(time.shape, 0.45),
                "v(rstn)": ramp_wave(time, [(85e-9, 1)], 0.0, VDD, 0.1e-9),
                "v(xdut.x1p)": np.full(time.shape, 0.45), "v(xdut.x1n)": np.full(time.shape, 0.45)}
+    fo = np.full(time.shape, fo_code)
+    if fo_before is not None:
+        # another fo code until the given instant
+        fo = np.where(time < fo_before[0], fo_before[1], fo)
     for bit in range(6):
-        columns[f"v(fo{bit})"] = high * ((fo_code >> bit) & 1)
+        columns[f"v(fo{bit})"] = high * ((fo >> bit) & 1)
         columns[f"v(q{bit})"] = high * ((q_code >> bit) & 1)
     following = waves["following"]
     if give_up is not None:
         # the early move never parks again: following stays high to the end
         following = np.where(time > give_up, VDD, following)
-    parked = settle.copy()
-    if unparked is not None:
-        parked = np.where((time > unparked[0]) & (time < unparked[1]), 0.0, parked)
     columns.update({"v(settled)": settle, "v(restarted)": np.zeros(time.shape),
                     "v(window)": waves["window"],
                     "v(done)": ramp_wave(time, [(time[-1] - 5e-9, 1)], 0.0, VDD, 0.1e-9),
-                    "v(fopark)": parked, "v(qpark)": settle,
                     "v(selectlate)": waves["selectlate"], "v(selectearly)": waves["selectearly"],
                     "v(following)": following})
     names = ["time", *columns]
@@ -53,15 +53,19 @@ def transitions(waves, start, end):
 def test_strobe_moves_known_answer(tmp_path):
     waves = moving_waveforms(late_ps=30.0, early_ps=-60.0)
     late_span = waves["follow_spans"][0]
-    write_move_run(tmp_path, waves, unparked=(late_span[0] + 20e-9, late_span[1] - 20e-9))
+    # fo reaches its new code inside the late follow span
+    change = late_span[0] + 0.5 * (late_span[1] - late_span[0])
+    write_move_run(tmp_path, waves, fo_before=(change, 31))
+    strobes = measure.rising_edges(waves["time"], waves["strobe"], VDD / 2)
+    last_away = strobes[strobes < change][-1]
     figures = loop_post.figures(tmp_path, 100)
     assert figures["strobe_late_delay_ps"] == pytest.approx(30.0, abs=1.5)
     assert figures["strobe_early_delay_ps"] == pytest.approx(-60.0, abs=1.5)
     assert figures["strobe_follow_delay_ps"] == pytest.approx(-60.0, abs=1.5)
     assert figures["strobe_late_move_ps"] == pytest.approx(100.0, abs=1.0)
     assert figures["strobe_early_move_ps"] == pytest.approx(-100.0, abs=1.0)
-    assert figures["strobe_late_repark_transitions"] == transitions(waves, *late_span) > 0
-    assert figures["strobe_early_repark_transitions"] == 0
+    assert figures["strobe_late_follow_transitions"] == transitions(waves, late_span[0], last_away) > 0
+    assert figures["strobe_early_follow_transitions"] == 0
     assert figures["strobe_late_fo_code"] == 29
     assert figures["strobe_early_q_code"] == 31
     assert figures["strobe_late_fo_wander_lsb"] == 0
