@@ -1035,6 +1035,27 @@ the search between the codes is where the rest of U2 and U3 lies.
 On transistors the nominal restarts took 28 to 38 transitions at every corner
 (below).
 
+The loop bench by hand on the kept rule (``signoff sim`` of the loop bench at
+each corner, commit c5defff, extracted integrator, every condition that
+the rows use):
+
+========  ==================  ===========  ============  ==============  =============
+corner    from reset:         delay (ps)   wander (LSB)  restarts        seeds 1, 2:
+          transitions, codes                             -8 / +8         delay (ps)
+========  ==================  ===========  ============  ==============  =============
+tt        30, 30/31 (pair)    -37.4        1             34 / 29         -54.0, -27.8
+ss_hot    41, 53/34           +22.3        0             28 / 31         +12.1, +15.3
+ss_cold   27, 49/36           +19.9        0             38 / 38         +29.8, +6.3
+ff_cold   53, 13/24 (pair)    -23.6        1             29 / 29         -8.9, -39.6
+========  ==================  ===========  ============  ==============  =============
+
+The seeded acquisitions of the delay runs took 30 to 55 transitions, and
+every seed held fo within 1 LSB over its window. The two ff_cold restart
+decks, run again by hand at reltol 1e-4 (the decks of a hand run of the
+same rule, the logic of commit d985c66), settled in 29 and 29 transitions, as
+at reltol 1e-3, with the same seeded acquisition of 32, against 73 and 73
+for the first rule (T10).
+
 fo code wander read 63 LSB between the code bits' edges
 -------------------------------------------------------
 

@@ -313,7 +313,7 @@ signoff/pending.
        codes, and keeps the nominal ff_cold die as a test that the first
        rule fails (106 transitions, 2 LSB).
      - tests/test_park_rule.py (the nominal ff_cold die holds its pair);
-       ``make study`` (wander after the park); rows wander_reset and
+       ``make study`` (wander after the park); rows wander_nominal and
        wander_corners (loop bench, fo code at each strobe within the delay
        window, at most 1 LSB at every corner, nominal runs from reset and
        the delay runs)
@@ -382,7 +382,7 @@ signoff/pending.
        at every corner.
      - ``make study`` (drift table); row strobe_follow (loop bench, strobe
        moved 100 ps late and then 100 ps early after the park at tt);
-       the drift bench's nominal run (row drift_nominal)
+       the drift bench's nominal run (row drift_parked_nominal)
    * - Q4
      - fo reopened its search whenever q parked more than one LSB from the
        code of fo's low edge, and walked out of its span for 20 to 40
