@@ -1023,7 +1023,7 @@ carry fo's code (while it walks), its near edge (while it crosses) or its
 park one LSB along. With zero offset it settles from +-8 in 36 to 43
 transitions at p95 (at most 47) at all four corners, against 54 to 64 (at
 most 64) for the rule that waited, with no park beyond half a step plus 20
-ps (72 cases with and without decision noise, by hand). With offsets inside
+ps (12 cases a corner with decision noise, by hand). With offsets inside
 a smaller grid of the comparators' budget (comp_lp within 2 sigma of 2.49
 mV, comp_bp within 1 sigma of 4.09 mV) it settles in 51 to 65 at p95, and
 6 to 30 of 324 parks per corner miss the park error goal by up to 84 ps,

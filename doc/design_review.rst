@@ -399,6 +399,9 @@ signoff/pending.
        earlier runs took 309.8 and 441.6 s for the same deck and points.
      - major
      - The loop runs in CI are budgeted in accepted points, 660,000 in
-       all, so the from-reset runs and the strobe move are paid for by the
-       shorter search. Each run prints its points.
+       all, and each run prints its points. Not met: in the CI run of
+       01a4266 the 17 runs that CI had before used 520,496 points (659,124
+       in the run of 22538c1), but the three new runs from reset and the
+       strobe move add 208,516, 729,012 in all. That run took 22.7 minutes
+       and 136.7 CPU-minutes on 8 cores.
      - README (accepted points of the CI run's loop runs)

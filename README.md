@@ -6,10 +6,13 @@ gm-C biquad near 70 MHz and Q 0.7 shapes 100 Mb/s NRZ data. Its pole
 frequency and Q are set by two 6-bit codes that adapt blind on the live data:
 two clocked comparators (each an NMOS preamp into a StrongARM) sample the
 filter at a strobe placed at the target delay after each bit boundary, and
-sign-sign logic moves each code one LSB per transition. The logic sorts the decisions by edge polarity and data
-pattern and parks each code at the centre of the span of codes over which the
-classes disagree, so comparator offset leaves neither a biased code nor a
-limit cycle.
+sign-sign logic moves each code one LSB per transition. The logic sorts the
+decisions by edge polarity and data pattern and parks each code at the
+centre of the span of codes over which the classes disagree, so comparator
+offset leaves neither a biased code nor a limit cycle. Where every class
+flips between two adjacent codes, so that no code lies inside a span (the
+usual case on a well-matched die), the code dithers on that pair and slides
+it when the target drifts.
 
 ```
   bias (constant gm, rppd) --> fodac (6-bit) --> replica NMOS --> vcm --> every CMFB target
@@ -24,84 +27,74 @@ limit cycle.
 
 Gm12 with its two capacitors (integ) is drawn and extracted, and every bench
 simulates its extraction. Gmo drives a load of diodes matched to its input
-devices, so the output stage's gain stays near 1 at every code and its pole
-follows fo.
+devices, so the output stage's gain stays between 1.0 and 1.31 at every code
+and corner and its pole follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit f30cbab (`.ci/run` in a
+Every figure below comes from the CI run of commit 01a4266 (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
-RTL, unless its row names another run. The CI run of 6758f6e (the Q
-reference's drive moved into one include) gave every figure again, digit for
-digit. "extracted" means the loop or bench
-simulated the drawn integrator's extraction with the rest as schematics; no
-other block is drawn yet.
+RTL, unless its row names another run. "extracted" means that the loop or
+bench simulated the drawn integrator's extraction with the rest as
+schematics; no other block is drawn yet. Two seeds are given as "seed 1,
+seed 2".
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|
-| settled delay, typical (within +-100 ps) | -24.9 ps | | | | extracted, loop bench |
-| settled delay, 2 mismatch seeds (within +-200 ps) | -54.1, -9.1 ps | +12.0, +31.7 ps | +31.6, +6.3 ps | -98.7, -39.6 ps | extracted, loop bench |
-| settling from -8 / +8 LSB (at most 64 transitions) | 43 / 43 | 43 / 43 | 62 / 59 | 55 / 46 (73 / 73 at reltol 1e-4, by hand) | extracted, loop bench |
-| settled codes (fo, q): nominal; seeds 1 and 2 | 29, 31; 24, 32; 25, 31 | 53, 34; 47, 34; 50, 34 | 48, 35; 38, 35; 42, 35 | 14, 24; 10, 25; 10, 23 | extracted, settled and loop benches |
-| response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.5 dB | 22.2 dB | extracted, settled bench |
-| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.2 dBc | -35.3 dBc | extracted, settled bench |
+| settled delay, typical, acquired from reset (within +-100 ps) | -37.4 ps | | | | extracted, loop bench |
+| settled delay, 2 mismatch seeds (within +-200 ps) | -54.0, -27.8 ps | +12.1, +15.3 ps | +29.8, +6.3 ps | -8.9, -39.6 ps | extracted, loop bench |
+| settling from -8 / +8 LSB (at most 64 transitions) | 34 / 29 | 28 / 31 | 38 / 38 | 29 / 29 (29 / 29 at reltol 1e-4, by hand) | extracted, loop bench |
+| acquisition from reset, nominal die: transitions; fo, q codes | 30; 29 and 30, 31 | 41; 53, 34 | 27; 49, 36 | 53; 13 and 14, 24 | extracted, loop bench |
+| fo code wander within the delay window, nominal from reset (project's own, at most 1 LSB) | 1 | 0 | 0 | 1 | extracted, loop bench |
+| fo code wander within the delay window, 2 seeds (project's own, at most 1 LSB) | 0, 0 | 0, 1 | 0, 0 | 0, 0 | extracted, loop bench |
+| delay against a strobe moved 100 ps late, then 100 ps early (project's own, within +-100 ps) | -29.0, -29.2 ps | | | | extracted, loop bench |
+| settled codes (fo, q): settled bench; seeds 1 and 2 | 29, 31; 24, 32; 25, 30 | 53, 34; 47, 34; 52, 35 | 48, 35; 39, 37; 42, 35 | 13, 24; 9, 25; 10, 23 | extracted, settled and loop benches |
+| response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.5 dB | 22.7 dB | extracted, settled bench |
+| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.2 dBc | -34.9 dBc | extracted, settled bench |
 | output noise, 1 kHz to 1 GHz (stretch, at most 0.8 mVrms) | 0.56 mV | 0.72 mV | 0.51 mV | 0.46 mV | extracted, .noise estimate |
-| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 82.7 MHz, 0.79 | 80.9 MHz, 0.82 | 81.4 MHz, 0.77 | 83.0 MHz, 0.77 | extracted, settled bench |
+| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 82.7 MHz, 0.79 | 80.9 MHz, 0.82 | 81.4 MHz, 0.77 | 81.3 MHz, 0.76 | extracted, settled bench |
 | CMFB phase margin, worst node and code extreme (at least 50 deg) | 51.2 deg | 51.6 deg | 52.2 deg | 50.3 deg | extracted, cmfb bench |
 | headroom at codes 63, 63: PMOS loads, DAC sources | 296, 426 mV | 111, 223 mV | 238, 294 mV | 477, 598 mV | extracted, cmfb bench |
 | start-up, worst CM error (at most 50 mV) | 11.8 mV | 28.5 mV | 17.0 mV | 7.9 mV | extracted, startup bench |
 | supply current at codes 63, 63 (at most 2.2 mA) | 2.17 mA | | | | extracted, idd bench |
-| output disturbance by the comparators (project's own, at most 5 mV) | 2.5, 2.6 mV | 1.5, 1.3 mV | 2.6, 2.3 mV | 4.5, 4.6 mV | extracted, loop bench |
-| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.14, 0.08 mV | 0.13, 0.11 mV | 0.11, 0.09 mV | 0.28, 0.22 mV | extracted, loop bench |
-| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | seed 1: +61.8 and -48.4 ps, seed 2: +48.3 and -78.4 ps (ss process) | | | extracted, drift bench |
+| output disturbance by the comparators (project's own, at most 5 mV) | 2.5, 2.6 mV | 1.4, 1.4 mV | 2.5, 2.3 mV | 4.6, 4.6 mV | extracted, loop bench |
+| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.15, 0.10 mV | 0.13, 0.12 mV | 0.13, 0.10 mV | 0.28, 0.22 mV | extracted, loop bench |
+| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | nominal: -65.3 and +89.4 ps; seed 1: +56.6 and -66.3 ps; seed 2: +48.3 and -79.7 ps (ss process) | | | extracted, drift bench |
 | lowpass comparator lag from the strobe pin (project's own, within +-30 ps at tt, +-60 ps) | -2.9, -7.6 ps | +38.7, +29.2 ps | +42.0, +30.1 ps | -13.2, -15.7 ps | schematic, comparators bench |
 | bandpass comparator lag from the strobe pin (project's own, within +-60 ps) | -17.5, -22.9 ps | +23.4, +11.0 ps | +32.2, +17.8 ps | -30.0, -33.0 ps | schematic, comparators bench |
 | decision at 1 mV, lp / bp (project's own, at most 3.5 ns) | 0.58 / 0.62 ns | 0.97 / 1.04 ns | 0.84 / 0.90 ns | 0.39 / 0.41 ns | schematic, comparators bench |
 | comparator offset sigma, 30 seeds (stretch) | lp 2.49 mV, bp 4.09 mV | | | | schematic, comparators bench |
-| park error over 576 cases, offsets 0 and 3 sigma, lag 0 and 30 ps | -30 to +50 ps, none beyond +-100 ps | | | | model, `make study` |
-| fo code wander after the park, 635 bits | 0 LSB in all 576 cases | | | | model, `make study` |
+| settling from +-8 LSB, no offset, p95 (study's goal 48) | 40 / 42 | 40 / 39 | 40 / 36 | 43 / 43 | model, 12 cases a corner with decision noise, by hand (doc/design_notes.rst) |
+| settling from +-8 LSB, offsets to 3 sigma, p95 and cases over 64 of 270 | 67.5 / 70.0; 25 / 25 | 77.0 / 67.0; 47 / 21 | 75.5 / 66.5; 45 / 21 | 68.5 / 73.5; 27 / 31 | model, `make study` |
+| park error beyond half an fo step plus 20 ps, of 270 cases | 27 | 52 | 47 | 19 | model, `make study` |
+| fo code wander after the park, 635 bits: cases at 0, 1, 2 LSB | 218, 52, 0 | 223, 47, 0 | 226, 44, 0 | 193, 76, 1 | model, `make study` |
 
-Two seeds are given as "seed 1, seed 2"; the nominal codes are the settled
-bench's, and the seeds' come from the delay runs. The comparators'
-alternating +-1 mV samples flipped every time at every corner. In the drift
-runs all four parked pairs resumed and parked again, after 15 to 69
-transitions (69 from 1.32 V, 125 C to 1.08 V, -40 C at seed 1, more than
-the 64 that a restart from +-8 LSB is allowed; not a row). The pattern split
-at the port is -21.5 ps after a single-bit run and -28.3 ps after a longer
-one at tt (single_run_ps, long_run_ps), and up to 42 ps apart at the other
-corners and seeds (ff_cold, seed 1).
+The settled bench's codes are those of its own acquisition from predicted
+codes, and at tt and ff_cold the nominal die dithers on a pair (29 and 30 at
+tt, 90 and 37 of the 127 strobes of the window; 13 and 14 at ff_cold). The
+comparators' alternating +-1 mV samples flipped every time at every corner.
+In the strobe-move run at tt the codes followed the late move in 25
+transitions (fo 29 to 27) and the early move, 200 ps back, in 35 (to 32).
+In the drift runs the codes follow by single steps without leaving their
+park, so the drift bench's resumed and repark figures read 0 in every run;
+they no longer tell whether the codes moved after the watch began.
 
-The nominal tt loop deck of commit 92b2777 (the same cells and deck as this
-run), run by hand with reltol 1e-4 instead of 1e-3, kept the
-acquisition (30 transitions) and the settled codes (29, 31), and gave a
-delay of -25.6 against -24.9 ps and kicks of 2.49 and 0.09 mV against 2.51
-and 0.11 mV, at 335 points per bit against 173 and 1.7 times the CPU
-(doc/design_notes.rst). The two ff_cold restart decks of this CI run did
-move: at reltol 1e-4 they parked first on the same codes (14, 24) but then
-took 73 and 73 transitions to settle from +8 and -8, against 46 and 55 in
-CI and the 64 of the row, and with xtrtol 2 (the whole loop bench) 77 and
-77. Both starts reach the settled codes within about 15 transitions and
-spend the rest in the dead-band search around the park, so the count
-follows the solver's path, and settle_corners at ff_cold is not shown to
-hold (design review T10). The ss_cold restart decks at reltol 1e-4 kept
-their first park (48, 35) and their counts (59 and 62) exactly.
-
-What is not met stands in signoff/pending, with its figure and reason. Every
-transistor row of the specification and the project's own rows hold at
-every corner in this CI run, but settle_corners at ff_cold holds there only
-on the path that reltol 1e-3 takes (above); signoff judges the CI figure,
-so the row is not in signoff/pending, and the park rule's search is where
-it has to be mended. X2's CMFB margin misses at one of the specification's
-crossings (39.4 deg at ss, 1.08 V, 125 C with bcs passives, fo 63, q 0;
-`make crossings`, schematic); ten variants of the CMFB were tried, and the
-one that met 50 deg moved ff_cold's fo code into its rail margin. The model,
-the logic's own bench and flow, two planted faults and the datasheet are not
-built yet. Beyond the rows, the comparators' offsets (2.49 and 4.09 mV
-sigma) are over the 2 and 2.67 mV of the architecture's budget, and the
-drift budget of a parked code with the worst lag and split of this run
-(42 ps each) allows 1.9 mV for comp_lp; Q settles at 0.77 to 0.82 rather
-than 0.7 with VREF at 114 mV; and CI kept its time aims in one of its two
-runs on this commit line, not in the other (below).
+What is not met stands in signoff/pending, with its figure and reason, and
+every transistor row of the specification and every row of the project's
+own holds at every corner in this CI run. Beyond the rows, the park study
+misses its own goals with offsets: settling from +-8 at p95 within 48
+transitions and at most 64 holds without offset but not over the grid to 3
+sigma (67 to 77 at p95, 52 to 63 within comp_bp's budgeted 8 mV), and 145 of
+1080 parks lie more than half an fo step plus 20 ps from the target, most of
+them because fo's edges are taken while q still moves (doc/design_notes.rst,
+"fo searching beside q"). The loop runs used 729,012 accepted points, over
+the 660,000 that the architecture budgets for them (below). X2's CMFB margin
+misses at one of the specification's crossings (39.4 deg at ss, 1.08 V, 125
+C with bcs passives, fo 63, q 0; `make crossings`, schematic, not rerun
+here). The model, the logic's own bench and flow, two planted faults and the
+datasheet are not built yet. The comparators' offsets (2.49 and 4.09 mV
+sigma) are over the 2 and 2.67 mV of the architecture's budget, and Q
+settles at 0.76 to 0.82 rather than 0.7 with VREF at 114 mV.
 
 ### The drawn integrator
 
@@ -112,61 +105,60 @@ phase margin of 51.2 deg (tt), 51.6 deg (ss_hot), 52.2 deg (ss_cold) and
 0 and 63). The integrating plates are 20 um since the comparators changed
 (doc/design_notes.rst). Its planted fault (a finger of the input pair wired
 to the other side) is caught by LVS. The kit's own KLayout LVS (`make
-lvs-kit`, run by hand on the same commit) also matches. It merges parallel
+lvs-kit`, run by hand on commit f30cbab, whose drawn cell is the same) also
+matches. It merges parallel
 fingers and drops the shorted dummies, where Magic keeps them, and neither
 flags the other's choice. doc/integ_layout.png is the
 layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The CI run of f30cbab took 28.0 minutes of wall time for `make check`
-(28.2 for the whole of `.ci/run`) and 172.1 CPU-minutes (user 10,229.9 s
-plus sys 97.2 s) on 8 cores, inside the aims of 30 minutes and 180
-CPU-minutes. The CI run of 6758f6e, the same work with the same figures two
-hours later, took 35.0 minutes for `make check` (35.1 in all) and 218.7
-CPU-minutes (user 12,993.6 s plus sys 125.6 s), over both aims: the tt loop
-deck took 441.6 s of CPU there against 309.8 s, at the same 173 points per
-bit. So the aims hold at this machine's better hours and not at its worse
-ones. A machine with 2 cores would need about 90 to 110 minutes of its
-120. The shares, as the sum over each bench's decks of the time from
-deck to log (one ngspice a deck, so about its CPU time; it reads high where
-runs waited for a core, as at the end, where each drift run holds two):
+The CI run of 01a4266 took 22.6 minutes of wall time for `make check` (22.7
+for the whole of `.ci/run`) and 136.7 CPU-minutes (user 8,111.8 s plus sys
+88.7 s) on 8 cores, inside the aims of 30 minutes and 180 CPU-minutes; a
+machine with 2 cores would need about 75 of its 120 minutes. CPU time per
+point on this machine varies by a factor of 2 with the hour, so the loop
+runs are budgeted in accepted time points, which do not vary with the load.
+They used 729,012 points in this run, against the 660,000 of the budget:
 
-| bench | runs | minutes (f30cbab) | note |
+| loop runs | runs | accepted points | note |
 |---|---|---|---|
-| loop | 17 | 92.8 (130.1 in the run of 6758f6e) | 163 to 184 accepted points per bit, 211 to 418 s of CPU a run; the seeded acquisitions took 38 to 72 transitions |
-| drift | 2 seeds, each two acquisitions and two parked runs on two threads | 41.7 (46.5) | the last bench to start (signoff orders the locked rows first), so it sets the end of CI; 31.7 CPU-minutes by hand the same day |
-| comparators | 30 seeds at tt, 2 seeds at three more corners | 21.4 (22.3) | 27 to 46 s a run |
-| settled | 4 | 10.7 (14.0) | acquisition, .ac, .noise, HD3 |
-| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 4.5 | |
-| integ.toml, the build and the unit tests | 1, 1, 38 tests | about 3 | the unit tests take 57 s |
+| nominal die, acquired from reset, one delay window | 4 | 148,436 | 33,452 to 44,275 a run; 27 to 53 transitions to the park |
+| mismatch seeds, acquired from predicted codes, one delay window | 8 | 311,915 | 34,326 to 44,393; 30 to 55 transitions to the park |
+| restarts from -8 and +8 LSB | 8 | 173,265 | 17,031 to 24,666; 20 to 32 transitions to the first park, 28 to 38 to the second |
+| strobe moved late and then early at tt | 1 | 95,396 | 463 bits, two delay windows |
+| all | 21 | 729,012 | 162 to 206 points per bit |
 
-CPU time on this machine varies with the hour: the comparators deck of
-ss_hot, seed 1 (10,260 accepted points either time) took 21.6 s by hand at
-12:36, 41.6 s in this CI run at 13:27 and 42.0 s by hand at 13:43, while the
-loop decks took the same in CI as by hand (tt 309.8 and 308.8 s). The
-accepted time points do not vary, so the cost of a change is judged by its
-points and its CPU together.
+The 17 runs that CI already had (the tt run from reset, the seeds and the
+restarts) used 520,496 points, against 659,124 in the CI run of 22538c1, so
+the shorter search saved 138,628 points, but the three new runs from reset
+and the strobe move add 208,516. The shares of
+the run, as the sum over each bench's run folders of the time from the first
+file to the last (one ngspice a run, so about its CPU time; each drift run
+holds two):
 
-What the parts not built yet add, estimated from the runs above (the
+| bench | runs | minutes | note |
+|---|---|---|---|
+| loop | 21 | 81.2 | ngspice's own analysis time 79.0 CPU-minutes |
+| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 21.3 | |
+| comparators | 30 seeds at tt, 2 seeds at three more corners | 17.0 | |
+| settled | 4 | 5.5 | acquisition, .ac, .noise, HD3 |
+| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 3.1 | |
+| integ.toml, the build and the unit tests | 1, 1, 62 tests | about 3 | the unit tests take 75 s |
+
+What the parts not built yet add, estimated from earlier runs (the
 specification's rows and faults under signoff/pending):
 
 | part | runs | CPU-minutes, estimate | basis |
 |---|---|---|---|
-| model bench | 4 corners | about 20 | block benches (.op and .ac of each transconductor at several codes, node capacitance, output stage, comparator lag and .noise) under a minute, one seeded transistor acquisition stopped at the park 1.5 to 3 minutes, the model's records about 2 minutes |
+| model bench | 4 corners | about 20 | block benches under a minute, one seeded transistor acquisition stopped at the park 1.5 to 3 minutes, the model's records about 2 minutes |
 | the model row's planted fault | 4 corners, the model bench again | about 20 | a fault reruns its row at every corner |
 | logic bench with the reset test, and its planted fault | 2 | about 1 | Icarus on the RTL |
 | flow | 1 | about 5 | the stock OpenROAD flow on adapt |
 | datasheet | 1 | under 1 | Python from values.csv |
 
-That is about 46 CPU-minutes more, about 218 in all at the better hour's
-cost, over the 180 of the aim, so the whole specification does not fit at
-the present cost of a run. The places left are the drift bench (two of its four
-acquisitions could be the re-parks of its parked runs, about 5 CPU-minutes,
-at the price of a longer last bench), a model bench that keeps its
-transistor acquisition short (seeded, stopped at the park), and the loop
-decks' points (every solver setting that removed points moved a park or a
-restart's count, doc/design_notes.rst).
+That is about 46 CPU-minutes more, about 183 in all at this run's cost,
+just over the 180 of the aim.
 
 ## Running it
 
