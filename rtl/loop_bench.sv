@@ -6,9 +6,10 @@
 // presets both codes to the recorded codes plus the offset and waits for both to park again.
 // With seed set, the acquisition starts from the given codes instead of mid-scale, searching.
 // With hold_park set it skips the acquisition and holds the given codes, parked, through
-// the wait and one marked period. It then lets the logic run for up to 64 bits
-// and, if a code leaves its park, waits for both to park again. A run that has not parked
-// after 255 bits of acquisition or of settling gives up and raises done, so it ends early.
+// the wait and one marked period. It then lets the logic run for 96 bits, flagging a code
+// that moves more than one LSB from the held one, and marks a second period. A run that
+// has not parked after 255 bits of acquisition or of settling gives up and raises done, so
+// it ends early.
 // With move set, the park is followed by two strobe moves, late and then early, each
 // selected by its own flag. A parked code follows a move by single steps without leaving
 // its park, so after each move we let the logic run for a fixed time (twice as long after
@@ -21,7 +22,7 @@ module loop_bench (
 
   localparam logic [2:0] ACQUIRE = 3'd0, WAIT = 3'd1, WINDOW = 3'd2, PRESET = 3'd3,
                          RESETTLE = 3'd4, DONE = 3'd5, WATCH = 3'd6, FOLLOW = 3'd7;
-  localparam logic [7:0] WAIT_BITS = 8'd4, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd64,
+  localparam logic [7:0] WAIT_BITS = 8'd4, PERIOD_BITS = 8'd127, WATCH_BITS = 8'd96,
                          FOLLOW_LATE_BITS = 8'd48, FOLLOW_EARLY_BITS = 8'd96,
                          GIVE_UP_BITS = 8'd255;
 
@@ -41,7 +42,7 @@ module loop_bench (
   logic [2:0] phase;
   logic [7:0] count;
   logic [5:0] settled_fo, settled_q;
-  logic       settled, restarted, window, done, clipped, resumed;
+  logic       settled, restarted, window, done, clipped, resumed, watched;
   logic       strobe_late, strobe_early, following;
   logic [1:0] moves;
 
@@ -57,6 +58,10 @@ module loop_bench (
     if (sum < 0) shifted = {1'b1, 6'd0};
     else if (sum > 63) shifted = {1'b1, 6'd63};
     else shifted = {1'b0, sum[5:0]};
+  endfunction
+
+  function automatic logic moved(input logic [5:0] code, input logic [5:0] held);
+    moved = (code > held) ? (code - held > 6'd1) : (held - code > 6'd1);
   endfunction
 
   logic [6:0] start_fo, start_q;
@@ -76,6 +81,7 @@ module loop_bench (
       done <= 1'b0;
       clipped <= 1'b0;
       resumed <= 1'b0;
+      watched <= 1'b0;
       preset <= 1'b0;
       preset_park <= 1'b0;
       preset_fo <= 6'd0;
@@ -86,7 +92,7 @@ module loop_bench (
       moves <= 2'd0;
     end else begin
       // a held pair is loaded again every period, so no decision moves it
-      preset <= hold_park && (phase == ACQUIRE || phase == WAIT || phase == WINDOW)
+      preset <= hold_park && !watched && (phase == ACQUIRE || phase == WAIT || phase == WINDOW)
                 || seed && phase == ACQUIRE && count == 8'd0;
       preset_park <= hold_park;
       if (seed && !hold_park && phase == ACQUIRE && count == 8'd0) begin
@@ -140,7 +146,7 @@ module loop_bench (
           if (count == PERIOD_BITS) begin
             window <= 1'b0;
             count <= 8'd1;
-            if (hold_park) begin
+            if (hold_park && !watched) begin
               phase <= WATCH;
             end else if (move && moves == 2'd1) begin
               strobe_late <= 1'b0;
@@ -155,17 +161,18 @@ module loop_bench (
           end else begin
             count <= count + 8'd1;
           end
-        WATCH:
-          if (!(fo_parked && q_parked)) begin
-            resumed <= 1'b1;
+        // the held codes run free; a step beyond a pair counts as a move
+        WATCH: begin
+          if (moved(fo_code, settled_fo) || moved(q_code, settled_q)) resumed <= 1'b1;
+          if (count == WATCH_BITS) begin
+            watched <= 1'b1;
+            window <= 1'b1;
             count <= 8'd1;
-            phase <= RESETTLE;
-          end else if (count == WATCH_BITS) begin
-            done <= 1'b1;
-            phase <= DONE;
+            phase <= WINDOW;
           end else begin
             count <= count + 8'd1;
           end
+        end
         FOLLOW:
           if (fo_parked && q_parked
               && count >= (moves == 2'd1 ? FOLLOW_LATE_BITS : FOLLOW_EARLY_BITS)) begin
