@@ -1097,3 +1097,22 @@ a loop whose decisions sit near a comparator's threshold follows that to
 another code. The deck now uses ``.if (strobe_move_ps == 0)`` to keep the
 plain pulse source in every run without a move, and only the strobe-move run
 has the copies.
+
+The drift bench's resume figures read 0 with the present rule
+--------------------------------------------------------------
+
+The drift bench held the parked codes through one period at the other end
+of the supply and temperature range, then let the logic run and reported
+whether a code left its park and how many transitions it took to park
+again. A parked code now follows by single steps without leaving its park,
+so the CI run of 01a4266 read 0 for both figures in every run, and the bench
+no longer showed whether the codes followed at all. After the held period
+the codes now run free for 96 bits, a move of more than one LSB is flagged,
+and a second period measures the delay that they reach. By hand at ss_hot
+(nominal die, extracted integrator, ``signoff sim`` of the drift bench): from
+1.08 V, -40 C to 1.32 V, 125 C the held delay of -65.3 ps became -10.1 ps
+with fo moving from 48 to 46 and 47 and q from 35 to 36, and the other way
++89.4 ps became +19.9 ps with fo moving from 47 to 49. The CI run of
+7755425 gave the same, and for the seeds -12.4, -66.4, -15.0 and +23.8 ps
+after running free; seed 1's -66.4 ps (from 1.32 V, 125 C to 1.08 V,
+-40 C) lies inside its span, so its codes held, as a span park does.

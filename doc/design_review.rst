@@ -382,7 +382,8 @@ signoff/pending.
        at every corner.
      - ``make study`` (drift table); row strobe_follow (loop bench, strobe
        moved 100 ps late and then 100 ps early after the park at tt);
-       the drift bench's nominal run (row drift_parked_nominal)
+       the drift bench's nominal run (row drift_parked_nominal, and the
+       delay after the held codes run free, printed beside it)
    * - Q4
      - fo reopened its search whenever q parked more than one LSB from the
        code of fo's low edge, and walked out of its span for 20 to 40
@@ -403,5 +404,6 @@ signoff/pending.
        01a4266 the 17 runs that CI had before used 520,496 points (659,124
        in the run of 22538c1), but the three new runs from reset and the
        strobe move add 208,516, 729,012 in all. That run took 22.7 minutes
-       and 136.7 CPU-minutes on 8 cores.
+       and 136.7 CPU-minutes on 8 cores, and the run of 7755425 with the
+       same points 15.6 minutes and 108.8 CPU-minutes.
      - README (accepted points of the CI run's loop runs)

@@ -32,9 +32,10 @@ and corner and its pole follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit 01a4266 (`.ci/run` in a
+Every figure below comes from the CI run of commit 7755425 (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
-RTL, unless its row names another run. "extracted" means that the loop or
+RTL, unless its row names another run. The CI run of 01a4266, before the
+drift bench's free period, gave every other figure digit for digit. "extracted" means that the loop or
 bench simulated the drawn integrator's extraction with the rest as
 schematics; no other block is drawn yet. Two seeds are given as "seed 1,
 seed 2".
@@ -60,6 +61,7 @@ seed 2".
 | output disturbance by the comparators (project's own, at most 5 mV) | 2.5, 2.6 mV | 1.4, 1.4 mV | 2.5, 2.3 mV | 4.6, 4.6 mV | extracted, loop bench |
 | X1 disturbance by the comparators (project's own, at most 5 mV) | 0.15, 0.10 mV | 0.13, 0.12 mV | 0.13, 0.10 mV | 0.28, 0.22 mV | extracted, loop bench |
 | delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | nominal: -65.3 and +89.4 ps; seed 1: +56.6 and -66.3 ps; seed 2: +48.3 and -79.7 ps (ss process) | | | extracted, drift bench |
+| the same, after the codes run free for 96 bits | | nominal: -10.1 and +19.9 ps; seed 1: -12.4 and -66.4 ps; seed 2: -15.0 and +23.8 ps | | | extracted, drift bench |
 | lowpass comparator lag from the strobe pin (project's own, within +-30 ps at tt, +-60 ps) | -2.9, -7.6 ps | +38.7, +29.2 ps | +42.0, +30.1 ps | -13.2, -15.7 ps | schematic, comparators bench |
 | bandpass comparator lag from the strobe pin (project's own, within +-60 ps) | -17.5, -22.9 ps | +23.4, +11.0 ps | +32.2, +17.8 ps | -30.0, -33.0 ps | schematic, comparators bench |
 | decision at 1 mV, lp / bp (project's own, at most 3.5 ns) | 0.58 / 0.62 ns | 0.97 / 1.04 ns | 0.84 / 0.90 ns | 0.39 / 0.41 ns | schematic, comparators bench |
@@ -75,9 +77,10 @@ tt, 90 and 37 of the 127 strobes of the window; 13 and 14 at ff_cold). The
 comparators' alternating +-1 mV samples flipped every time at every corner.
 In the strobe-move run at tt the codes followed the late move in 25
 transitions (fo 29 to 27) and the early move, 200 ps back, in 35 (to 32).
-In the drift runs the codes follow by single steps without leaving their
-park, so the drift bench's resumed and repark figures read 0 in every run;
-they no longer tell whether the codes moved after the watch began.
+In the drift runs the held codes, once free, moved 1 to 4 LSB toward the
+other end and brought the delay to within 24 ps, except seed 1 from 1.32 V,
+125 C to 1.08 V, -40 C, whose -66 ps lies inside its span, so its codes held
+(fo 41, q 36), as a span park does.
 
 What is not met stands in signoff/pending, with its figure and reason, and
 every transistor row of the specification and every row of the project's
@@ -113,13 +116,16 @@ layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The CI run of 01a4266 took 22.6 minutes of wall time for `make check` (22.7
-for the whole of `.ci/run`) and 136.7 CPU-minutes (user 8,111.8 s plus sys
-88.7 s) on 8 cores, inside the aims of 30 minutes and 180 CPU-minutes; a
-machine with 2 cores would need about 75 of its 120 minutes. CPU time per
+The CI run of 7755425 took 15.5 minutes of wall time for `make check` (15.6
+for the whole of `.ci/run`) and 108.8 CPU-minutes (user 6,459.8 s plus sys
+68.4 s) on 8 cores; the run of 01a4266 an hour earlier, with the drift
+bench's shorter parked runs, took 22.6 minutes (22.7) and 136.7 CPU-minutes
+(user 8,111.8 s plus sys 88.7 s). Both are inside the aims of 30 minutes and
+180 CPU-minutes, and a machine with 2 cores would need about 60 to 75 of its
+120 minutes. CPU time per
 point on this machine varies by a factor of 2 with the hour, so the loop
 runs are budgeted in accepted time points, which do not vary with the load.
-They used 729,012 points in this run, against the 660,000 of the budget:
+They used 729,012 points in both runs, against the 660,000 of the budget:
 
 | loop runs | runs | accepted points | note |
 |---|---|---|---|
@@ -135,12 +141,12 @@ the shorter search saved 138,628 points, but the three new runs from reset
 and the strobe move add 208,516. The shares of
 the run, as the sum over each bench's run folders of the time from the first
 file to the last (one ngspice a run, so about its CPU time; each drift run
-holds two):
+holds two), in the run of 01a4266:
 
 | bench | runs | minutes | note |
 |---|---|---|---|
-| loop | 21 | 81.2 | ngspice's own analysis time 79.0 CPU-minutes |
-| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 21.3 | |
+| loop | 21 | 81.2 | ngspice's own analysis time 79.0 CPU-minutes (60.4 in the run of 7755425) |
+| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 21.3 | the parked runs are 96 + 127 bits longer since 7755425 |
 | comparators | 30 seeds at tt, 2 seeds at three more corners | 17.0 | |
 | settled | 4 | 5.5 | acquisition, .ac, .noise, HD3 |
 | cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 3.1 | |
@@ -157,8 +163,8 @@ specification's rows and faults under signoff/pending):
 | flow | 1 | about 5 | the stock OpenROAD flow on adapt |
 | datasheet | 1 | under 1 | Python from values.csv |
 
-That is about 46 CPU-minutes more, about 183 in all at this run's cost,
-just over the 180 of the aim.
+That is about 46 CPU-minutes more, about 155 to 183 in all at these runs'
+cost, at or just over the 180 of the aim.
 
 ## Running it
 
