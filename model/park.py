@@ -34,6 +34,16 @@ class Search:
             self.marks[cls] += 1
         return all(m >= limit for m in self.marks)
 
+    def _agree(self, cls, up, track):
+        """Count a parked code's agreeing run in every class; a decision the other way starts it again."""
+        if up != self.run_up:
+            self.run_up = up
+            self.marks = [0, 0, 0, 0]
+        if self._mark(cls, self.confirm if track else self.resume):
+            self.marks = [0, 0, 0, 0]
+            return True
+        return False
+
     def next(self, valid, cls, up, may_park=True, track=False):
         """Advance one strobe period; returns True when a tracking code steps."""
         if not valid:
@@ -92,11 +102,7 @@ class Search:
 
         # parked: an agreeing run in every class steps the code one LSB, and a
         # step straight back means that every class flips between the two codes
-        if up != self.run_up:
-            self.run_up = up
-            self.marks = [0, 0, 0, 0]
-        if self._mark(cls, self.confirm if track else self.resume):
-            self.marks = [0, 0, 0, 0]
+        if self._agree(cls, up, track):
             step = 1 if up else -1
             if self.code != (CODE_MAX if up else 0):
                 if self.last_step == -step:
@@ -114,11 +120,7 @@ class Search:
             self.marks = [0, 0, 0, 0]
             self.code = low + 1 if up else low
             return False
-        if up != self.run_up:
-            self.run_up = up
-            self.marks = [0, 0, 0, 0]
-        if self._mark(cls, self.confirm if track else self.resume):
-            self.marks = [0, 0, 0, 0]
+        if self._agree(cls, up, track):
             if 0 < low + 1 + (1 if up else -1) <= CODE_MAX:
                 self.edge += 1 if up else -1
                 self.code += 1 if up else -1
@@ -130,6 +132,13 @@ class Search:
         if self.pair and self.state in (PARK, CHECK):
             return 2 * self.edge + 1
         return 2 * self.code
+
+    def carry(self, step):
+        """Move a searching code, or its near edge once found, by one LSB."""
+        if self.state == LOW and 0 <= self.code + step <= CODE_MAX:
+            self.code += step
+        elif self.state == HIGH and 0 <= self.edge + step <= CODE_MAX:
+            self.edge += step
 
     def shift(self, step):
         """Move a parked or held code, or a pair, by one LSB."""
@@ -147,7 +156,6 @@ class Search:
         self.marks = [0, 0, 0, 0]
 
     def _finish(self, high_edge, high_rail, may_park):
-        # the midpoint rounds away from the start
         self.code = (self.edge + high_edge + 1) >> 1
         self.rail = self.edge_rail or high_rail
         # no code between the edges: every class flips between the two
@@ -158,7 +166,6 @@ class Search:
         self.marks = [0, 0, 0, 0]
         self.state = PARK if may_park else CHECK
         self.run_up = False
-
 
 
 class Adapt:
@@ -190,6 +197,15 @@ class Adapt:
         self.q.rail = False
         self.q_ref = 2 * q_code
         self.seen = 0
+
+    def q_carry(self):
+        """fo LSB by which q's moves since the reference carry fo, with the reference moved on."""
+        moved = self.q.position() - self.q_ref
+        if abs(moved) < Q_SHIFT:
+            return 0
+        step = 1 if moved > 0 else -1
+        self.q_ref += step * Q_SHIFT
+        return step
 
     def outputs(self):
         return (self.fo.code, self.q.code, self.fo.state == PARK, self.q.state == PARK,
@@ -226,14 +242,8 @@ class Adapt:
                 fo.armed = False
                 fo.marks = [0, 0, 0, 0]
             fo.next(valid, cls, fo_up, may_park=False)
-            if fo.state in (LOW, HIGH) and abs(q.position() - self.q_ref) >= Q_SHIFT:
-                # fo's code, or its near edge once found, moves with q's code
-                step = 1 if q.position() > self.q_ref else -1
-                self.q_ref += step * Q_SHIFT
-                if fo.state == LOW and 0 <= fo.code + step <= CODE_MAX:
-                    fo.code += step
-                elif fo.state == HIGH and 0 <= fo.edge + step <= CODE_MAX:
-                    fo.edge += step
+            if fo.state in (LOW, HIGH):
+                fo.carry(self.q_carry())
             if fo.state == CHECK:
                 self.seen = 0
         elif not q_parked:
@@ -241,10 +251,7 @@ class Adapt:
             fo.state = CHECK
             fo.marks = [0, 0, 0, 0]
             self.seen = 0
-        elif abs(q.position() - self.q_ref) >= Q_SHIFT:
-            # two q LSB move fo's target by about one fo LSB, so fo follows q
-            step = 1 if q.position() > self.q_ref else -1
-            self.q_ref += step * Q_SHIFT
+        elif (step := self.q_carry()):
             fo.shift(step)
             fo.marks = [0, 0, 0, 0]
             self.seen = 0
