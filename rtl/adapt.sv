@@ -44,8 +44,8 @@ module adapt #(
   logic signed [7:0] q_moved;
   logic [3:0] seen, seen_next;
   logic       q_settled, fo_searching;
-  logic       fo_disarm, fo_hold, fo_shift_up, fo_shift_down, fo_track, fo_promote, q_track;
-  logic       fo_carry_up, fo_carry_down, fo_carried, q_walking_next;
+  logic       fo_disarm, fo_hold, fo_follow_up, fo_follow_down, fo_followed;
+  logic       fo_track, fo_promote, q_track, q_walking_next;
 
   // decision and class
   assign transition = data ^ data_last;
@@ -61,31 +61,27 @@ module adapt #(
   assign fo_searching = fo_state == LOW || fo_state == HIGH;
   assign fo_disarm = fo_state == LOW && q_walking_next;
   assign fo_hold = !fo_searching && !q_settled;
-  assign fo_shift_up = !fo_searching && q_settled && q_moved >= 8'sd4;
-  assign fo_shift_down = !fo_searching && q_settled && q_moved <= -8'sd4;
-  assign fo_carry_up = fo_searching && q_moved >= 8'sd4;
-  assign fo_carry_down = fo_searching && q_moved <= -8'sd4;
+  assign fo_follow_up = (fo_searching || q_settled) && q_moved >= 8'sd4;
+  assign fo_follow_down = (fo_searching || q_settled) && q_moved <= -8'sd4;
   assign fo_track = fo_state == CHECK;
 
-  // q never carries, and fo's walk is not needed outside
+  // q never follows fo, and fo's walk is not needed outside
   /* verilator lint_off PINCONNECTEMPTY */
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) q_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(q_up),
       .load(preset), .load_park(preset_park), .load_code(preset_q), .may_park(1'b1), .track(q_track), .disarm(1'b0),
-      .hold(1'b0), .shift_up(1'b0), .shift_down(1'b0), .carry_up(1'b0), .carry_down(1'b0),
-      .promote(1'b0),
+      .hold(1'b0), .follow_up(1'b0), .follow_down(1'b0), .promote(1'b0),
       .clear_run(fo_position_next != fo_position),
       .code(q_code), .state(q_state), .state_next(q_state_next),
-      .step(q_step), .carried(), .walking_next(q_walking_next), .rail(q_rail), .position(q_position), .position_next(q_position_next));
+      .step(q_step), .followed(), .walking_next(q_walking_next), .rail(q_rail), .position(q_position), .position_next(q_position_next));
 
   adapt_search #(.CONFIRM(CONFIRM), .RESUME(RESUME)) fo_search (
       .strobe(strobe), .rst_n(rst_n), .valid(valid), .cls(cls), .up(fo_up),
       .load(preset), .load_park(preset_park), .load_code(preset_fo), .may_park(1'b0), .track(fo_track), .disarm(fo_disarm),
-      .hold(fo_hold), .shift_up(fo_shift_up), .shift_down(fo_shift_down),
-      .carry_up(fo_carry_up), .carry_down(fo_carry_down), .promote(fo_promote),
+      .hold(fo_hold), .follow_up(fo_follow_up), .follow_down(fo_follow_down), .promote(fo_promote),
       .clear_run(1'b0),
       .code(fo_code), .state(fo_state), .state_next(fo_state_next),
-      .step(fo_step), .carried(fo_carried), .walking_next(), .rail(fo_rail), .position(fo_position), .position_next(fo_position_next));
+      .step(fo_step), .followed(fo_followed), .walking_next(), .rail(fo_rail), .position(fo_position), .position_next(fo_position_next));
 
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -95,7 +91,7 @@ module adapt #(
     fo_promote = 1'b0;
     if (fo_searching) begin
       if (fo_state_next == CHECK) seen_next = 4'd0;
-    end else if (!q_settled || fo_shift_up || fo_shift_down) begin
+    end else if (!q_settled || fo_followed) begin
       seen_next = 4'd0;
     end else begin
       if (fo_step || q_step) begin
@@ -127,8 +123,7 @@ module adapt #(
         q_ref <= {preset_q, 1'b0};
         seen <= 4'd0;
       end else begin
-        if (fo_shift_up || fo_carried && fo_carry_up) q_ref <= q_ref + 7'd4;
-        else if (fo_shift_down || fo_carried && fo_carry_down) q_ref <= q_ref - 7'd4;
+        if (fo_followed) q_ref <= fo_follow_up ? q_ref + 7'd4 : q_ref - 7'd4;
         seen <= seen_next;
       end
     end

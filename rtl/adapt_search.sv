@@ -24,17 +24,15 @@ module adapt_search #(
     input  logic       track,
     input  logic       disarm,
     input  logic       hold,
-    input  logic       shift_up,
-    input  logic       shift_down,
-    input  logic       carry_up,
-    input  logic       carry_down,
+    input  logic       follow_up,
+    input  logic       follow_down,
     input  logic       promote,
     input  logic       clear_run,
     output logic [5:0] code,
     output logic [1:0] state,
     output logic [1:0] state_next,
     output logic       step,
-    output logic       carried,
+    output logic       followed,
     output logic       walking_next,
     output logic       rail,
     output logic [6:0] position,
@@ -119,15 +117,16 @@ module adapt_search #(
     if (hold) begin
       state_next = CHECK;
       marks_next = '0;
-    end else if (shift_up || shift_down) begin
+    end else if ((follow_up || follow_down) && parked) begin
+      // a parked or held code, or its pair, moves with its target
       marks_next = '0;
       if (pair) begin
-        if (shift_up ? edge_code != 6'd62 : edge_code != 6'd0) begin
-          edge_next = shift_up ? edge_code + 6'd1 : edge_code - 6'd1;
-          code_next = shift_up ? code + 6'd1 : code - 6'd1;
+        if (follow_up ? edge_code != 6'd62 : edge_code != 6'd0) begin
+          edge_next = follow_up ? edge_code + 6'd1 : edge_code - 6'd1;
+          code_next = follow_up ? code + 6'd1 : code - 6'd1;
         end
-      end else if (shift_up ? code != 6'd63 : code != 6'd0) begin
-        code_next = shift_up ? code + 6'd1 : code - 6'd1;
+      end else if (follow_up ? code != 6'd63 : code != 6'd0) begin
+        code_next = follow_up ? code + 6'd1 : code - 6'd1;
       end
     end else if (valid) begin
       if (state == LOW && walk_fresh) begin
@@ -243,7 +242,7 @@ module adapt_search #(
       endcase
     end
 
-    // the rail edge case above folds 63 + 1 into edge_sum, so one shift serves both
+    // every edge_sum holds both edges plus one, so the shift rounds the midpoint up
     if (finish) begin
       code_next = 6'(edge_sum >> 1);
       marks_next = '0;
@@ -252,17 +251,15 @@ module adapt_search #(
       last_step_next = 2'd0;
     end
 
-    // while searching, the code (or the near edge once found) follows the
-    // other code's move of this code's target
-    carried = 1'b0;
-    if ((carry_up || carry_down) && (state == LOW || state == HIGH)
-        && (state_next == LOW || state_next == HIGH)) begin
-      carried = 1'b1;
+    // while searching, the code (or the near edge once found) moves with its target
+    followed = (follow_up || follow_down) && parked;
+    if ((follow_up || follow_down) && !parked && (state_next == LOW || state_next == HIGH)) begin
+      followed = 1'b1;
       if (state_next == LOW) begin
-        if (carry_up ? code_next != 6'd63 : code_next != 6'd0)
-          code_next = carry_up ? code_next + 6'd1 : code_next - 6'd1;
-      end else if (carry_up ? edge_next != 6'd63 : edge_next != 6'd0) begin
-        edge_next = carry_up ? edge_next + 6'd1 : edge_next - 6'd1;
+        if (follow_up ? code_next != 6'd63 : code_next != 6'd0)
+          code_next = follow_up ? code_next + 6'd1 : code_next - 6'd1;
+      end else if (follow_up ? edge_next != 6'd63 : edge_next != 6'd0) begin
+        edge_next = follow_up ? edge_next + 6'd1 : edge_next - 6'd1;
       end
     end
   end

@@ -44,7 +44,6 @@ module loop_bench (
   logic [5:0] settled_fo, settled_q;
   logic       settled, restarted, window, done, clipped, resumed, watched;
   logic       strobe_late, strobe_early, following;
-  logic [1:0] moves;
 
   adapt logic_core (
       .strobe(strobe), .rst_n(rst_n), .data(din[2]), .dec_lp(din[3]), .dec_bp(din[4]),
@@ -89,7 +88,6 @@ module loop_bench (
       strobe_late <= 1'b0;
       strobe_early <= 1'b0;
       following <= 1'b0;
-      moves <= 2'd0;
     end else begin
       // a held pair is loaded again every period, so no decision moves it
       preset <= hold_park && !watched && (phase == ACQUIRE || phase == WAIT || phase == WINDOW)
@@ -124,9 +122,8 @@ module loop_bench (
         WAIT:
           if (count == WAIT_BITS) begin
             count <= 8'd1;
-            if (move && moves == 2'd0) begin
+            if (move && !strobe_late && !strobe_early) begin
               strobe_late <= 1'b1;
-              moves <= 2'd1;
               following <= 1'b1;
               phase <= FOLLOW;
             end else if (offset == 0) begin
@@ -148,10 +145,9 @@ module loop_bench (
             count <= 8'd1;
             if (hold_park && !watched) begin
               phase <= WATCH;
-            end else if (move && moves == 2'd1) begin
+            end else if (move && strobe_late) begin
               strobe_late <= 1'b0;
               strobe_early <= 1'b1;
-              moves <= 2'd2;
               following <= 1'b1;
               phase <= FOLLOW;
             end else begin
@@ -175,7 +171,7 @@ module loop_bench (
         end
         FOLLOW:
           if (fo_parked && q_parked
-              && count >= (moves == 2'd1 ? FOLLOW_LATE_BITS : FOLLOW_EARLY_BITS)) begin
+              && count >= (strobe_late ? FOLLOW_LATE_BITS : FOLLOW_EARLY_BITS)) begin
             following <= 1'b0;
             count <= 8'd1;
             phase <= WAIT;
