@@ -239,14 +239,19 @@ def run_case(case, wo_opt, q_value, resume):
     return result, loop
 
 
+def grid_case(case, wo_opt, q_value, resume):
+    """run_case's figures alone, so that a worker sends back no loop and its logs."""
+    return run_case(case, wo_opt, q_value, resume)[0]
+
+
 # drift of the optimum with the codes parked
 
 def drift_run(loop, direction, steps=80):
     """Park, then ramp fo by DRIFT_SPAN over DRIFT_BITS in steps.
 
-    Returns the worst delay error at the end of each step (the codes at that
-    instant, less the lagged target) and the final one, or None if the loop
-    never parked."""
+    Returns the worst delay error over each step's bits (less the lagged
+    target), the error over one period after the ramp, and the codes before
+    and after the ramp, or None if the loop never parked."""
     for _ in range(4):
         loop.bit(frozen=True)
     if loop.settle(ACQUIRE_LIMIT) is None:
@@ -587,9 +592,9 @@ def main():
 
     cases = grid(args.quick)
     with multiprocessing.Pool(args.jobs) as pool:
-        outcomes = pool.starmap(run_case, [(case, wo_opt, q_value, args.resume) for case in cases])
+        outcomes = pool.starmap(grid_case, [(case, wo_opt, q_value, args.resume) for case in cases])
     results = []
-    for case, (result, _) in zip(cases, outcomes):
+    for case, result in zip(cases, outcomes):
         result["case"] = case
         results.append(result)
     report_grid(results, args.resume)
