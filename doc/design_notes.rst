@@ -1116,3 +1116,27 @@ with fo moving from 48 to 46 and 47 and q from 35 to 36, and the other way
 7755425 gave the same, and for the seeds -12.4, -66.4, -15.0 and +23.8 ps
 after running free; seed 1's -66.4 ps (from 1.32 V, 125 C to 1.08 V,
 -40 C) lies inside its span, so its codes held, as a span park does.
+
+The strobe-move run measured before the codes had followed
+----------------------------------------------------------
+
+The strobe-move run first opened its window once both codes had left their
+park and parked again, or had held it for 64 bits. A parked code now
+follows by single steps without leaving its park, so every move waited the
+full 64 bits, and after the early move, 200 ps back from the late place, the
+code was still stepping inside the window: fo moved 2 LSB at tt and 4 at
+ss_hot and ss_cold, and ss_hot read +95 ps (``signoff sim`` of the loop
+bench at each corner, extracted integrator). The wrapper now waits a fixed
+48 bits after the late move and 96 after the early one, which is twice as
+far, and the bench counts the transitions until the codes last left the
+set that the window holds: 25 and 35 at tt, with the window's fo within
+0 and 1 LSB.
+
+Rounding the midpoint away from the start added park misses
+-----------------------------------------------------------
+
+With the search mirrored when it walks down, its midpoint first rounded
+away from the start, that is down in real codes for a downward walk. Over
+the study's grid (each corner with the tt class split) that gave 22 parks
+beyond half an fo step plus 20 ps where the same rule rounding up in every
+case gave 13, so the midpoint rounds up whichever way the search walked.

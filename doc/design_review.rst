@@ -404,6 +404,7 @@ signoff/pending.
        01a4266 the 17 runs that CI had before used 520,496 points (659,124
        in the run of 22538c1), but the three new runs from reset and the
        strobe move add 208,516, 729,012 in all. That run took 22.7 minutes
-       and 136.7 CPU-minutes on 8 cores, and the run of 7755425 with the
-       same points 15.6 minutes and 108.8 CPU-minutes.
+       and 136.7 CPU-minutes on 8 cores, and the runs of 7755425 and
+       e2343a6 with the same points 15.6 and 14.3 minutes, 108.8 and 100.7
+       CPU-minutes.
      - README (accepted points of the CI run's loop runs)

@@ -32,10 +32,11 @@ and corner and its pole follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7755425 (`.ci/run` in a
+Every figure below comes from the CI run of commit e2343a6 (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
-RTL, unless its row names another run. The CI run of 01a4266, before the
-drift bench's free period, gave every other figure digit for digit. "extracted" means that the loop or
+RTL, unless its row names another run. The CI run of 7755425, before the
+logic's follow ports were merged, gave every figure digit for digit, and the
+run of 01a4266, before the drift bench's free period, every other figure. "extracted" means that the loop or
 bench simulated the drawn integrator's extraction with the rest as
 schematics; no other block is drawn yet. Two seeds are given as "seed 1,
 seed 2".
@@ -116,16 +117,17 @@ layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The CI run of 7755425 took 15.5 minutes of wall time for `make check` (15.6
-for the whole of `.ci/run`) and 108.8 CPU-minutes (user 6,459.8 s plus sys
-68.4 s) on 8 cores; the run of 01a4266 an hour earlier, with the drift
-bench's shorter parked runs, took 22.6 minutes (22.7) and 136.7 CPU-minutes
-(user 8,111.8 s plus sys 88.7 s). Both are inside the aims of 30 minutes and
-180 CPU-minutes, and a machine with 2 cores would need about 60 to 75 of its
-120 minutes. CPU time per
+The CI run of e2343a6 took 14.2 minutes of wall time for `make check` (14.3
+for the whole of `.ci/run`) and 100.7 CPU-minutes (user 5,980.2 s plus sys
+60.7 s) on 8 cores. The run of 7755425, the same simulations, took 15.6
+minutes and 108.8 CPU-minutes (user 6,459.8 s plus sys 68.4 s), and the run
+of 01a4266 an hour earlier, with the drift bench's shorter parked runs, 22.7
+minutes and 136.7 CPU-minutes (user 8,111.8 s plus sys 88.7 s). All are
+inside the aims of 30 minutes and 180 CPU-minutes, and a machine with 2
+cores would need about 55 to 75 of its 120 minutes. CPU time per
 point on this machine varies by a factor of 2 with the hour, so the loop
 runs are budgeted in accepted time points, which do not vary with the load.
-They used 729,012 points in both runs, against the 660,000 of the budget:
+They used 729,012 points in each of the three runs, against the 660,000 of the budget:
 
 | loop runs | runs | accepted points | note |
 |---|---|---|---|
@@ -163,7 +165,7 @@ specification's rows and faults under signoff/pending):
 | flow | 1 | about 5 | the stock OpenROAD flow on adapt |
 | datasheet | 1 | under 1 | Python from values.csv |
 
-That is about 46 CPU-minutes more, about 155 to 183 in all at these runs'
+That is about 46 CPU-minutes more, about 147 to 183 in all at these runs'
 cost, at or just over the 180 of the aim.
 
 ## Running it
