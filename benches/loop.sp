@@ -3,7 +3,10 @@ Riofil closed loop: acquisition, settled delay, settling from start_lsb, strobe 
 .param start_lsb=0
 .include $ROOT/benches/loop_core.inc
 
-.option method=gear reltol=1e-3
+* xtrtol 2 lifts ngspice's forced trtol of 1 for XSPICE devices to 2: 16% fewer
+* accepted points, with every run's transitions and codes unchanged and delays within
+* 0.6 ps on the pair park (doc/design_notes.rst)
+.option method=gear reltol=1e-3 xtrtol=2
 .tran 200p 12.02u
 
 .control

@@ -1010,6 +1010,13 @@ fo's code and near edge carried by q       67 to 77           145
 the same with a carry ratio that follows   66 to 76           138
 fo's code
 the same, q carried by fo as well          66 to 74           171
+the kept rule, walking two codes a         69 to 78           157
+decision until the first disagreement
+the kept rule, fo searching again once q   90.6 to 101.5      16
+has finished its search
+the same, only where q parked 1 LSB or     89.5 to 100        27
+more from where fo took its near edge
+the same, 2 LSB or more                    87 to 100.5        49
 =========================================  =================  ==============
 
 Two earlier variants, fo searching beside q from the start with and without
@@ -1034,6 +1041,27 @@ fo's edges taken at q codes that later move inside q's own span. Sharing
 the search between the codes is where the rest of U2 and U3 lies.
 On transistors the nominal restarts took 28 to 38 transitions at every corner
 (below).
+
+The last four rows were tried after the kept rule landed, on copies of
+model/ with the study's grid (``python3 model/study.py --jobs 6``). Walking
+two codes a decision took one or two transitions off the median and
+overshot into the span, so p95 did not move. Searching fo again once q has
+finished its search brings the park error down to 16 misses, which shows
+that fo's edges taken while q moves are the cause, but it costs a whole fo
+search after q's: 104 to 197 of each corner's 270 restarts then take more
+than 64 transitions, the specification's own limit, so the trade is not
+taken. A floor lies under the settling goal too: comp_bp's offset opens a q
+span of 2 x offset over X1's change per q LSB (1.84 mV), 13.3 LSB at 3
+sigma (12.3 mV) and 8.7 LSB at 8 mV (doc/park_study.txt), and inside a span
+only the classes on one side step the code, so a search crosses it at about
+two transitions a code. With the confirmations of the two edges (about 8
+transitions each, until each of the four classes has been seen) and fo's
+last search, a 3-sigma case needs 45 or more transitions before noise and
+coupling, so p95 within 48 over the grid waits for comp_bp's offset to come
+to its budget (the comparator work). Within comp_lp 6 mV and comp_bp 8 mV,
+the architecture's 3-sigma budgets, 13 of 504 study parks miss the park
+error goal (1, 6, 4 and 2 per corner); with comp_bp within 8 mV and any
+comp_lp offset of the grid the restarts take 52 to 63 at p95.
 
 The loop bench by hand on the kept rule (``signoff sim`` of the loop bench at
 each corner, commit c5defff, extracted integrator, every condition that
@@ -1140,3 +1168,60 @@ away from the start, that is down in real codes for a downward walk. Over
 the study's grid (each corner with the tt class split) that gave 22 parks
 beyond half an fo step plus 20 ps where the same rule rounding up in every
 case gave 13, so the midpoint rounds up whichever way the search walked.
+
+
+xtrtol 2 on the pair park
+-------------------------
+
+The loop runs used 729,012 accepted points in CI on the pair park (CI runs
+of 7755425 and e2343a6), over the 660,000 that the loop runs are budgeted:
+the shorter search saved 138,628 points on the runs that CI had before, and
+the three new runs from reset and the strobe-move run added 208,516. Earlier
+xtrtol 2 (ngspice's forced trtol of 1 for XSPICE devices lifted to 2) had
+been dropped because it moved parks of the first rule by a code and pushed
+the ff_cold restarts to 77 transitions (entry "xtrtol 2 on the present
+loop"). The loop bench was run again with it on the pair park (``signoff
+sim signoff/riofil.toml loop --corner C -j 2`` at each of the four corners,
+commit 8808781 with xtrtol 2 in benches/loop.sp, extracted integrator, the
+rows' seeds 1 and 2; sim also runs the tt-only strobe-move row at each
+corner) and compared with the CI run of e2343a6:
+
+=======================  ===================  ===================
+figure                   CI of e2343a6        xtrtol 2
+                         (xtrtol 1)
+=======================  ===================  ===================
+transitions, all runs    every count          the same in every run
+settled codes            every code           the same in every run
+delay_typical (tt)       -37.40 ps            -37.84 ps
+delay_corners            -54.04, -27.82;      -54.06, -28.37;
+                         +12.11, +15.31;      +12.21, +15.23;
+                         +29.77, +6.26;       +29.45, +5.89;
+                         -8.90, -39.59 ps     -9.13, -39.77 ps
+strobe_follow (tt)       -29.22 ps            -29.39 ps
+kick_output, worst       4.59 mV              4.61 mV
+kick_x1, worst           0.28 mV              0.28 mV
+wander rows              1/0/0/1; seeds 0     the same
+                         but ss_hot seed 2
+accepted points          729,012              609,770
+=======================  ===================  ===================
+
+The delays moved by 0.6 ps or less and every kick by 0.18 mV or less (ss_hot
+seed 1's kick_output 1.37 to 1.54 mV, ss_cold seed 1's kick_x1 0.13 to 0.19
+mV). The pair park makes the path insensitive to the solver's small
+differences where the first rule was not: a code that dithers or steps by
+one LSB inside its park does not start a new search. So the loop deck now
+runs at xtrtol 2 and the loop runs fit the budget (nominal 123,597, seeds
+260,275, restarts 144,501, strobe move 81,397). The drift bench and the
+acquisitions of the settled bench keep xtrtol 1, because they are not in the
+loop budget.
+
+The strobe-move run also ran at the other three corners, where it is not a
+row: the worse delay of the two moves was +68.1 ps at ss_hot, +28.6 ps at
+ss_cold and -40.9 ps at ff_cold. At ss_hot, where one fo step is 27 ps, the
+codes were still following in both windows (fo 51 down to 49 in the first,
+53 up to 56 in the second; wander 2 and 3 LSB), because a parked code steps
+one LSB per agreeing run of every class, about 10 transitions, and the
+early move of 200 ps is 7.4 LSB there, more than the 96 bits of the fixed
+follow allow. A parked code therefore follows a sudden move of the strobe
+at about 20 bits per LSB; drift of supply and temperature is far slower.
+

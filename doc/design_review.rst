@@ -332,11 +332,17 @@ signoff/pending.
        transitions at p95 at every corner, and the nominal restarts on
        transistors in 28 to 38. Over the study's whole grid (offsets to 3
        sigma) p95 is 67 to 77 and 21 to 47 of 270 restarts per corner pass
-       64; within comp_bp's budgeted 8 mV it is 52 to 63. Attempts are in
-       doc/design_notes.rst ("fo searching beside q").
+       64; within comp_bp's budgeted 8 mV it is 52 to 63. Twelve attempts
+       on the study's whole grid are in doc/design_notes.rst ("fo searching
+       beside q", "a class-bracket rule"). comp_bp's
+       3-sigma offset opens a q span of 13.3 LSB, which a search crosses at
+       about two transitions a code, so p95 48 over the grid is out of
+       reach until that offset comes to its budget (the comparator work);
+       the goal stands in signoff/pending (park_settling_goal).
      - ``make study`` (restart percentiles, every case and within
-       comp_bp's budget); rows settle_typical and settle_corners; the
-       ff_cold restarts at reltol 1e-4 by hand (doc/design_notes.rst)
+       comp_bp's budget, and the q span that comp_bp's offset opens); rows
+       settle_typical and settle_corners; the ff_cold restarts at reltol
+       1e-4 by hand (doc/design_notes.rst)
    * - U3
      - At ff_cold seed 1 the class means were -209, -222, +60 and -12 ps,
        so the midpoint of the extreme classes lay about 15 ps from the mean
@@ -348,9 +354,16 @@ signoff/pending.
        the lag at the settled codes gives park errors of -95 to +68 ps over
        its grid, and 19 to 52 of 270 parks per corner beyond half a step
        plus 20 ps, all with offsets, most of them from fo's edges taken
-       while q still moved. The lag is carried apart (the comparator work,
-       U4).
-     - ``make study`` (park error per corner); rows delay_corners
+       while q still moved. Searching fo again once q has finished brought
+       the misses to 16 (27 and 49 where it searched again only after q
+       moved 1 or 2 LSB), which confirms that cause, but 104 to 197 of 270
+       restarts per corner then passed 64 transitions, the specification's
+       limit, so it was not taken. Within the architecture's 3-sigma
+       budgets (comp_lp 6 mV, comp_bp 8 mV) 13 of 504 parks miss. The goal
+       stands in signoff/pending (park_error_goal). The lag is carried
+       apart (the comparator work, U4).
+     - ``make study`` (park error per corner, and within the comparators'
+       budgets); rows delay_corners
    * - U7
      - The kit's PCell library writes fixed files in the system's
        temporary folder, so two layout builds at once crashed (3 of 20
@@ -400,11 +413,11 @@ signoff/pending.
        earlier runs took 309.8 and 441.6 s for the same deck and points.
      - major
      - The loop runs in CI are budgeted in accepted points, 660,000 in
-       all, and each run prints its points. Not met: in the CI run of
-       01a4266 the 17 runs that CI had before used 520,496 points (659,124
-       in the run of 22538c1), but the three new runs from reset and the
-       strobe move add 208,516, 729,012 in all. That run took 22.7 minutes
-       and 136.7 CPU-minutes on 8 cores, and the runs of 7755425 and
-       e2343a6 with the same points 15.6 and 14.3 minutes, 108.8 and 100.7
-       CPU-minutes.
+       all, and each run prints its points. In the CI runs of 01a4266,
+       7755425 and e2343a6 the 17 runs that CI had before used 520,496
+       points (659,124 in the run of 22538c1), but the three new runs from
+       reset and the strobe move added 208,516, 729,012 in all. The loop
+       deck then went to xtrtol 2, which the pair park's paths tolerate
+       (every transition count and code unchanged, delays within 0.6 ps,
+       by hand at all four corners): 609,770 points by hand.
      - README (accepted points of the CI run's loop runs)

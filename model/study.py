@@ -51,7 +51,8 @@ CORNERS = {
 # 0.72 mVrms), an estimate
 SIGMA_LP = 2.49e-3
 SIGMA_BP = 4.09e-3
-# comp_bp's 3-sigma offset in the architecture's budget
+# the comparators' 3-sigma offsets in the architecture's budget
+LP_BUDGET = 6e-3
 BP_BUDGET = 8e-3
 NOISE = 0.7e-3
 
@@ -380,6 +381,15 @@ def class_flips(loop, lp_offset):
     return flips
 
 
+def q_span_lsb(loop, bp_offset):
+    """Width in q LSB of the span that comp_bp's offset opens: the rising and
+    falling classes flip where |X1| is VREF less and VREF plus the offset."""
+    q = loop.case.q_opt
+    x1 = [settled_response(loop.biquad.wo(loop.case.fo_opt), loop.biquad.q(c))[1].mean()
+          for c in (q - 0.5, q + 0.5)]
+    return 2 * bp_offset / abs(x1[1] - x1[0])
+
+
 def ps_per_lsb(loop, code):
     delays = [settled_response(loop.biquad.wo(c), loop.biquad.q(loop.case.q_opt))[0].mean()
               for c in (code - 0.5, code + 0.5)]
@@ -423,7 +433,7 @@ def percentiles(values):
     return "min %6.1f  p5 %6.1f  median %6.1f  p95 %6.1f  max %6.1f" % tuple(q)
 
 
-def report_grid(results, resume):
+def report_grid(results, resume, wo_opt, q_value):
     print("\n== grid, resume %d: %d cases ==" % (resume, len(results)))
     print("comp_lp offsets -3 to +3 sigma of %.2f mV, comp_bp -3 to +3 sigma of %.2f mV, decision noise %.1f mV"
           % (SIGMA_LP * 1e3, SIGMA_BP * 1e3, NOISE * 1e3))
@@ -433,6 +443,10 @@ def report_grid(results, resume):
         step = np.mean([r["step"] for r in chosen])
         print("\n%s: fo step %.1f ps per LSB at code %d, lag %+.0f ps"
               % (name, step, CORNERS[name]["fo"], CORNERS[name]["lag"] * 1e12))
+        loop = Loop(corner_case(name, 0.5, 0.4, 0, 0.0, 0.0), wo_opt, q_value, Adapt(1, resume))
+        print("  q span that comp_bp's offset opens: %.1f LSB at 3 sigma (%.1f mV), %.1f LSB at %.0f mV;"
+              " inside it half the classes step the code, so crossing it takes about two transitions a code"
+              % (q_span_lsb(loop, 3 * SIGMA_BP), 3 * SIGMA_BP * 1e3, q_span_lsb(loop, BP_BUDGET), BP_BUDGET * 1e3))
         acquire = [r["acquire"] for r in chosen]
         failed = sum(a is None for a in acquire)
         over = sum(a is None or a > ACQUIRE_GOAL for a in acquire)
@@ -456,6 +470,10 @@ def report_grid(results, resume):
         limit = 0.5 * step + 20
         beyond = [r for r in chosen if "settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20]
         print("  park error, ps:                     %s  beyond half a step + 20 ps: %d" % (percentiles(errors), len(beyond)))
+        budget = [r for r in chosen if abs(r["case"].lp_offset) <= LP_BUDGET and abs(r["case"].bp_offset) <= BP_BUDGET]
+        print("  park error within comp_lp %.0f mV and comp_bp %.0f mV:  beyond half a step + 20 ps: %d of %d"
+              % (LP_BUDGET * 1e3, BP_BUDGET * 1e3,
+                 sum("settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20 for r in budget), len(budget)))
         if beyond:
             misses.append("%s park error beyond %.0f ps in %d cases" % (name, limit, len(beyond)))
         restart_errors = [r[o][2] for r in chosen if "settled" in r for o in (8, -8) if r[o][0] is not None]
@@ -597,7 +615,7 @@ def main():
     for case, result in zip(cases, outcomes):
         result["case"] = case
         results.append(result)
-    report_grid(results, args.resume)
+    report_grid(results, args.resume, wo_opt, q_value)
 
     drift_table(wo_opt, q_value, args.quick)
 
