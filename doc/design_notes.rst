@@ -1211,7 +1211,8 @@ mV). The pair park makes the path insensitive to the solver's small
 differences where the first rule was not: a code that dithers or steps by
 one LSB inside its park does not start a new search. So the loop deck now
 runs at xtrtol 2 and the loop runs fit the budget (nominal 123,597, seeds
-260,275, restarts 144,501, strobe move 81,397). The drift bench and the
+260,275, restarts 144,501, strobe move 81,397; the CI run of cf875f2 gave
+every one of these figures again). The drift bench and the
 acquisitions of the settled bench keep xtrtol 1, because they are not in the
 loop budget.
 
@@ -1225,3 +1226,22 @@ early move of 200 ps is 7.4 LSB there, more than the 96 bits of the fixed
 follow allow. A parked code therefore follows a sudden move of the strobe
 at about 20 bits per LSB; drift of supply and temperature is far slower.
 
+
+fo moved one LSB after the park where a span exists
+---------------------------------------------------
+
+The park study's wander goal (0 LSB over 635 bits after the park where a
+code lies inside the span, 1 LSB where none does) misses in 53 cases with a
+span and one without (doc/park_study.txt). Each case's held period was
+replayed with the fo code's moves logged (the study's grid, current rule, a
+script by hand on model/study.py): 50 of the 53 are one step and no more,
+22 of them a move of q by one LSB that carried fo (q's reference still held
+half a carry from the search) and 28 fo leaving a code where every class
+agreed, which completes a park made at an earlier q; two are pair parks
+where the search found adjacent edges within the decision noise, and one
+is a carry and a step back. The case without a span that moved 2 LSB is
+the ff_cold die with classes at 13.79, 13.99, 14.31 and 14.31 (comp_bp
++12.3 mV), which parked on the pair 13 and 14, and after about 400 bits of
+dither every class asked up twice in a row through the noise (0.2 LSB), so
+the pair slid to 14 and 15 and stayed. None of them is a limit cycle beyond
+one LSB; the goal stands in signoff/pending (park_wander_goal).

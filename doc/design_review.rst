@@ -311,7 +311,13 @@ signoff/pending.
        one LSB instead of searching again, a step straight back making a
        pair. The study runs each corner's class split, fo law and settled
        codes, and keeps the nominal ff_cold die as a test that the first
-       rule fails (106 transitions, 2 LSB).
+       rule fails (106 transitions, 2 LSB). The study's wander goal is
+       not met in full: over 635 bits after the park fo moves 1 LSB in 53
+       of the cases where a span exists (goal 0), 50 of them a single step
+       that completes the park (22 a one-LSB move of q carrying fo, 28 fo
+       leaving a code where every class agrees), and 2 LSB in one pair
+       case at ff_cold whose classes straddle code 14 within decision noise
+       (signoff/pending, park_wander_goal).
      - tests/test_park_rule.py (the nominal ff_cold die holds its pair);
        ``make study`` (wander after the park); rows wander_nominal and
        wander_corners (loop bench, fo code at each strobe within the delay
@@ -419,5 +425,7 @@ signoff/pending.
        reset and the strobe move added 208,516, 729,012 in all. The loop
        deck then went to xtrtol 2, which the pair park's paths tolerate
        (every transition count and code unchanged, delays within 0.6 ps,
-       by hand at all four corners): 609,770 points by hand.
+       by hand at all four corners): 609,770 points by hand, and the same
+       609,770 in the CI run of cf875f2 (12.7 minutes, 87.1 CPU-minutes
+       on 8 cores).
      - README (accepted points of the CI run's loop runs)
