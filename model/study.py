@@ -390,13 +390,6 @@ def q_span_lsb(loop, bp_offset):
     return 2 * bp_offset / abs(x1[1] - x1[0])
 
 
-def ps_per_lsb(loop, code):
-    delays = [settled_response(loop.biquad.wo(c), loop.biquad.q(loop.case.q_opt))[0].mean()
-              for c in (code - 0.5, code + 0.5)]
-    return (delays[0] - delays[1]) * 1e12
-
-
-
 # grid under the transistors' conditions
 
 def corner_case(name, fo_fraction, q_fraction, phase, lp, bp, seed=1, noise=NOISE):
@@ -438,6 +431,10 @@ def report_grid(results, resume, wo_opt, q_value):
     print("comp_lp offsets -3 to +3 sigma of %.2f mV, comp_bp -3 to +3 sigma of %.2f mV, decision noise %.1f mV"
           % (SIGMA_LP * 1e3, SIGMA_BP * 1e3, NOISE * 1e3))
     misses = []
+
+    def off_target(r):
+        return "settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20
+
     for name in dict.fromkeys(r["case"].corner for r in results):
         chosen = [r for r in results if r["case"].corner == name]
         step = np.mean([r["step"] for r in chosen])
@@ -468,12 +465,12 @@ def report_grid(results, resume, wo_opt, q_value):
                                   % (name, offset, label, p95, over, SETTLE_LIMIT))
         errors = [r["error"] for r in chosen if "settled" in r]
         limit = 0.5 * step + 20
-        beyond = [r for r in chosen if "settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20]
+        beyond = [r for r in chosen if off_target(r)]
         print("  park error, ps:                     %s  beyond half a step + 20 ps: %d" % (percentiles(errors), len(beyond)))
         budget = [r for r in chosen if abs(r["case"].lp_offset) <= LP_BUDGET and abs(r["case"].bp_offset) <= BP_BUDGET]
         print("  park error within comp_lp %.0f mV and comp_bp %.0f mV:  beyond half a step + 20 ps: %d of %d"
               % (LP_BUDGET * 1e3, BP_BUDGET * 1e3,
-                 sum("settled" in r and abs(r["error"]) > 0.5 * r["step"] + 20 for r in budget), len(budget)))
+                 sum(off_target(r) for r in budget), len(budget)))
         if beyond:
             misses.append("%s park error beyond %.0f ps in %d cases" % (name, limit, len(beyond)))
         restart_errors = [r[o][2] for r in chosen if "settled" in r for o in (8, -8) if r[o][0] is not None]
@@ -589,7 +586,7 @@ def main():
 
     print("\n== review case: fo alone, Q parked, comp_lp 4 mV ==")
     rows, loop = review_case(wo_opt, q_value, args.resume, (26,) if args.quick else (0, 26, 63, 101))
-    print("fo step at the optimum %.1f ps per LSB" % ps_per_lsb(loop, loop.case.fo_opt))
+    print("fo step at the optimum %.1f ps per LSB" % loop.fo_step_ps())
     for name, flip in class_flips(loop, 4e-3):
         print("  class %-18s changes at %+6.0f ps" % (name, flip))
     print("phase   first-disagreement rule: code trans error ps   class-confirmed rule: code trans error ps")
