@@ -129,7 +129,10 @@ layout, drawn by `make layout-png`.
 
 The CI run of cf875f2 took 12.7 minutes of wall time for the whole of
 `.ci/run` (759 s for `make check`) and 87.1 CPU-minutes (user 5,172.2 s plus
-sys 55.7 s) on 8 cores. The CI runs of e2343a6, 7755425 and 01a4266 (xtrtol
+sys 55.7 s) on 8 cores. The CI run of 9263178, whose one change is a
+shorter park study with the same output, gave every figure and point count
+again in 12.4 minutes (741 s for `make check`) and 85.2 CPU-minutes (user
+5,061.3 s plus sys 53.4 s). The CI runs of e2343a6, 7755425 and 01a4266 (xtrtol
 1, 729,012 loop points) took 14.3, 15.6 and 22.7 minutes and 100.7, 108.8
 and 136.7 CPU-minutes. All are inside the aims of 30 minutes and 180
 CPU-minutes, and a machine with 2 cores would need about 45 to 70 of its
