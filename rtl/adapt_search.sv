@@ -1,19 +1,41 @@
 `timescale 1ns / 1ps
 
-// Dead-band search for one 6-bit code. In LOW the code walks one LSB per decision in the
-// direction of the first until a decision asks back, then steps back on every such decision
-// until all four classes agree forward at one code, the near edge. In HIGH it steps forward
-// on every forward decision until all four classes agree back, and the code moves to the
-// midpoint of the two edges, parked or held in CHECK. Where the edges are adjacent, every class
-// flips between them, so the code dithers on the pair and slides it once every class asks
-// past one end. A parked code steps one LSB after RESUME agreeing decisions in every class
-// (CONFIRM while tracking), and a step straight back makes a pair of the two codes.
-module adapt_search #(
+/* verilator lint_off DECLFILENAME */
+package adapt_types;
+  // the registers of one code's search
+  typedef struct packed {
+    logic [5:0]      code;
+    logic [1:0]      state;
+    logic            armed;
+    logic [3:0][2:0] marks;
+    logic            run_up;
+    logic [5:0]      edge_code;
+    logic            edge_rail;
+    logic            rail;
+    logic            pair;
+    logic [1:0]      last_step;
+    logic            mirror;
+    logic            walk_fresh;
+  } search_t;
+endpackage
+/* verilator lint_on DECLFILENAME */
+
+// Dead-band search for one 6-bit code, as its next register values from the present ones. In
+// LOW the code walks one LSB per decision in the direction of the first until a decision asks
+// back, then steps back on every such decision until all four classes agree forward at one
+// code, the near edge. In HIGH it steps forward on every forward decision until all four classes
+// agree back, and the code moves to the midpoint of the two edges, parked or held in CHECK.
+// Where the edges are adjacent, every class flips between them, so the code dithers on the pair
+// and slides it once every class asks past one end. A parked code steps one LSB after RESUME
+// agreeing decisions in every class (CONFIRM while tracking), and a step straight back makes a
+// pair of the two codes.
+module adapt_search
+  import adapt_types::*;
+#(
     parameter int CONFIRM = 1,
     parameter int RESUME = 2
 ) (
-    input  logic       strobe,
-    input  logic       rst_n,
+    input  search_t    now,
     input  logic       valid,
     input  logic [1:0] cls,
     input  logic       up,
@@ -28,27 +50,26 @@ module adapt_search #(
     input  logic       follow_down,
     input  logic       promote,
     input  logic       clear_run,
-    output logic [5:0] code,
-    output logic [1:0] state,
+    output search_t    next,
     output logic [1:0] state_next,
     output logic       step,
     output logic       followed,
     output logic       walking_next,
-    output logic       rail,
     output logic [6:0] position,
     output logic [6:0] position_next
 );
 
   localparam logic [1:0] LOW = 2'd0, HIGH = 2'd1, PARK = 2'd2, CHECK = 2'd3;
-  localparam logic [5:0] MID_SCALE = 6'd32;
 
+  logic [5:0] code;
+  logic [1:0] state;
   logic       armed, armed_now, armed_next;
   logic [5:0] code_next;
   logic [3:0][2:0] marks, marks_now, marks_next, marks_mark;
   logic       run_up, run_up_next;
   logic [5:0] edge_code, edge_next;
   logic       edge_rail, edge_rail_next;
-  logic       rail_next;
+  logic       rail, rail_next;
   logic       pair, pair_next;
   logic       mirror, mirror_now, mirror_next, walk_fresh, walk_fresh_next;
   logic       forward;
@@ -60,6 +81,19 @@ module adapt_search #(
   logic [6:0] edge_sum;
   logic [2:0] limit;
   logic       all_marked;
+
+  assign code = now.code;
+  assign state = now.state;
+  assign armed = now.armed;
+  assign marks = now.marks;
+  assign run_up = now.run_up;
+  assign edge_code = now.edge_code;
+  assign edge_rail = now.edge_rail;
+  assign rail = now.rail;
+  assign pair = now.pair;
+  assign last_step = now.last_step;
+  assign mirror = now.mirror;
+  assign walk_fresh = now.walk_fresh;
 
   // disarm drops the low-edge marks before this decision is seen
   assign armed_now = armed && !disarm;
@@ -264,47 +298,34 @@ module adapt_search #(
     end
   end
 
-  // registers, with the promotion to PARK and the run clear from the other code
-  always_ff @(negedge strobe or negedge rst_n) begin
-    if (!rst_n) begin
-      code <= MID_SCALE;
-      state <= LOW;
-      armed <= 1'b0;
-      marks <= '0;
-      run_up <= 1'b0;
-      edge_code <= 6'd0;
-      edge_rail <= 1'b0;
-      rail <= 1'b0;
-      pair <= 1'b0;
-      last_step <= 2'd0;
-      mirror <= 1'b0;
-      walk_fresh <= 1'b1;
-    end else if (load) begin
-      code <= load_code;
-      state <= load_park ? PARK : LOW;
-      armed <= 1'b0;
-      marks <= '0;
-      run_up <= 1'b0;
-      edge_code <= 6'd0;
-      edge_rail <= 1'b0;
-      rail <= 1'b0;
-      pair <= 1'b0;
-      last_step <= 2'd0;
-      mirror <= 1'b0;
-      walk_fresh <= !load_park;
+  // register values, with a preset, the promotion to PARK and the run clear from the other code
+  always_comb begin
+    if (load) begin
+      next.code = load_code;
+      next.state = load_park ? PARK : LOW;
+      next.armed = 1'b0;
+      next.marks = '0;
+      next.run_up = 1'b0;
+      next.edge_code = 6'd0;
+      next.edge_rail = 1'b0;
+      next.rail = 1'b0;
+      next.pair = 1'b0;
+      next.last_step = 2'd0;
+      next.mirror = 1'b0;
+      next.walk_fresh = !load_park;
     end else begin
-      code <= code_next;
-      state <= promote ? PARK : state_next;
-      armed <= armed_next;
-      marks <= (promote || (clear_run && state_next == PARK)) ? '0 : marks_next;
-      run_up <= run_up_next;
-      edge_code <= edge_next;
-      edge_rail <= edge_rail_next;
-      rail <= rail_next;
-      pair <= pair_next;
-      last_step <= last_step_next;
-      mirror <= mirror_next;
-      walk_fresh <= walk_fresh_next;
+      next.code = code_next;
+      next.state = promote ? PARK : state_next;
+      next.armed = armed_next;
+      next.marks = (promote || (clear_run && state_next == PARK)) ? '0 : marks_next;
+      next.run_up = run_up_next;
+      next.edge_code = edge_next;
+      next.edge_rail = edge_rail_next;
+      next.rail = rail_next;
+      next.pair = pair_next;
+      next.last_step = last_step_next;
+      next.mirror = mirror_next;
+      next.walk_fresh = walk_fresh_next;
     end
   end
 
