@@ -5,13 +5,18 @@ from pathlib import Path
 from .deck import inline
 
 
-def frozen(root, fo_code, q_code, source):
+def frozen(root, fo_code, q_code, source, alterable=False):
+    """Deck lines of the frozen top. alterable drives each code bit from a source (vfo0 and on) for alter."""
     lines = [inline(Path(root) / "cells/riofil.spice", root), inline(Path(root) / "cells/biquad.spice", root),
              "vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
     for prefix, code in (("fo", fo_code), ("q", q_code)):
         for bit in range(6):
-            rail = "codehigh" if (code >> bit) & 1 else "0"
-            lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
+            if alterable:
+                level = "{vddd}" if (code >> bit) & 1 else "0"
+                lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {level}")
+            else:
+                rail = "codehigh" if (code >> bit) & 1 else "0"
+                lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
     lines += [source,
               "bdrivep drivep 0 v=v(vcm)+0.075*v(datasig)",
               "bdriven driven 0 v=v(vcm)-0.075*v(datasig)",

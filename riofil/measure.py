@@ -123,6 +123,39 @@ def settled_delay(time, output, strobe, strobe_threshold, window, hysteresis=0.0
             "single_run_ps": single_ps, "long_run_ps": long_ps}
 
 
+def target_strobe(time, first, period=BIT_S, high=5e-9, ramp=20e-12):
+    """A 0-to-1 strobe on the given time points with its rising edges exactly at first + k * period.
+
+    For records that carry no strobe of their own (the frozen filter, the
+    model), so that settled_delay reads them as it reads a loop run. Each
+    edge is a straight ramp of the given width, which the crossing finds
+    exactly wherever two time points fall on it.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or period <= 0 or not 0 < high < period:
+        raise MeasureError("a target strobe needs time points, a period and a high time inside it")
+    phase = np.mod(time - first, period)
+    phase = np.where(phase > period - ramp, phase - period, phase)
+    rising = np.clip(0.5 + phase / ramp, 0.0, 1.0)
+    falling = np.clip(0.5 - (phase - high) / ramp, 0.0, 1.0)
+    return np.where(time < first - ramp, 0.0, np.minimum(rising, falling))
+
+
+def signed_mean(time, value, instants, signs):
+    """Mean of value at each instant (interpolated) times that instant's sign, for example X1 at the strobes."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("signed_mean needs two arrays of equal length")
+    if instants.size == 0 or instants.shape != signs.shape:
+        raise MeasureError("signed_mean needs instants, each with a sign")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("an instant lies outside the record")
+    return float(np.mean(signs * np.interp(instants, time, value)))
+
+
 def decode_code(bits, threshold):
     """Integer code from its bit waveforms, LSB first."""
     code = np.zeros(np.asarray(bits[0]).shape, dtype=int)

@@ -9,8 +9,8 @@ class WaveformError(RuntimeError):
     pass
 
 
-def read_table(path, required=()):
-    """Return {name: array} from a wrdata file, with 'time' first.
+def read_table(path, required=(), scale="time"):
+    """Return {name: array} from a wrdata file, with its scale ('time', or 'frequency' for .ac) first.
 
     A missing file, a missing column, a short or non-numeric row, or time
     that does not increase is an error, never an empty result.
@@ -22,8 +22,8 @@ def read_table(path, required=()):
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two samples")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: first line is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: first line is not a header starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -37,7 +37,7 @@ def read_table(path, required=()):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+        raise WaveformError(f"{path}: {scale} does not increase")
     table = {name.lower(): data[:, index] for index, name in enumerate(names)}
     missing = [name for name in required if name.lower() not in table]
     if missing:
