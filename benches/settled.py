@@ -39,6 +39,7 @@ def small_signal(directory, fo_code, q_code):
 set num_threads=1
 option sparse
 ac dec 40 1k 1g
+set acplot = $curplot
 let gain = mag(v(outp) - v(outn))
 let bandpass = mag(v(xdut.x1p) - v(xdut.x1n))
 meas ac gain_low find gain at=1k
@@ -57,6 +58,12 @@ noise v(outp, outn) vdatasig dec 20 1k 1g
 setplot noise2
 let total = onoise_total
 echo "onoise_total = $&total"
+* lowpass response for the datasheet, back in the ac plot that noise left
+setplot $acplot
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
+wrdata response.dat gain
 .endc
 """
     output = run_deck(directory, "small_signal", body)
