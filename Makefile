@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/riofil.toml
 STIM := build/stim/prbs7.inc
 
-.PHONY: all build stim sizing test signoff check loop study crossings pending clean
+.PHONY: all build stim sizing test signoff check loop study model-sweep crossings pending clean
 
 all: build
 
@@ -18,6 +18,8 @@ $(STIM): riofil/prbs.py
 
 include rtl/build.mk
 include layout/layout.mk
+include doc/doc.mk
+include flow/flow.mk
 
 # gm/ID tables, then the sizes that the cells carry
 sizing:
@@ -35,6 +37,14 @@ study:
 	@mkdir -p build/study
 	{ echo "Behavioural study of the park rule (model), written by 'python3 model/study.py --rtl --jobs 4' (make study)."; \
 	  echo; $(PYTHON) model/study.py --rtl --jobs 4 --folder build/study; } > doc/park_study.txt
+
+# the loop model's long sweeps on the model bench's parameters from the last
+# sign-off run, outside CI
+MODEL_RUNS ?= build/signoff/riofil/spec/model
+model-sweep:
+	{ echo "Long sweeps of the loop model (model), written by 'python3 model/long_sweep.py $(MODEL_RUNS)' (make model-sweep)."; \
+	  echo; $(PYTHON) model/long_sweep.py $(MODEL_RUNS); } > build/model_sweep.txt
+	mv build/model_sweep.txt doc/model_sweep.txt
 
 # the specification's crossings of its ranges, outside CI
 crossings: build

@@ -1245,3 +1245,132 @@ the ff_cold die with classes at 13.79, 13.99, 14.31 and 14.31 (comp_bp
 dither every class asked up twice in a row through the noise (0.2 LSB), so
 the pair slid to 14 and 15 and stayed. None of them is a limit cycle beyond
 one LSB; the goal stands in signoff/pending (park_wander_goal).
+
+The loop model parked fo a code high at 300 mVppd
+-------------------------------------------------
+
+The model's node rates come from the frozen top's AC response (benches/model.py
+fits the three node equations to it between 40 and 120 MHz). On those rates
+alone the model parked fo one to two LSB above the transistors at every
+corner (model bench by hand at the four corners, 1, 1, 2 and 2 LSB). A
+transient of the frozen top on PRBS-7 at tt, codes 30 and 31, showed why:
+the transistors cross at -71.4 ps at the port's 300 mVppd and at -29.4 ps
+with the drive cut to 0.3 of it, where the small-signal model gives -31.2
+ps. The filter is faster at full swing than its small-signal rates say, by
+about 1% of fo. A sine at 150 mV (the describing function) moved the fitted
+model only to -45.9 ps, so the block bench now runs the frozen top on 150
+bits of PRBS-7 at the predicted codes, and the model multiplies every rate
+by the one factor (the large-signal speed, 0.999 to 1.031 over the corners)
+that gives it the same delay there. The fo error went to 1, 0, 0 and 0 LSB
+(tt, ss_hot, ss_cold, ff_cold, by hand).
+
+Two other errors came out on the way. Rates measured at q codes 16 and 48
+only, and taken linear in q between them, put w_q 1.8% low at q 31 and
+moved the delay by 11 ps, so the grid now holds nine q codes at each of
+nine fo codes (81 AC points, about 20 s of CPU). And the model's q codes sit
+2 to 7 LSB above the transistors' (worst at ss_hot and ss_cold). X1 at the
+strobe is 4 to 9% larger in the frozen top than in the model, so a gain on
+X1 made that worse (tried at the four corners and taken out); its cause is
+open and stands beside the drift row in signoff/pending.
+
+The park tolerates what a model fault would move
+------------------------------------------------
+
+A planted circuit fault must make a model row fail while the row passes
+without it. Static slips (a DAC bit a unit short) move the model's block
+benches and the transistors alike, so model_agreement holds. The wander row
+was tried on the model with the tt parameters of the model bench's hand
+runs (tests/cases/model holds the last; scripts by hand on model/sweep.py). Records are 20,000 transitions after the park at
+PRBS-7 phases 0 and 63 over the nine offset pairs to 3 sigma, except where
+the table says 5,000 (phase 0 alone; for vcm, four offset pairs):
+
+==========================================================  ==================
+change                                                      worst wander (LSB)
+==========================================================  ==================
+none                                                        2
+comp_lp memory of the last decision, +12 / -12 mV            1 / 2
+comp_lp memory +4 / +8 / -4 / -8 mV (5,000)                  0 / 0 / 1 / 1
+comp_bp memory, +8 / -8 / +15 / -15 mV                        2 / 2 / 2 / 2
+decision noise on comp_lp 1.5 / 3 / 5 mV rms (5,000)         2 / 2 / 2
+decision noise on comp_lp 8 / 12 / 20 mV rms (5,000)         3 / 4 / 4
+vcm settling after a code step, 1 to 80 ns (5,000)           1 to 2
+DAC bit 5 two or three units short, bit 4 1.5 units short     2, 2, 1
+==========================================================  ==================
+
+Memory acts like lag: after a run the previous decision is the previous
+bit's, so a threshold that follows it moves both polarities alike and the
+park moves with them. The circuits give far less than 8 mV of decision
+noise: comp_lp's preamp is 0.22 mV (.noise estimate) and 0.56 mV with its
+input pair cut to 2.75/0.13 um. Two slips were also run on comp_lp's
+netlist: a NAND latch on the StrongARM's nodes in place of the output
+inverters and NOR latch (the memory deck reads 0.003 mV of memory, and the
+comparators deck's alternating 1 mV samples stick at every sample, which
+fails that deck), and the reset of the internal nodes da and db removed
+(0.05 mV). No slip was found that fails a model row which passes without
+it, so fault_model stays in signoff/pending.
+
+adapt's next state took 7.5 ns after the decisions
+--------------------------------------------------
+
+The stock flow (flow bench) timed adapt with the decisions arriving 3.5 ns
+after the rising strobe edge, the decision rows' limit, and the registers
+taking them at the falling edge 4.95 ns after it. The next-state logic
+behind dec_lp and dec_bp was about 7.5 ns deep at the slow corner, so setup
+missed by 5.86 ns (slow) and 1.51 ns (fast); even the measured 1.04 ns
+decision would have missed. The decisions enter the logic only as fo's and
+q's up bits, but they reach every register through both searches and their
+interlocks. adapt now holds its registers in one packed struct, and
+adapt_step computes the next value of all of them for each of the four
+pairs of decisions from the present registers and the data, ahead of the
+edge. The decisions select among the four finished results, two levels of
+multiplexer. Every register and its order are the same, and the codes are
+too: the logic bench gives 0 failures over its 23,695 strobe periods, and
+the loop deck at tt and at ss_cold with the new RTL gave the CI run's
+transitions, codes, delay and accepted points exactly (30 transitions, fo
+30, q 31, -37.84 ps, 29,535 points at tt; 27 transitions, 49 and 36, 27,638
+points at ss_cold).
+
+The codes leave the registers about 1.1 ns after the falling edge (the
+flow's clock tree, clock to output and the drivers into 50 fF), while the
+loop deck applies them 50 ps after it. The flow gives them 1.5 ns. The loop
+deck was run by hand with a 1.5 ns delay on every code bit (XSPICE buffers
+between the logic and its output bridges): at tt the nominal die parked in
+30 transitions at fo 29, q 31 with -25.1 ps and no wander (-37.8 ps on the
+pair 29 and 30 without the delay), and at ss_cold in 38 transitions at the
+same codes, 49 and 36, with 19.09 ps against 19.04 ps. vcm and the
+common-mode loops settle well within the 3.5 ns left before the next
+sample.
+
+adapt's deepest path takes a whole period at the slow corner
+------------------------------------------------------------
+
+With the decisions and the data pin selecting among finished results, the
+flow bench's worst setup path runs from one register of adapt to another in
+one strobe period: from data_last through q's search, fo's search and the
+interlock that clears q's marks when fo's position moves (q's
+clear_run), about 9.4 ns of logic at 1.08 V and 125 C with the 5% derate.
+Each attempt is one run of the flow bench (`signoff sim` with the bench in a
+copy of signoff/riofil.toml, by hand); the step's four copies and the
+steady one make 61,101 um2 of cells after synthesis, against 28,104 um2 for
+one step.
+
+=============================================================  ==========  =========
+attempt                                                        slow (ns)   fast (ns)
+=============================================================  ==========  =========
+the RTL as it was, decisions at 3.5 ns (the decision rows)      -5.86       -1.51
+the step for each pair of decisions                            -0.60       +0.60
+and the data pin selecting too                                 -0.49       +0.63
+decisions at 2.0 ns (the comparators bench's worst clock to
+output at 1 mV, 1.04 ns, plus 1 ns), ABC at 5 ns               -0.51       +0.74
+setup repair without rebuffering (it had strung 37 buffers
+on one state bit's net), 45% utilisation                       -0.16       +0.75
+the same at 55% with ABC at 3.5 ns and a 0.3 ns margin         -0.26       +0.70
+=============================================================  ==========  =========
+
+The flow keeps the fifth. Hold is met at both corners (+0.12 ns), and
+routing leaves no violation. What is left is the depth of one cycle of the
+rule: q's marks wait for fo's next position, which waits for q's next
+state. A shallower interlock (for example q's marks cleared by fo's
+decision to move rather than by its next position) changes the rule, so it
+goes through the study, the RTL comparison and the loop runs together, and
+flow_setup_slack stays in signoff/pending until then.

@@ -110,9 +110,12 @@ signoff/pending.
        transistors settle fo 6.8% and Q 4.7% above a model built from gm,
        offsets and leakage alone, 3.3 LSB apart at tt.
      - major
-     - The model's block benches measure the output stage's delay with its
-       load, the comparators' lag, and gm and node capacitance in place.
-     - pending (model)
+     - The model's block benches measure the output stage's rate and pole
+       with its load, the comparators' lag, offset, memory and noise, and
+       every node's rates in place (the frozen top's AC response at 81 code
+       pairs), and the model carries the output stage as the third node of
+       its state equations.
+     - row model_agreement (model bench, every corner)
    * - R10
      - With the output pole, a VREF of 131 mV settled Q at 0.733.
      - minor
@@ -124,9 +127,9 @@ signoff/pending.
        at 100 MHz.
      - minor
      - supply_current is the transistors' current and says so; the budget
-       keeps room for the logic, and the flow's power estimate is added
-       apart.
-     - idd bench; pending (flow)
+       keeps room for the logic, and the flow's power estimate (README) is
+       given apart.
+     - idd bench; flow bench (power_uw, printed beside its rows)
    * - S1
      - comp_lp's budgeted 12 mV at 3 sigma splits the polarities by +-210
        ps at 57 mV/ns, so a parked fo code holds until the mean delay is
@@ -429,3 +432,72 @@ signoff/pending.
        609,770 in the CI run of cf875f2 (12.7 minutes, 87.1 CPU-minutes
        on 8 cores).
      - README (accepted points of the CI run's loop runs)
+   * - V1
+     - The model's rates are small-signal. At 300 mVppd the transistors
+       cross earlier: the frozen top at tt, codes 30 and 31, crosses at
+       -71.4 ps, and at -29.4 ps with the drive at 0.3 of it, where the
+       small-signal model gives -31.2 ps. On small-signal rates alone the
+       model parked fo 1 to 2 LSB above the transistors.
+     - major
+     - The model bench runs the frozen top on PRBS-7 at its predicted codes
+       and scales every rate by the one factor that gives the model the
+       same delay (0.999 to 1.031 over the corners, by hand).
+     - row model_agreement
+   * - V2
+     - The model's q codes sit 2 to 7 LSB above the transistors' (by hand
+       at the four corners), and X1 at the strobe is 4 to 9% larger in the
+       frozen top than in the model, so X1's amplitude is not the cause.
+     - minor
+     - None yet. fo agrees within the row (one q LSB moves fo by about half
+       an fo LSB), and the drift case carries the error.
+     - pending (model_drift_parked); model bench prints q_code_error_lsb,
+       frozen_x1_mv and model_x1_mv
+   * - V3
+     - The model's drift case at tt (nominal die) and at ff_cold holds a
+       parked delay beyond 200 ps. At ff_cold w_q falls 15% from the cold,
+       low-supply end to the hot, high-supply one against 1 to 7% for the
+       other rates, so Q drifts at a fixed q code. At ss_hot the model's
+       nominal figure is 1.7 times the transistor drift bench's.
+     - major
+     - Open: the fixed-code drift of fo and Q (U6) and the model's q error
+       (V2).
+     - row model_drift_parked (model bench, every corner), in
+       signoff/pending
+   * - V4
+     - After the decisions arrive (3.5 ns after the rising edge at the
+       decision rows' limit), adapt's next-state logic took about 7.5 ns
+       at the slow corner before the falling edge that registers it, 1.45
+       ns later (flow, setup slack -5.86 ns slow, -1.51 ns fast). The
+       decision rows' 3.5 ns leaves the logic less than its two levels of
+       selection need.
+     - blocker
+     - adapt evaluates its step ahead for no transition and for each pair
+       of decisions, and the data pin and the decisions only select among
+       the results (registers and codes unchanged: 2,000,000 random cycles
+       against the previous RTL and the logic bench's 23,695 periods
+       against the rule, 0 mismatches). The flow takes the decisions at 2.0
+       ns (the comparators bench's worst at 1 mV, 1.04 ns, plus 1 ns), so
+       the decision rows' limit goes down with the comparators' redesign.
+       A whole-period path through the q and fo interlock still misses by
+       0.16 ns at the slow corner.
+     - rows flow_setup_slack (in signoff/pending with its six runs),
+       logic_bench
+   * - V5
+     - The codes leave the registers about 1.1 ns after the falling edge
+       (clock tree, clock to output and the drivers into 50 fF), where the
+       loop decks apply them 50 ps after it.
+     - minor
+     - The flow gives the codes 1.5 ns after the fall. The loop deck was
+       run by hand with the codes delayed 1.5 ns at tt and ss_cold
+       (doc/design_notes.rst).
+     - row flow_setup_slack; hand runs
+   * - V6
+     - A code at a rail sees its decisions one way only, so fo never
+       reports parked while either code sits at a rail (logic bench rail
+       cases, 1,051 to 1,651 periods, RTL and rule alike), and the loop
+       bench gives up after 255 bits on such a die.
+     - minor
+     - None: a rail is flagged (fo_rail, q_rail), and no corner's die
+       comes within 8 LSB of one.
+     - logic bench (rail cases)
+

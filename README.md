@@ -191,6 +191,10 @@ On a fresh machine of this kind, from the repository root:
 | the tests (what CI runs) | `.ci/run`, which installs the packages and then runs `make check` |
 | the drawn integrator's GDS, its picture, the kit's own LVS | `make layout`, `make layout-png`, `make lvs-kit` |
 | the specification's crossings of its ranges (outside CI) | `make crossings` |
+| the loop model's long sweeps on the last sign-off run's model parameters (outside CI) | `make model-sweep` |
+| the logic's own bench and reset test, through sign-off | `make logic` |
+| adapt through the kit's stock OpenROAD flow, by hand | `make flow` |
+| the datasheet from the sign-off run in build/signoff | `make datasheet DATASHEET_RUN="CI of ..."` |
 
 `make check` builds the stimulus, the co-simulated logic and the layout from
 source, runs the unit tests (`python3 -m pytest`), then `signoff run` on every
@@ -203,8 +207,10 @@ The project needs the machine's `signoff` command (it is the project's
 sign-off, and the project does not copy or wrap it), ngspice 45 with d_cosim
 and Icarus Verilog (for the co-simulated logic), Magic, netgen and KLayout
 with the kit (for the drawn integrator, with `$PYTHON_EXE` naming the Python
-that has the klayout module), Verilator and Yosys (for the logic's lint), and
-Python 3 with numpy, pytest, matplotlib and gdstk from PyPI. The last line
+that has the klayout module), Verilator and Yosys (for the logic's lint),
+OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` and its
+openroad, yosys and klayout (for the logic's flow), and Python 3 with numpy,
+pytest, matplotlib and gdstk from PyPI. The last line
 that `signoff run` prints for a configuration is its verdict, and only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure
 stands in signoff/pending, which lists every row not met and every part not
@@ -216,12 +222,13 @@ built yet.
 |---|---|
 | cells/ | one subcircuit per block; biquad and riofil are the levels above, included by the benches |
 | layout/ | the gdstk script that draws integ from the netlists' sizes, its make targets and picture |
-| rtl/ | the adaptation logic (adapt, adapt_search) and the bench wrapper used in the loop deck |
+| rtl/ | the adaptation logic (adapt, adapt_search), the bench wrapper used in the loop deck, and the logic bench and reset test |
 | benches/ | the ngspice decks and command benches that signoff runs |
 | riofil/ | Python measurements (delay, settling, kick, code wander, HD3), the acquisition, the start-code prediction and the PRBS-7 stimulus |
-| model/ | the behavioural study of the park rule, which grows into the loop model |
+| model/ | the park rule in Python (park.py), the loop model (loop.py, sweep.py) with its long sweeps, the reference traces for the logic bench, and the behavioural study of the park rule |
+| flow/ | the script, configuration and constraints that take adapt through the kit's stock OpenROAD flow, and the flow bench |
 | sizing/ | the gm/ID sweep and the sizing script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the specification's crossings, run outside CI |
-| doc/ | design notes, the design-review table and the layout picture |
+| doc/ | design notes, the design-review table, the datasheet with its generator and plots, the model's long sweeps, and the layout picture |
 | tests/ | unit tests, test cases and planted faults |
