@@ -221,13 +221,20 @@ def figures(output):
     return values
 
 
+def deck_figures(directory, name, include, vcm, keys, extra=""):
+    """The named figures of one of the comparators' decks at this vcm; a missing one fails the bench."""
+    body = extra + f".param vcm={vcm:.6g}\n" + inline(ROOT / include, ROOT)
+    values = figures(run_deck(directory, name, body))
+    for key in keys:
+        if key not in values:
+            raise bench.BenchError(f"{NAME}: {name} printed no {key}")
+    return values
+
+
 def comparator_timing(directory, vcm, name, extra=""):
     """Lag, offset and reference error from the comparators bench's deck."""
-    body = extra + f".param vcm={vcm:.6g}\n" + inline(ROOT / "benches/comparators.inc", ROOT)
-    timing = figures(run_deck(directory, name, body))
-    for key in ("lag_lp_ps", "lag_bp_ps", "offset_lp_mv", "offset_bp_mv", "vref_err_bp_mv"):
-        if key not in timing:
-            raise bench.BenchError(f"{NAME}: {name} printed no {key}")
+    timing = deck_figures(directory, name, "benches/comparators.inc", vcm,
+                          ("lag_lp_ps", "lag_bp_ps", "offset_lp_mv", "offset_bp_mv", "vref_err_bp_mv"), extra)
     return {"lag_lp": timing["lag_lp_ps"] * 1e-12, "lag_bp": timing["lag_bp_ps"] * 1e-12,
             "offset_lp": timing["offset_lp_mv"] * 1e-3, "offset_bp": timing["offset_bp_mv"] * 1e-3,
             "vref_error": timing["vref_err_bp_mv"] * 1e-3}
@@ -235,21 +242,14 @@ def comparator_timing(directory, vcm, name, extra=""):
 
 def comparator_noise(directory, vcm):
     """Each preamp's input-referred noise, a .noise estimate with the StrongARM in reset."""
-    body = f".param vcm={vcm:.6g}\n" + inline(ROOT / "benches/comp_noise.inc", ROOT)
-    values = figures(run_deck(directory, "comp_noise", body))
-    for key in ("comp_noise_lp_mv", "comp_noise_bp_mv"):
-        if key not in values:
-            raise bench.BenchError(f"{NAME}: the comparator noise deck printed no {key}")
+    values = deck_figures(directory, "comp_noise", "benches/comp_noise.inc", vcm,
+                          ("comp_noise_lp_mv", "comp_noise_bp_mv"))
     return {"lp": values["comp_noise_lp_mv"] * 1e-3, "bp": values["comp_noise_bp_mv"] * 1e-3}
 
 
 def comparator_memory(directory, vcm):
     """Thresholds after a high and after a low decision."""
-    body = f".param vcm={vcm:.6g}\n" + inline(ROOT / "benches/memory.inc", ROOT)
-    memory = figures(run_deck(directory, "memory", body))
-    for key in ("memory_lp_mv", "memory_bp_mv"):
-        if key not in memory:
-            raise bench.BenchError(f"{NAME}: the memory deck printed no {key}")
+    memory = deck_figures(directory, "memory", "benches/memory.inc", vcm, ("memory_lp_mv", "memory_bp_mv"))
     return {"memory_lp": memory["memory_lp_mv"] * 1e-3, "memory_bp": memory["memory_bp_mv"] * 1e-3}
 
 

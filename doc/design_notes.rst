@@ -1262,16 +1262,19 @@ model only to -45.9 ps, so the block bench now runs the frozen top on 150
 bits of PRBS-7 at the predicted codes, and the model multiplies every rate
 by the one factor (the large-signal speed, 0.999 to 1.031 over the corners)
 that gives it the same delay there. The fo error went to 1, 0, 0 and 0 LSB
-(tt, ss_hot, ss_cold, ff_cold, by hand).
+(tt, ss_hot, ss_cold, ff_cold, by hand, and the same in the CI run of
+f71d194).
 
 Two other errors came out on the way. Rates measured at q codes 16 and 48
 only, and taken linear in q between them, put w_q 1.8% low at q 31 and
 moved the delay by 11 ps, so the grid now holds nine q codes at each of
 nine fo codes (81 AC points, about 20 s of CPU). And the model's q codes sit
-2 to 7 LSB above the transistors' (worst at ss_hot and ss_cold). X1 at the
-strobe is 4 to 9% larger in the frozen top than in the model, so a gain on
-X1 made that worse (tried at the four corners and taken out); its cause is
-open and stands beside the drift row in signoff/pending.
+2 to 6 LSB from the transistors' (+2, +6, +3 and -2 at tt, ss_hot, ss_cold
+and ff_cold in the CI run of f71d194). X1 at the strobe is 1 to 9% larger in
+the frozen top than in the model, so a gain on X1, which would mend a
+smaller X1, moved the q codes further up (2 to 7 LSB, tried by hand at the
+four corners and taken out); the cause is open and stands beside the drift
+row in signoff/pending.
 
 The park tolerates what a model fault would move
 ------------------------------------------------

@@ -444,20 +444,22 @@ signoff/pending.
        same delay (0.999 to 1.031 over the corners, by hand).
      - row model_agreement
    * - V2
-     - The model's q codes sit 2 to 7 LSB above the transistors' (by hand
-       at the four corners), and X1 at the strobe is 4 to 9% larger in the
-       frozen top than in the model, so X1's amplitude is not the cause.
+     - The model's q codes sit 2 to 6 LSB from the transistors' (+2, +6,
+       +3 and -2 at tt, ss_hot, ss_cold and ff_cold, CI of f71d194), and X1
+       at the strobe is 1 to 9% larger in the frozen top than in the model,
+       so X1's amplitude is not the cause.
      - minor
      - None yet. fo agrees within the row (one q LSB moves fo by about half
        an fo LSB), and the drift case carries the error.
      - pending (model_drift_parked); model bench prints q_code_error_lsb,
        frozen_x1_mv and model_x1_mv
    * - V3
-     - The model's drift case at tt (nominal die) and at ff_cold holds a
-       parked delay beyond 200 ps. At ff_cold w_q falls 15% from the cold,
-       low-supply end to the hot, high-supply one against 1 to 7% for the
-       other rates, so Q drifts at a fixed q code. At ss_hot the model's
-       nominal figure is 1.7 times the transistor drift bench's.
+     - The model's drift case at tt (nominal die, +201.3 ps) and at ff_cold
+       (+314.2 ps) holds a parked delay beyond 200 ps. From the cold,
+       low-supply end to the hot, high-supply one w_q falls 11.5% (tt) and
+       14.5% (ff_cold) while w_i falls 5% and w_12 and w_21 move 0 to 3%,
+       so Q drifts at a fixed q code. At ss_hot the model's nominal figure
+       is 1.7 times the transistor drift bench's.
      - major
      - Open: the fixed-code drift of fo and Q (U6) and the model's q error
        (V2).

@@ -26,7 +26,7 @@ import math
 import numpy as np
 
 from park import PARK, Adapt
-from plant import expm
+from plant import expm, ramp_end, ramp_start
 from riofil import measure
 
 BIT = 10.0e-9
@@ -146,20 +146,6 @@ def state_matrix(rates):
     return m
 
 
-def ramp_start(z, previous, new):
-    z = z.copy()
-    z[3] = AMPLITUDE if previous else -AMPLITUDE
-    z[4] = ((AMPLITUDE if new else -AMPLITUDE) - z[3]) / EDGE
-    return z
-
-
-def ramp_end(z, new):
-    z = z.copy()
-    z[3] = AMPLITUDE if new else -AMPLITUDE
-    z[4] = 0.0
-    return z
-
-
 # comparators
 
 class Comparators:
@@ -271,16 +257,7 @@ class Loop:
         return bit != previous
 
     def settle(self, limit, preset=None):
-        """Transitions until both codes park, None past the limit."""
-        transitions = 0
-        if preset is not None:
-            self.bit(preset)
-        while transitions < limit:
-            if self.bit():
-                transitions += 1
-            if self.parked():
-                return transitions
-        return None
+        return settle(self, limit, preset)
 
     def run(self, transitions):
         """Bits for at least this many transitions; the codes after each falling strobe edge."""
@@ -290,6 +267,19 @@ class Loop:
             if self.bit():
                 count += 1
         return self.trace[start:]
+
+
+def settle(loop, limit, preset=None):
+    """Transitions until both codes park, None past the limit; for any loop with bit() and parked()."""
+    transitions = 0
+    if preset is not None:
+        loop.bit(preset)
+    while transitions < limit:
+        if loop.bit():
+            transitions += 1
+        if loop.parked():
+            return transitions
+    return None
 
 
 # output waveform at fixed codes, for the delay measurement

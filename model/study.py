@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from loop import settle  # noqa: E402
 from park import Adapt, CODE_MAX, PARK  # noqa: E402
 from riofil.measure import code_wander  # noqa: E402
 from riofil.predict import DAC_BASE, FO_EXPONENT  # noqa: E402
@@ -153,16 +154,7 @@ class Loop:
         return bit != previous
 
     def settle(self, limit, preset=None):
-        """Transitions until both codes park (None past the limit)."""
-        transitions = 0
-        if preset is not None:
-            self.bit(preset)
-        while transitions < limit:
-            if self.bit():
-                transitions += 1
-            if self.parked():
-                return transitions
-        return None
+        return settle(self, limit, preset)
 
     def hold(self, bits):
         start = len(self.trace)

@@ -32,13 +32,15 @@ and corner and its pole follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit cf875f2 (`.ci/run` in a
-fresh clone with an empty HOME, 2026-12-21), with the logic co-simulated as
-RTL, unless its row names another run. Its loop deck runs at xtrtol 2: against
+Every figure below comes from the CI run of commit f71d194 (`.ci/run` in a
+fresh clone with an empty HOME, 2026-12-22), with the logic co-simulated as
+RTL, unless its row names another run. Its transistor figures are those of
+the CI runs of cf875f2 and 9263178 to the last digit, with adapt rebuilt to
+select among finished results (doc/design_notes.rst, "adapt's next state
+took 7.5 ns after the decisions"). The loop deck runs at xtrtol 2: against
 the CI run of e2343a6 (xtrtol 1) every loop run took the same transitions to
 the same codes, the delays moved by 0.6 ps or less and the kicks by 0.18 mV
-or less, and every figure of the other benches is identical
-(doc/design_notes.rst, "xtrtol 2 on the pair park"). "extracted" means that the loop or
+or less (doc/design_notes.rst, "xtrtol 2 on the pair park"). "extracted" means that the loop or
 bench simulated the drawn integrator's extraction with the rest as
 schematics; no other block is drawn yet. Two seeds are given as "seed 1,
 seed 2".
@@ -75,6 +77,19 @@ seed 2".
 | the same within comp_lp 6 mV and comp_bp 8 mV (the budgets), of 126 | 1 | 6 | 4 | 2 | model, `make study` |
 | q span that comp_bp's 3-sigma offset (12.3 mV) opens | 13.3 LSB | 13.3 LSB | 13.3 LSB | 13.3 LSB | model, `make study` |
 | fo code wander after the park, 635 bits: cases at 0, 1, 2 LSB | 218, 52, 0 | 223, 47, 0 | 226, 44, 0 | 193, 76, 1 | model, `make study` |
+| settled fo code, the loop model less the transistors (within +-2 LSB) | +1 (30, 29) | 0 (53) | 0 (49) | 0 (14) | model and extracted, model bench |
+| settled q code, the loop model and the transistors (not a row) | 33, 31 | 40, 34 | 38, 35 | 22, 24 | model and extracted, model bench |
+| fo code wander after the park, 36 records of 20,000 transitions, offsets to 3 sigma (at most 2 LSB) | 2 | 1 | 1 | 2 | model, model bench |
+| offset sigma that the model's sweep covers three times of (goals: at least the comparators bench's 2.49 and 4.09 mV) | lp 2.6, bp 4.3 mV | | | | model, model bench |
+| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C, nominal and 3-sigma offsets (project's own, within +-200 ps) | +201.3 ps (unmet) | +187.8 ps | -168.1 ps | +314.2 ps (unmet) | model, model bench |
+| the same, nominal comparators alone | +201.3 ps | +155.0 ps | +151.8 ps | -283.1 ps | model, model bench |
+| model's large-signal speed (the factor on every rate that matches the frozen filter's delay on PRBS-7) | 1.012 | 0.999 | 1.017 | 1.031 | model and extracted, model bench |
+| logic bench: mismatches against the park rule's reference traces (at most 0) | 0 of 23,695 strobe periods, 17 cases | | | | RTL in Icarus, logic bench |
+| reset test: output bits unknown after reset (at most 0) | 0 of 16 | | | | RTL in Icarus, logic bench |
+| stock OpenROAD flow on adapt: routing, DRC and antenna violations and unrouted nets (at most 0) | 0 | | | | flow, flow bench (reads 5_route_drc.rpt and 6_corners.rpt) |
+| the same: worst setup slack, slow and fast Liberty corners with a 5% derate (at least 0) | -0.16 ns slow (unmet), +0.75 ns fast | | | | flow, flow bench |
+| the same: worst hold slack (at least 0) | +0.36 ns slow, +0.12 ns fast | | | | flow, flow bench |
+| the same: power at 100 MHz with OpenSTA's default switching activity | 4.06 mW slow, 6.22 mW fast | | | | flow, flow bench |
 
 The settled bench's codes are those of its own acquisition from predicted
 codes, and at tt and ff_cold the nominal die dithers on a pair (29 and 30 at
@@ -87,9 +102,11 @@ other end and brought the delay to within 24 ps, except seed 1 from 1.32 V,
 125 C to 1.08 V, -40 C, whose -66 ps lies inside its span, so its codes held
 (fo 41, q 36), as a span park does.
 
-What is not met stands in signoff/pending, with its figure and reason, and
-every transistor row of the specification and every row of the project's
-own holds at every corner in this CI run. Beyond the rows, the park study
+What is not met stands in signoff/pending, with its figure and reason. Every
+transistor row of the specification and of the project's own holds at every
+corner in this CI run, and two rows do not: the flow's setup slack (a row of
+the specification) and the model's drift case (a row of the project's own),
+both below. Beyond the rows, the park study
 misses three of its own goals with offsets, each in signoff/pending with its
 attempts: settling from +-8 at p95 within 48 transitions and at most 64 holds
 without offset but not over the grid to 3 sigma (66.5 to 77 at p95, 52 to 63
@@ -105,10 +122,33 @@ completes the park. The loop runs used 609,770 accepted points, inside the
 660,000 that the architecture budgets for them (below). X2's CMFB margin
 misses at one of the specification's crossings (39.4 deg at ss, 1.08 V, 125
 C with bcs passives, fo 63, q 0; `make crossings`, schematic, not rerun
-here). The model, the logic's own bench and flow, two planted faults and the
-datasheet are not built yet. The comparators' offsets (2.49 and 4.09 mV
-sigma) are over the 2 and 2.67 mV of the architecture's budget, and Q
-settles at 0.76 to 0.82 rather than 0.7 with VREF at 114 mV.
+here).
+
+The loop model agrees with the transistors on the settled fo code
+within 1 LSB at every corner and holds its code wander within 2 LSB over
+every record, but its drift case, a project's own row, holds the parked
+delay within 200 ps at ss_hot and ss_cold only: from the cold, low-supply
+end to the hot, high-supply one Q moves at a fixed q code (w_q falls 11.5%
+at tt and 14.5% at ff_cold), and at ss_hot the model's nominal figure is 1.7
+times the transistor drift bench's, with its q codes 2 to 6 LSB from the
+transistors'.
+
+The stock flow routes adapt clean and meets hold, and misses
+setup by 0.16 ns at the slow corner on one whole-period path through the
+interlock of the two searches, after six recorded runs
+(doc/design_notes.rst). The flow's power estimate uses OpenSTA's default
+switching activity on adapt's five copies of its step (61,101 um2 of cells),
+so it stands far above the architecture's estimate of about 60 uA for the
+logic and is not a measurement of it.
+
+No planted circuit fault has been
+found that moves a figure of the model past its limit (doc/design_notes.rst,
+"The park tolerates what a model fault would move"), so that fault stands in
+signoff/pending. doc/datasheet.rst is the datasheet of this CI run, written
+by doc/datasheet.py, and doc/model_sweep.txt holds `make model-sweep` on its
+model parameters. The comparators' offsets (2.49 and 4.09 mV sigma) are over
+the 2 and 2.67 mV of the architecture's budget, and Q settles at 0.76 to
+0.82 rather than 0.7 with VREF at 114 mV.
 
 ### The drawn integrator
 
@@ -127,16 +167,15 @@ layout, drawn by `make layout-png`.
 
 ### Simulation cost
 
-The CI run of cf875f2 took 12.7 minutes of wall time for the whole of
-`.ci/run` (759 s for `make check`) and 87.1 CPU-minutes (user 5,172.2 s plus
-sys 55.7 s) on 8 cores. The CI run of 9263178, whose one change is a
-shorter park study with the same output, gave every figure and point count
-again in 12.4 minutes (741 s for `make check`) and 85.2 CPU-minutes (user
-5,061.3 s plus sys 53.4 s). The CI runs of e2343a6, 7755425 and 01a4266 (xtrtol
-1, 729,012 loop points) took 14.3, 15.6 and 22.7 minutes and 100.7, 108.8
-and 136.7 CPU-minutes. All are inside the aims of 30 minutes and 180
-CPU-minutes, and a machine with 2 cores would need about 45 to 70 of its
-120 minutes. CPU time per point on this machine varies by a factor of 2 with
+The CI run of f71d194 took 16.3 minutes of wall time for the whole of
+`.ci/run` (977 s for `make check`) and 115.3 CPU-minutes (user 6,818.4 s plus
+sys 97.9 s) on 8 cores. The model, logic and flow benches are new in it; the
+CI runs of cf875f2 and 9263178, which had every other bench, took 12.7 and
+12.4 minutes and 87.1 and 85.2 CPU-minutes, and the CI runs of e2343a6,
+7755425 and 01a4266 (xtrtol 1, 729,012 loop points) 14.3, 15.6 and 22.7
+minutes and 100.7, 108.8 and 136.7 CPU-minutes. All are inside the aims of
+30 minutes and 180 CPU-minutes, and a machine with 2 cores would need about
+60 to 90 of its 120 minutes for the run of f71d194. CPU time per point on this machine varies by a factor of 2 with
 the hour, so the loop runs are budgeted in accepted time points, which do
 not vary with the load. They used 609,770 points, against the 660,000 of the
 budget:
@@ -155,31 +194,20 @@ restarts) took 520,496, against 659,124 in the CI run of 22538c1, so the
 shorter search saved 138,628 points, and the three new runs from reset and
 the strobe move added 208,516. The shares of the run, as the sum over each
 bench's run folders of the time from the first file to the last (one ngspice
-a run, so about its CPU time; each drift run holds two), in the run of
-cf875f2:
+a run, so about its CPU time; each drift run holds two, and the flow runs on
+three threads), in the run of f71d194:
 
 | bench | runs | minutes | note |
 |---|---|---|---|
-| loop | 21 | 44.1 | ngspice's own analysis time 42.7 CPU-minutes |
-| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 17.7 | |
+| loop | 21 | 41.4 | 609,770 accepted points, as in the runs of cf875f2 and 9263178 |
+| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 18.0 | |
+| model | 4 | 15.5 | 200.9 to 252.2 CPU-seconds a corner, of which 148 to 184 the block benches (90 s of them the frozen filter's PRBS-7 transient) and about 60 the transistor acquisition from the model's codes; the model's 36 records about 15 s |
 | comparators | 30 seeds at tt, 2 seeds at three more corners | 9.6 | |
-| settled | 4 | 3.8 | acquisition, .ac, .noise, HD3 |
-| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 2.2 | |
-| integ.toml, the build and the unit tests | 1, 1, 62 tests | about 2 | the unit tests take 47 s |
-
-What the parts not built yet add, estimated from earlier runs (the
-specification's rows and faults under signoff/pending):
-
-| part | runs | CPU-minutes, estimate | basis |
-|---|---|---|---|
-| model bench | 4 corners | about 20 | block benches under a minute, one seeded transistor acquisition stopped at the park 1.5 to 3 minutes, the model's records about 2 minutes |
-| the model row's planted fault | 4 corners, the model bench again | about 20 | a fault reruns its row at every corner |
-| logic bench with the reset test, and its planted fault | 2 | about 1 | Icarus on the RTL |
-| flow | 1 | about 5 | the stock OpenROAD flow on adapt |
-| datasheet | 1 | under 1 | Python from values.csv |
-
-That is about 46 CPU-minutes more, about 133 to 183 in all at the cost of
-the runs above, at or inside the 180 of the aim.
+| flow | 1 | 9.1 | 545 s of wall time, 1,019 CPU-seconds (17.0 CPU-minutes) on three threads |
+| settled | 4 | 3.4 | acquisition, .ac, .noise, HD3 |
+| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 1.8 | |
+| logic and its planted fault | 1 and 1 | 0.2 | Icarus on the RTL |
+| integ.toml, the build and the unit tests | 1, 1, 144 tests | about 2 | the unit tests take 50 s |
 
 ## Running it
 
