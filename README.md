@@ -175,7 +175,11 @@ CI runs of cf875f2 and 9263178, which had every other bench, took 12.7 and
 7755425 and 01a4266 (xtrtol 1, 729,012 loop points) 14.3, 15.6 and 22.7
 minutes and 100.7, 108.8 and 136.7 CPU-minutes. All are inside the aims of
 30 minutes and 180 CPU-minutes, and a machine with 2 cores would need about
-60 to 90 of its 120 minutes for the run of f71d194. CPU time per point on this machine varies by a factor of 2 with
+60 to 90 of its 120 minutes for the run of f71d194. The CI run of 40dba5c,
+which adds the datasheet, the long sweeps and documents to f71d194 and
+shares two pieces of the model's code, gave every figure of values.csv
+again in 17.0 minutes (1,018 s for `make check`) and 119.0 CPU-minutes (user
+7,038.0 s plus sys 100.6 s). CPU time per point on this machine varies by a factor of 2 with
 the hour, so the loop runs are budgeted in accepted time points, which do
 not vary with the load. They used 609,770 points, against the 660,000 of the
 budget:
