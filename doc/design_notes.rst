@@ -1368,9 +1368,13 @@ output at 1 mV, 1.04 ns, plus 1 ns), ABC at 5 ns               -0.51       +0.74
 setup repair without rebuffering (it had strung 37 buffers
 on one state bit's net), 45% utilisation                       -0.16       +0.75
 the same at 55% with ABC at 3.5 ns and a 0.3 ns margin         -0.26       +0.70
+the fifth with the copies indexed by each code's up decision
+(53,545 um2), so the last bit reaches them only as the class   -0.51       +0.75
 =============================================================  ==========  =========
 
-The flow keeps the fifth. Hold is met at both corners (+0.12 ns), and
+The flow keeps the fifth. The last run shows how much the slow corner's
+slack moves between placements of nearly the same logic (0.35 ns), so only
+a shallower path will hold. Hold is met at both corners (+0.12 ns), and
 routing leaves no violation. What is left is the depth of one cycle of the
 rule: q's marks wait for fo's next position, which waits for q's next
 state. A shallower interlock (for example q's marks cleared by fo's

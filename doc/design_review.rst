@@ -482,7 +482,7 @@ signoff/pending.
        the decision rows' limit goes down with the comparators' redesign.
        A whole-period path through the q and fo interlock still misses by
        0.16 ns at the slow corner.
-     - rows flow_setup_slack (in signoff/pending with its six runs),
+     - rows flow_setup_slack (in signoff/pending with its seven runs),
        logic_bench
    * - V5
      - The codes leave the registers about 1.1 ns after the falling edge

@@ -135,7 +135,7 @@ transistors'.
 
 The stock flow routes adapt clean and meets hold, and misses
 setup by 0.16 ns at the slow corner on one whole-period path through the
-interlock of the two searches, after six recorded runs
+interlock of the two searches, after seven recorded runs
 (doc/design_notes.rst). The flow's power estimate uses OpenSTA's default
 switching activity on adapt's five copies of its step (61,101 um2 of cells),
 so it stands far above the architecture's estimate of about 60 uA for the
