@@ -14,7 +14,6 @@ sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import loop as model  # noqa: E402
 import sweep  # noqa: E402
-from park import Adapt  # noqa: E402
 from plant import prbs7  # noqa: E402
 from riofil import measure  # noqa: E402
 
@@ -42,13 +41,9 @@ def random_bits(count, seed=5):
 
 def record(parameters, bits, lp, bp, seed, timing=None):
     """Park on these data from reset and hold; the codes' wander and PRBS-7 delay at the parked codes."""
-    filter_ = model.Filter(parameters)
-    comparators = model.Comparators(parameters, lp, bp, seed, timing=timing)
-    loop = model.Loop(filter_, comparators, bits, Adapt(1, 2))
-    for _ in range(4):
-        loop.bit(frozen=True)
-    count = loop.settle(sweep.ACQUIRE_LIMIT)
-    if count is None:
+    try:
+        loop, count = sweep.acquire(parameters, lp_offset=lp, bp_offset=bp, seed=seed, timing=timing, bits=bits)
+    except sweep.ModelError:
         return {"parked": False}
     codes = loop.codes()
     held = loop.run(TRANSITIONS)

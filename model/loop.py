@@ -26,14 +26,10 @@ import math
 import numpy as np
 
 from park import PARK, Adapt
-from plant import expm, ramp_end, ramp_start
+from plant import AMPLITUDE, BIT, EDGE, TARGET, expm, ramp_end, ramp_start
 from riofil import measure
 
-BIT = 10.0e-9
-EDGE = 150e-12
-TARGET = 3.33e-9
 STROBE_HIGH = 5.0e-9
-AMPLITUDE = 0.15
 RATES = ("w_i", "w_q", "w_21", "w_12", "w_2", "w_o", "w_L")
 CODES = 64
 
@@ -146,6 +142,13 @@ def state_matrix(rates):
     return m
 
 
+def settled_state(m, bit):
+    """The augmented state long after an edge to this bit: the three nodes at their DC levels."""
+    z = np.zeros(5)
+    z[:3] = np.linalg.solve(m[:3, :3], -m[:3, 3] * (AMPLITUDE if bit else -AMPLITUDE))
+    return z
+
+
 # comparators
 
 class Comparators:
@@ -193,19 +196,10 @@ class Loop:
         self.bits = list(bits)
         self.adapt = adapt if adapt is not None else Adapt(1, 2)
         self.cache = {}
-        self.z = np.zeros(5)
-        self.z[:3] = self._settled_level(self.bits[-1])
+        self.z = settled_state(state_matrix(filter_.rates(*self.codes())), self.bits[-1])
         self.n = 0
         self.log = []
         self.trace = []
-
-    def _settled_level(self, bit):
-        fo, q = self.codes()
-        m = state_matrix(self.filter.rates(fo, q))
-        level = AMPLITUDE if bit else -AMPLITUDE
-        # DC: solve the first three rows with u held
-        a = m[:3, :3]
-        return np.linalg.solve(a, -m[:3, 3] * level)
 
     def matrices(self, fo_code, q_code):
         key = (fo_code, q_code)
@@ -220,7 +214,6 @@ class Loop:
                 "between": expm(m * (max(lag_lp, lag_bp) - first)),
                 "to_fall": expm(m * (STROBE_HIGH - max(lag_lp, lag_bp))),
                 "to_next": expm(m * (BIT - sample - STROBE_HIGH)),
-                "matrix": m,
             }
         return self.cache[key]
 
@@ -300,9 +293,7 @@ def output_waveform(filter_, fo_code, q_code, bits, step=5e-12, periods=3):
     for k in range(1, points):
         powers[k] = rest @ powers[k - 1]
     whole = rest @ powers[-1]
-    level = AMPLITUDE if bits[-1] else -AMPLITUDE
-    z = np.zeros(5)
-    z[:3] = np.linalg.solve(m[:3, :3], -m[:3, 3] * level)
+    z = settled_state(m, bits[-1])
     times, values, bandpass = [], [], []
     for period in range(periods):
         for n, bit in enumerate(bits):

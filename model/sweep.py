@@ -21,15 +21,17 @@ def offset_grid(sigma_lp, sigma_bp):
     return [(lp, bp) for lp in (-3 * sigma_lp, 0.0, 3 * sigma_lp) for bp in (-3 * sigma_bp, 0.0, 3 * sigma_bp)]
 
 
-def acquire(parameters, phase=0, lp_offset=0.0, bp_offset=0.0, seed=1, scale=None, preset=None, timing=None):
+def acquire(parameters, phase=0, lp_offset=0.0, bp_offset=0.0, seed=1, scale=None, preset=None, timing=None,
+            bits=None):
     """A loop acquired from reset (or from preset codes) to its park; ModelError if it never parks.
 
     scale multiplies each rate, and timing replaces the comparators' lag,
-    offset and reference error, for the ends of the drift case.
+    offset and reference error, for the ends of the drift case. bits
+    replaces PRBS-7 at the phase with other data.
     """
     filter_ = model.Filter(parameters, scale)
     comparators = model.Comparators(parameters, lp_offset, bp_offset, seed, timing=timing)
-    loop = model.Loop(filter_, comparators, prbs7(phase), Adapt(1, 2))
+    loop = model.Loop(filter_, comparators, prbs7(phase) if bits is None else bits, Adapt(1, 2))
     for _ in range(4):
         loop.bit(frozen=True)
     if preset is not None:

@@ -172,7 +172,7 @@ module adapt
     output logic       q_rail
 );
 
-  localparam logic [1:0] LOW = 2'd0, PARK = 2'd2;
+  localparam logic [1:0] PARK = 2'd2;
   localparam logic [5:0] MID_SCALE = 6'd32;
 
   // both codes at mid-scale, walking fresh
@@ -180,12 +180,8 @@ module adapt
     adapt_t state;
     state = '0;
     state.q_ref = {MID_SCALE, 1'b0};
-    state.q.code = MID_SCALE;
-    state.q.state = LOW;
-    state.q.walk_fresh = 1'b1;
-    state.fo.code = MID_SCALE;
-    state.fo.state = LOW;
-    state.fo.walk_fresh = 1'b1;
+    state.q = search_start(MID_SCALE, 1'b0);
+    state.fo = search_start(MID_SCALE, 1'b0);
     return state;
   endfunction
 

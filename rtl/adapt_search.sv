@@ -17,6 +17,16 @@ package adapt_types;
     logic            mirror;
     logic            walk_fresh;
   } search_t;
+
+  // a search starting at a code: walking fresh from it, or parked on it
+  function automatic search_t search_start(logic [5:0] code, logic parked);
+    search_t start;
+    start = '0;
+    start.code = code;
+    start.state = parked ? 2'd2 : 2'd0;
+    start.walk_fresh = !parked;
+    return start;
+  endfunction
 endpackage
 /* verilator lint_on DECLFILENAME */
 
@@ -301,18 +311,7 @@ module adapt_search
   // register values, with a preset, the promotion to PARK and the run clear from the other code
   always_comb begin
     if (load) begin
-      next.code = load_code;
-      next.state = load_park ? PARK : LOW;
-      next.armed = 1'b0;
-      next.marks = '0;
-      next.run_up = 1'b0;
-      next.edge_code = 6'd0;
-      next.edge_rail = 1'b0;
-      next.rail = 1'b0;
-      next.pair = 1'b0;
-      next.last_step = 2'd0;
-      next.mirror = 1'b0;
-      next.walk_fresh = !load_park;
+      next = search_start(load_code, load_park);
     end else begin
       next.code = code_next;
       next.state = promote ? PARK : state_next;

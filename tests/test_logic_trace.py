@@ -136,9 +136,9 @@ def test_reset_test_counts_the_bits_of_an_unreset_code(tmp_path):
     shutil.copy(ROOT / "rtl/adapt_search.sv", rtl)
     source = (ROOT / "rtl/adapt.sv").read_text()
     for name in ("q", "fo"):
-        line = f"    state.{name}.code = MID_SCALE;\n"
+        line = f"    state.{name} = search_start(MID_SCALE, 1'b0);\n"
         assert line in source
-        source = source.replace(line, f"    state.{name}.code = 'x;\n")
+        source = source.replace(line, line + f"    state.{name}.code = 'x;\n")
     (rtl / "adapt.sv").write_text(source)
     values, lines = logic.reset_bench(tmp_path, (rtl / "adapt_search.sv", rtl / "adapt.sv"))
     assert values == {"unknown_outputs": 12}
