@@ -135,3 +135,50 @@ def test_codes_at_needs_instants_inside_the_record():
         measure.codes_at(time, codes, [])
     with pytest.raises(measure.MeasureError):
         measure.codes_at(time, codes, [0.5, 2.0])
+
+
+def test_target_strobe_edges_at_the_targets():
+    time = np.arange(0.0, 60e-9, 7e-12)
+    strobe = measure.target_strobe(time, 3.33e-9)
+    rises = measure.rising_edges(time, strobe, 0.5)
+    assert rises.size == 6
+    assert rises == pytest.approx(3.33e-9 + 10e-9 * np.arange(6), abs=1e-15)
+    falls = measure.crossings(time, strobe, 0.5)[0][1::2]
+    assert falls == pytest.approx(8.33e-9 + 10e-9 * np.arange(6), abs=1e-15)
+
+
+def test_target_strobe_needs_a_period_and_a_high_time_inside_it():
+    time = np.arange(0.0, 20e-9, 7e-12)
+    for period, high in ((0.0, 5e-9), (10e-9, 12e-9), (10e-9, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.target_strobe(time, 3.33e-9, period, high)
+    with pytest.raises(measure.MeasureError):
+        measure.target_strobe([1e-9], 3.33e-9)
+
+
+def test_signed_mean_known_answer_and_sign():
+    time = np.linspace(0.0, 10e-9, 1001)
+    value = 0.1 + 1e7 * time
+    instants = np.array([2e-9, 5e-9])
+    assert measure.signed_mean(time, value, instants, [1.0, 1.0]) == pytest.approx(0.135)
+    assert measure.signed_mean(time, value, instants, [1.0, -1.0]) == pytest.approx(-0.015)
+    assert measure.signed_mean(time, value, instants, [-1.0, 1.0]) == pytest.approx(0.015)
+
+
+@pytest.mark.parametrize("case", ["short", "lengths", "no_instants", "signs", "outside"])
+def test_signed_mean_garbled_input_fails(case):
+    time = np.linspace(0.0, 10e-9, 11)
+    value = np.zeros(11)
+    instants, signs = np.array([2e-9]), np.array([1.0])
+    if case == "short":
+        time, value = time[:1], value[:1]
+    elif case == "lengths":
+        value = value[:5]
+    elif case == "no_instants":
+        instants, signs = np.array([]), np.array([])
+    elif case == "signs":
+        signs = np.array([1.0, -1.0])
+    elif case == "outside":
+        instants = np.array([12e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.signed_mean(time, value, instants, signs)
