@@ -41,11 +41,7 @@ def run_deck(directory, name, body):
 
 
 def printed(output, name):
-    for line in output.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == name:
-            return float(fields[1])
-    raise bench.BenchError(f"{NAME}: no '{name} =' line in the ngspice output")
+    return bench.printed(output, name, NAME)
 
 
 # DAC: the replica's current and vcm at every code

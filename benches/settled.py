@@ -26,11 +26,7 @@ def run_deck(directory, name, body):
 
 
 def printed(output, name):
-    for line in output.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == name:
-            return float(fields[1])
-    raise SystemExit(f"settled: no '{name} =' line in the ngspice output")
+    return bench.printed(output, name, "settled")
 
 
 def small_signal(directory, fo_code, q_code):

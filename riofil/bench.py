@@ -20,6 +20,15 @@ def environment(name, bench):
     return value
 
 
+def printed(output, name, bench, error=BenchError):
+    """The value of a 'name = value' line of an ngspice log; error names the bench when there is none."""
+    for line in output.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            return float(fields[1])
+    raise error(f"{bench}: no '{name} =' line in the ngspice output")
+
+
 def run_deck(bench, directory, name, body, root=None):
     """Write a deck with signoff's header and netlist in front, run it, return its log.
 

@@ -39,11 +39,7 @@ class PredictError(bench.BenchError):
 
 
 def printed(output, name):
-    for line in output.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == name:
-            return float(fields[1])
-    raise PredictError(f"predict: no '{name} =' line in the ngspice output")
+    return bench.printed(output, name, "predict", PredictError)
 
 
 def centre_and_q(low, high):
