@@ -179,7 +179,9 @@ minutes and 100.7, 108.8 and 136.7 CPU-minutes. All are inside the aims of
 which adds the datasheet, the long sweeps and documents to f71d194 and
 shares two pieces of the model's code, gave every figure of values.csv
 again in 17.0 minutes (1,018 s for `make check`) and 119.0 CPU-minutes (user
-7,038.0 s plus sys 100.6 s). CPU time per point on this machine varies by a factor of 2 with
+7,038.0 s plus sys 100.6 s), and the CI run of dcb90ed, which shares three
+more pieces of code and adds tests, gave them again in 16.7 minutes (999 s
+for `make check`) and 117.5 CPU-minutes (user 6,953.2 s plus sys 99.1 s). CPU time per point on this machine varies by a factor of 2 with
 the hour, so the loop runs are budgeted in accepted time points, which do
 not vary with the load. They used 609,770 points, against the 660,000 of the
 budget:
