@@ -1,6 +1,5 @@
-"""CMFB bench: loop gain of each biquad node's CM loop, and headroom at maximum codes."""
+"""CMFB bench: return ratio of every CMFB loop of the biquad, and headroom at maximum codes."""
 
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from riofil import bench  # noqa: E402
+from riofil import bench, loopgain  # noqa: E402
 from riofil.deck import inline  # noqa: E402
 
 ROOT = Path.cwd()
@@ -129,7 +128,14 @@ def broken_cells(text):
 
 
 def broken_netlist(netlist_text, biquad_text):
-    """Cells with the sense gate broken, and one biquad per node with that node's instances broken."""
+    """Cells with the sense gate broken, and one biquad per node with every CMFB instance on it broken.
+
+    The instances on one node (three on X1) have their sense gates on one
+    brk_gate and their sense nets on one brk_ret, so the node's loop is broken
+    at a single net and double injection gives its return ratio. The sense
+    nets all divide the same node's CM through equal resistors and capacitors,
+    so tying them moves only the share of GmQ's larger sense gate.
+    """
     lines, broken = broken_cells(netlist_text)
     for name in ("gm", "gmq", "integ"):
         if name not in broken:
@@ -138,25 +144,22 @@ def broken_netlist(netlist_text, biquad_text):
     biquad = subcircuits(biquad_text).get("biquad")
     if biquad is None:
         fail("cells/biquad.spice holds no subcircuit biquad")
+    header = biquad[0].split()
     for node, (positive, negative) in NODES.items():
-        header = biquad[0].split()
-        body = []
-        count = 0
+        body, drivers = [], []
         for line in biquad[1:]:
             words = line.split()
             if words[0].lower().startswith("x"):
                 cell, nodes = instance_cell(words)
                 if cell in broken and {positive, negative} == set(nodes[2:4]):
                     params = [word for word in words[1:] if "=" in word]
-                    line = " ".join([words[0]] + nodes + ["brk_gate", f"brk_ret{count}",
-                                                          broken[cell]] + params)
-                    count += 1
+                    line = " ".join([words[0]] + nodes + ["brk_gate", "brk_ret", broken[cell]] + params)
+                    drivers.append(words[0].lower())
             body.append(line)
-        if count == 0:
+        if not drivers:
             fail(f"no transconductor in biquad drives node {node} ({positive}, {negative})")
-        header = [header[0], f"biquad_brk_{node}"] + header[2:] + ["brk_gate", "brk_ret0"]
-        lines += [" ".join(header)] + body
-        print(f"node {node} breaks {count} instances")
+        lines += [" ".join([header[0], f"biquad_brk_{node}"] + header[2:] + ["brk_gate", "brk_ret"])] + body
+        print(f"node {node} breaks {', '.join(drivers)}")
     return "\n".join(lines) + "\n"
 
 
@@ -261,66 +264,32 @@ def operating_point(output, name):
 
 
 def loop_gain(directory, node, fo_code, q_code):
-    """Return frequency and loop gain T of one node's CM loop, broken at every sense gate on it."""
+    """Frequency and return ratio of one node's CMFB loop, broken at its sense gates."""
     name = f"loop_{node}_{fo_code}_{q_code}"
-    # The inductor closes the loop at DC and the capacitor injects above a few mHz.
     body = f""".include $ROOT/cells/biquad.spice
 .include brk.spice
 {frame(fo_code, q_code)}
 xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd 0 brk_gate brk_ret biquad_brk_{node}
-lbreak brk_ret brk_gate 1g
-cbreak brk_gate inject 1
-vinject inject 0 dc 0 ac 1
+{loopgain.injection("brk_ret", "brk_gate")}
 .control
 set num_threads=1
 op
 {OP_CHECK}
-save v(brk_ret) v(brk_gate)
-ac dec 40 1 10g
-let loop = -v(brk_ret) / v(brk_gate)
-wrdata {name}.dat loop
+{loopgain.control(name, "brk_ret", "brk_gate")}
 .endc
 """
-    operating_point(run_with_guesses(directory, name, body.replace("{OP_CHECK}", OP_CHECK)), name)
-    table = np.loadtxt(directory / f"{name}.dat")
-    if table.ndim != 2 or table.shape[0] < 100:
-        fail(f"{name} wrote no usable loop gain")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    operating_point(run_with_guesses(directory, name, body), name)
+    try:
+        return loopgain.measured(name, directory)
+    except loopgain.LoopGainError as error:
+        fail(f"{name}: {error}")
 
 
 def margin(frequency, loop):
-    """Phase margin at the last unity crossing, phase taken continuously from DC.
-
-    The X1 plant holds the positive CM loop through X2. Where that loop exceeds
-    unity at DC the plant has one right-half-plane pole, T starts at -180 deg,
-    and the loop is stable when T encircles -1 once counterclockwise, that is
-    when |T(0)| > 1 and the phase rises from -180. The margin is then read
-    against -180 as usual.
-
-    The output node's diode load holds its CM by itself, and there the loop
-    gain can stay below 1 at every frequency. Such a loop has no crossover,
-    so it gets the margin that a crossover at its closest approach to -1
-    would have, 2 asin(|1 + T|/2), with no crossover frequency.
-    """
-    magnitude = np.abs(loop)
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    reference = 0.0 if loop[0].real > 0 else -180.0
-    phase -= 360 * round((phase[0] - reference) / 360)
-    if abs(phase[0] - reference) > 45:
-        fail(f"loop gain starts at {phase[0]:.0f} deg, neither 0 nor -180")
-    if reference == 0.0 and magnitude.max() < 1:
-        closest = float(np.min(np.abs(1 + loop)))
-        return math.degrees(2 * math.asin(min(closest, 2.0) / 2)), None, float(magnitude[0])
-    if magnitude[0] <= 1:
-        fail(f"loop gain at DC is {magnitude[0]:.2f}, no crossover to measure")
-    above = np.nonzero(magnitude > 1)[0][-1]
-    if above + 1 >= len(frequency):
-        fail("loop gain is still above 1 at the end of the sweep")
-    low, high = magnitude[above], magnitude[above + 1]
-    share = math.log(low) / (math.log(low) - math.log(high))
-    crossover = frequency[above] * (frequency[above + 1] / frequency[above]) ** share
-    crossing_phase = phase[above] + share * (phase[above + 1] - phase[above])
-    return 180 + crossing_phase, crossover, float(np.sign(loop[0].real) * magnitude[0])
+    try:
+        return loopgain.phase_margin(frequency, loop)
+    except loopgain.LoopGainError as error:
+        fail(str(error))
 
 
 def headroom(directory):

@@ -5,11 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from riofil import bench  # noqa: E402
+from riofil import bench, loopgain  # noqa: E402
 from riofil.deck import inline  # noqa: E402
 
 ROOT = Path.cwd()
@@ -70,7 +68,7 @@ def surround(defined):
 
 
 def loop_gain(directory, fo_code, q_code, cells):
-    """Frequency and loop gain of the X2 CM loop, broken at integ's sense gate, the rest of the biquad closed."""
+    """Frequency and return ratio of the X2 CM loop, broken at integ's sense gate, the rest of the biquad closed."""
     name = f"loop_fo{fo_code}_q{q_code}"
     lines = ["vsupply vdd 0 {vdd}", "vcodehigh codehigh 0 {vddd}"]
     for prefix, code in (("fo", fo_code), ("q", q_code)):
@@ -87,25 +85,20 @@ def loop_gain(directory, fo_code, q_code, cells):
 .include brk.spice
 {frame}
 xbiquad inp inn outp outn x1p x1n q0 q1 q2 q3 q4 q5 vcm vdd 0 brk_gate brk_ret biquad_brk
-lbreak brk_ret brk_gate 1g
-cbreak brk_gate inject 1
-vinject inject 0 dc 0 ac 1
+{loopgain.injection("brk_ret", "brk_gate")}
 {{GUESS}}
 .control
 set num_threads=1
 op
 {cmfb.OP_CHECK}
-save v(brk_ret) v(brk_gate)
-ac dec 40 1 10g
-let loop = -v(brk_ret) / v(brk_gate)
-wrdata {name}.dat loop
+{loopgain.control(name, "brk_ret", "brk_gate")}
 .endc
 """
     cmfb.operating_point(cmfb.run_with_guesses(directory, name, body), name)
-    table = np.loadtxt(directory / f"{name}.dat")
-    if table.ndim != 2 or table.shape[0] < 100:
-        fail(f"{name} wrote no usable loop gain")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    try:
+        return loopgain.measured(name, directory)
+    except loopgain.LoopGainError as error:
+        fail(f"{name}: {error}")
 
 
 def main():
