@@ -137,7 +137,7 @@ def broken_netlist(netlist_text, biquad_text):
     so tying them moves only the share of GmQ's larger sense gate.
     """
     lines, broken = broken_cells(netlist_text)
-    for name in ("gm", "gmq", "integ"):
+    for name in ("gm", "gmo", "gmq", "integ"):
         if name not in broken:
             fail(f"no CMFB sense device (NMOS, gate on the sense net, one end on vdd) in or under {name}")
 
@@ -303,7 +303,7 @@ def headroom(directory):
         if not words[0].lower().startswith("x"):
             continue
         cell, _ = instance_cell(words)
-        paths = {"gm": [""], "gmq": [""], "integ": [], "diodeload": [""]}.get(cell)
+        paths = {"gm": [""], "gmo": [""], "gmq": [""], "integ": [], "diodeload": [""]}.get(cell)
         if paths is None:
             continue
         if cell == "integ":

@@ -39,7 +39,7 @@ def broken_netlist(text):
 
 def surround(defined):
     """Schematic cells around integ, the biquad with integ's break passed out, and the comparator loads."""
-    cells = ["bias", "fodac", "gm", "gmq", "diodeload", "comp_lp", "comp_bp"]
+    cells = ["bias", "fodac", "gm", "gmo", "gmq", "diodeload", "comp_lp", "comp_bp"]
     lines = [f".include $ROOT/cells/{cell}.spice" for cell in cells if cell not in defined]
     biquad = cmfb.subcircuits((ROOT / "cells/biquad.spice").read_text()).get("biquad")
     if biquad is None:

@@ -5,9 +5,10 @@
 * Gmi, input to X1
 xgmi inp inn x1p x1n vcm vdd vss gm
 
-* C1 at X1
-xc1p x1p vss cap_cmim w=20.8u l=20.8u
-xc1n x1n vss cap_cmim w=20.8u l=20.8u
+* C1 at X1, 20.8 um plates less the area that the 8x8 um sense caps of
+* Gmi, GmQ and Gm21 add to the node
+xc1p x1p vss cap_cmim w=16.96u l=16.96u
+xc1n x1n vss cap_cmim w=16.96u l=16.96u
 
 * GmQ damping, output fed back on its own input
 xgmq x1p x1n x1n x1p q0 q1 q2 q3 q4 q5 vcm vdd vss gmq
@@ -19,7 +20,7 @@ xgm21 x2p x2n x1n x1p vcm vdd vss gm
 xgm12 x1p x1n x2p x2n vcm vdd vss integ
 
 * Gmo into its diode load
-xgmo x2p x2n outp outn vcm vdd vss gm
+xgmo x2p x2n outp outn vcm vdd vss gmo
 xload outp outn x2p x2n vcm vdd vss diodeload
 
 * wire loads, estimates until layout

@@ -43,11 +43,11 @@ xmln outn pg vdd vdd sg13_lv_pmos w=3.8u l=0.18u ng=1 as=1.292p ad=1.292p ps=8.2
 xmlp outp pg vdd vdd sg13_lv_pmos w=3.8u l=0.18u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
 
 * CMFB: resistive sense with bypass caps, so the sensed CM stays linear at
-* full swing, and a pair against vcm
+* full swing, and a pair against vcm. Sense caps 8x8 um as in gm.
 xrsp outp cm vss rhigh w=0.5u l=55u
 xrsn outn cm vss rhigh w=0.5u l=55u
-xcsp outp cm cap_cmim w=4u l=4u
-xcsn outn cm cap_cmim w=4u l=4u
+xcsp outp cm cap_cmim w=8u l=8u
+xcsn outn cm cap_cmim w=8u l=8u
 xms vdd cm cs vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmref pg vcm cs vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmd pg pg vdd vdd sg13_lv_pmos w=0.76u l=0.18u ng=1 as=0.2584p ad=0.2584p ps=2.2u pd=2.2u

@@ -5,11 +5,11 @@
 xgm inp inn outp outn vcm vdd vss gm
 
 * one capacitor per side to vss, so each side also sets the CM pole
-* With the DAC base of 16, 20 um puts the settled fo codes at 10 (ff_cold
-* with mismatch) to 53 (ss_hot). Smaller plates leave the drawn X2 under
-* 50 degrees of CMFB margin at ff_cold.
-xcp outp vss cap_cmim w=20u l=20u
-xcn outn vss cap_cmim w=20u l=20u
+* With the DAC base of 16, 20 um plates put the settled fo codes at 10
+* (ff_cold with mismatch) to 53 (ss_hot). These are 20 um less the area that
+* gm's 8x8 um sense caps add to the node.
+xcp outp vss cap_cmim w=18.75u l=18.75u
+xcn outn vss cap_cmim w=18.75u l=18.75u
 
 * Weak bleeders pull the outputs down when the loads are off. Without them the
 * CM loop through X1 and X2 has a second state with X2 high and X1 low.

@@ -1381,3 +1381,70 @@ state. A shallower interlock (for example q's marks cleared by fo's
 decision to move rather than by its next position) changes the rule, so it
 goes through the study, the RTL comparison and the loop runs together, and
 flow_setup_slack stays in signoff/pending until then.
+
+The cmfb bench's loop break read 6 to 7 degrees high
+----------------------------------------------------
+
+The cmfb bench broke each node's CM loop with a 1 GH inductor and drove the
+sense gate through a 1 F capacitor, taking T as -v(return)/v(gate). The
+sense gate was then driven by an ideal source, so the sense net lost the
+load of the CMFB pair's gate (Cgs to the tail node, Cgd and Cgb), which is
+about as large as the 4x4 um sense capacitors and the net's only other
+capacitance. The bench now takes the return ratio by Middlebrook's double
+injection at the same break (riofil/loopgain.py, one AC run with a series
+voltage source and one with a shunt current source). The three instances
+on X1 are broken together with their sense nets tied at the break. The
+same circuit then gave X2 44.7, 44.7, 46.3 and 43.8 degrees at tt, ss_hot,
+ss_cold and ff_cold (fo 63, q 0; ``signoff sim signoff/riofil.toml cmfb``,
+extracted integrator), where the inductor break had read 51.2 to 52.2, and
+28.8 degrees at the ss_bcs crossing.
+
+X2's loop starts at -180 degrees, because the positive CM loop through X1
+and X2 exceeds unity when X2's CMFB is open, so its margin grows with its
+loop gain at crossover (3 at DC with q at 0). Above a few MHz the sensed CM
+is the divider of the sense capacitors against the pair's gate, which took
+about a quarter of that gain. Variants in a scratch copy, by
+``signoff sim ... cmfb --schematic`` at the CI corners and the crossings
+(worst over the four code extremes, degrees):
+
+==============================================  =======  =======  =======
+change                                          X2       X1       X2 at
+                                                                  ss_bcs
+==============================================  =======  =======  =======
+none                                            44.1     52.4     28.8
+sense caps 6x6 um, every instance               54.7     61.4     39.3
+sense caps 8x8 um, every instance               58.8     62.3     46.3
+CMFB pair 4.2/0.35 um                           24.7     32.9     9.1
+sense resistors 110 um long                     37.8     47.5     12.2
+sense resistors 27.5 um long                    46.0     52.1     39.9
+sense caps 6x6 um in integ alone, C2 19.49 um   51.8     54.0     35.2
+6x6 um but Gmo's, C1 19.3 um, C2 19.49 um       54.0     60.5     38.6
+8x8 um but Gmo's, C1 16.99 um, C2 18.76 um      56.9     59.9     44.6
+10x10 um but Gmo's, C1 13.44 um, C2 17.78 um    56.0     57.6     46.3
+==============================================  =======  =======  =======
+
+A longer resistor moves the divider's corner down and a smaller pair loses
+gm, so both lose margin. Gmo's sense capacitors load the port node, which
+has no capacitor to give their area back, so Gmo keeps its first CMFB as
+its own cell (gmo). With 8x8 um caps the extracted loops held 56.1 to 57.5
+degrees, but mismatch seeds 1 and 2 (``--samples 2``) took X2's DC loop
+gain at fo 0, q 0 from 2.69 to 2.11 at ss_cold and its margin to 46.6
+degrees (49.8 at tt, 50.3 at ff_cold), because the pair's offset moves the
+node CM. A CMFB pair of 16.8/0.35 um held 51.7 degrees or more with both
+seeds but 52.6 at ff_cold without (its gate loads the sense net again, and
+10x10 um caps with it gave 49.5). A pair of 12.6/0.35 um holds 55.5
+degrees on X1 and X2 at every corner without mismatch and 54.3 with either
+seed (schematic).
+
+gm now has 8x8 um sense capacitors and a 12.6/0.35 um CMFB pair, gmq 8x8
+um sense capacitors, and C1 and C2 are 16.96 and 18.75 um, which keep the
+node capacitance of the 20.8 and 20 um plates. The drawn integrator was
+redrawn by its script (6,418 um2, DRC clean, LVS matched; ``signoff run
+signoff/integ.toml``) and its extracted X2 loop has 55.4 to 57.6 degrees.
+Before the sign-off run, hand runs on the extraction (``signoff sim
+signoff/riofil.toml settled startup idd``) gave the settled codes 29/31,
+52/34, 48/35 and 13/24 at tt, ss_hot, ss_cold and ff_cold, HD3 of -44.8,
+-54.9, -42.7 and -36.3 dBc, 21.9 to 22.4 dB at 250 MHz, start-up CM errors
+of 28.0 mV or less and 2.182 mA at codes 63, 63. X2 at ss_bcs has 45.0
+degrees (``make crossings``), where its DC loop gain at fo 63, q 0 is 2.06
+against 3.57 at fo 0, and it stays in signoff/pending.

@@ -9,6 +9,7 @@ rows) added T1 to T9, and loop runs at a tighter tolerance added T10. A
 review of the corners work (loop runs on cases that no bench ran, the
 crossing times of the four classes in the delay windows, and every
 netlist) added U1 to U9, and a third reading of the plan added Q1 to Q5.
+A double-injection check of the cmfb bench's loop break added W1.
 Each row gives the
 failing case, its severity, the fix, and the test or run that covers it.
 Where the covering part is not built yet, the row names its key in
@@ -502,4 +503,9 @@ signoff/pending.
      - None: a rail is flagged (fo_rail, q_rail), and no corner's die
        comes within 8 LSB of one.
      - logic bench (rail cases)
-
+   * - W1
+     - An ideal source on the sense gate hid its load: 50.3 to 52.2 deg
+       read, 43.8 to 46.3 deg by double injection (X2).
+     - major
+     - Double injection; gm's sense caps 8x8 um, its CMFB pair 12.6 um.
+     - row cmfb_phase_margin, tests/test_loopgain.py
