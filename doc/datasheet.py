@@ -229,6 +229,15 @@ def read_printed(path, names):
     return found
 
 
+def logic_power(folder):
+    """The flow bench's power estimates in mW, slow and fast Liberty corners, from its one log."""
+    logs = sorted(Path(folder).glob("*/command.log"))
+    if len(logs) != 1:
+        raise MissingInput(f"{folder}: {len(logs)} flow bench logs, expected one")
+    printed = read_printed(logs[0], ["power_slow_uw", "power_fast_uw"])
+    return printed["power_slow_uw"] / 1000, printed["power_fast_uw"] / 1000
+
+
 def run_folder(where):
     """signoff's run folder for a place: 'tt start_lsb=-8' is tt_start_lsb_-8."""
     return re.sub(r"[ =]", "_", where)
@@ -932,11 +941,18 @@ class Datasheet:
         lvs = self.integ_report["checks"].get("lvs", {})
         if area is None or not drc.get("items") or not lvs.get("items"):
             raise DatasheetError(f"{integ}/report.json has no area, DRC or LVS result")
+        power = self.optional("logic power", lambda: logic_power(self.spec_folder("flow")))
+        logic = "not included above, and not measured"
+        if power:
+            logic += (f". The flow's estimate at OpenSTA's default switching activity, {number(power[0])} mW "
+                      f"at the slow and {number(power[1])} mW at the fast Liberty corner, is not a measurement")
         out += section("Summary", "~")
         out += list_table(["quantity", "figure", "source"], [
-            ["supply current, both supplies, codes 63 and 63",
+            ["supply current of the analog transistors and the code drivers (vdd and vddd), "
+             "codes 63 and 63",
              figure_text(supply) + " mA at " + ", ".join(figure.corner for figure in supply)
              if supply else "no figure", self.source("idd")],
+            ["current of the adapt logic on vddd", logic, "flow"],
             ["area of the drawn integrator (integ)", f"{number(area)} um2", "extracted layout"],
             ["DRC of integ, the kit's KLayout deck",
              f"{drc['status']}: {self.item_text(drc)}", "layout"],

@@ -297,3 +297,26 @@ def test_escape_keeps_run_names_plain():
     assert datasheet.escape("tt_start_lsb_-8") == "tt_start_lsb\\_-8"
     assert datasheet.escape("a*b | `c`") == "a\\*b \\| \\`c\\`"
     assert datasheet.escape("start_lsb") == "start_lsb"
+
+
+def test_logic_power_from_the_flow_log(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt/command.log").write_text("reports read: x\npower_slow_uw = 4061.2\npower_fast_uw = 6220.0\n")
+    assert datasheet.logic_power(tmp_path) == pytest.approx((4.0612, 6.22))
+
+
+def test_logic_power_missing_or_garbled(tmp_path):
+    with pytest.raises(datasheet.MissingInput):
+        datasheet.logic_power(tmp_path)
+    for corner in ("tt", "ss"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text("power_slow_uw = 1\npower_fast_uw = 2\n")
+    with pytest.raises(datasheet.MissingInput):
+        datasheet.logic_power(tmp_path)
+    (tmp_path / "ss/command.log").unlink()
+    (tmp_path / "tt/command.log").write_text("power_slow_uw = 4061.2\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.logic_power(tmp_path)
+    (tmp_path / "tt/command.log").write_text("power_slow_uw = 4061.2\npower_fast_uw = 6,220\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.logic_power(tmp_path)

@@ -62,7 +62,7 @@ seed 2".
 | CMFB phase margin, worst node and code extreme (at least 50 deg) | 51.2 deg | 51.6 deg | 52.2 deg | 50.3 deg | extracted, cmfb bench |
 | headroom at codes 63, 63: PMOS loads, DAC sources | 296, 426 mV | 111, 223 mV | 238, 294 mV | 477, 598 mV | extracted, cmfb bench |
 | start-up, worst CM error (at most 50 mV) | 11.8 mV | 28.5 mV | 17.0 mV | 7.9 mV | extracted, startup bench |
-| supply current at codes 63, 63 (at most 2.2 mA) | 2.17 mA | | | | extracted, idd bench |
+| supply current of the analog transistors and the code drivers (vdd and vddd) at codes 63, 63 (at most 2.2 mA); the adapt logic on vddd is not included, and its current is not measured (the flow's estimate is in the last row) | 2.17 mA | | | | extracted, idd bench |
 | output disturbance by the comparators (project's own, at most 5 mV) | 2.6, 2.6 mV | 1.5, 1.4 mV | 2.5, 2.4 mV | 4.6, 4.6 mV | extracted, loop bench |
 | X1 disturbance by the comparators (project's own, at most 5 mV) | 0.14, 0.07 mV | 0.11, 0.11 mV | 0.19, 0.07 mV | 0.28, 0.17 mV | extracted, loop bench |
 | delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | nominal: -65.3 and +89.4 ps; seed 1: +56.6 and -66.3 ps; seed 2: +48.3 and -79.7 ps (ss process) | | | extracted, drift bench |
@@ -89,7 +89,7 @@ seed 2".
 | stock OpenROAD flow on adapt: routing, DRC and antenna violations and unrouted nets (at most 0) | 0 | | | | flow, flow bench (reads 5_route_drc.rpt and 6_corners.rpt) |
 | the same: worst setup slack, slow and fast Liberty corners with a 5% derate (at least 0) | -0.16 ns slow (unmet), +0.75 ns fast | | | | flow, flow bench |
 | the same: worst hold slack (at least 0) | +0.36 ns slow, +0.12 ns fast | | | | flow, flow bench |
-| the same: power at 100 MHz with OpenSTA's default switching activity | 4.06 mW slow, 6.22 mW fast | | | | flow, flow bench |
+| the same: power at 100 MHz with OpenSTA's default switching activity, an estimate and not a measurement | 4.06 mW slow, 6.22 mW fast | | | | flow, flow bench |
 
 The settled bench's codes are those of its own acquisition from predicted
 codes, and at tt and ff_cold the nominal die dithers on a pair (29 and 30 at
