@@ -32,41 +32,40 @@ and corner and its pole follows fo.
 
 ## Results
 
-Every figure below comes from the CI run of commit f71d194 (`.ci/run` in a
+Every figure below comes from the CI run of commit 42826d2 (`.ci/run` in a
 fresh clone with an empty HOME, 2026-12-22), with the logic co-simulated as
-RTL, unless its row names another run. Its transistor figures are those of
-the CI runs of cf875f2 and 9263178 to the last digit, with adapt rebuilt to
-select among finished results (doc/design_notes.rst, "adapt's next state
-took 7.5 ns after the decisions"). The loop deck runs at xtrtol 2: against
-the CI run of e2343a6 (xtrtol 1) every loop run took the same transitions to
-the same codes, the delays moved by 0.6 ps or less and the kicks by 0.18 mV
-or less (doc/design_notes.rst, "xtrtol 2 on the pair park"). "extracted" means that the loop or
-bench simulated the drawn integrator's extraction with the rest as
-schematics; no other block is drawn yet. Two seeds are given as "seed 1,
-seed 2".
+RTL, unless its row names another run. The CMFB of gm changed before it
+(doc/design_notes.rst, "The cmfb bench's loop break read 6 to 7 degrees
+high"), so every transistor figure is new against the CI run of dcb90ed.
+The CI run of 383c696, which has the same circuit and failed only on the
+planted CMFB fault's patch, gave every figure of values.csv exactly as this
+one. The loop deck runs at xtrtol 2 (doc/design_notes.rst, "xtrtol 2 on the
+pair park"). "extracted" means that the loop or bench simulated the drawn
+integrator's extraction with the rest as schematics; no other block is
+drawn yet. Two seeds are given as "seed 1, seed 2".
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|
-| settled delay, typical, acquired from reset (within +-100 ps) | -37.8 ps | | | | extracted, loop bench |
-| settled delay, 2 mismatch seeds (within +-200 ps) | -54.1, -28.4 ps | +12.2, +15.2 ps | +29.4, +5.9 ps | -9.1, -39.8 ps | extracted, loop bench |
-| settling from -8 / +8 LSB (at most 64 transitions) | 34 / 29 | 28 / 31 | 38 / 38 | 29 / 29 (29 / 29 at reltol 1e-4, by hand) | extracted, loop bench |
-| acquisition from reset, nominal die: transitions; fo, q codes | 30; 29 and 30, 31 | 41; 53, 34 | 27; 49, 36 | 53; 13 and 14, 24 | extracted, loop bench |
-| fo code wander within the delay window, nominal from reset (project's own, at most 1 LSB) | 1 | 0 | 0 | 1 | extracted, loop bench |
-| fo code wander within the delay window, 2 seeds (project's own, at most 1 LSB) | 0, 0 | 0, 1 | 0, 0 | 0, 0 | extracted, loop bench |
-| delay against a strobe moved 100 ps late, then 100 ps early (project's own, within +-100 ps) | -29.2, -29.4 ps | | | | extracted, loop bench |
-| settled codes (fo, q): settled bench; seeds 1 and 2 | 29, 31; 24, 32; 25, 30 | 53, 34; 47, 34; 52, 35 | 48, 35; 39, 37; 42, 35 | 13, 24; 9, 25; 10, 23 | extracted, settled and loop benches |
-| response at 250 MHz below DC (at least 18 dB) | 22.1 dB | 22.3 dB | 22.5 dB | 22.7 dB | extracted, settled bench |
-| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -42.5 dBc | -52.0 dBc | -40.2 dBc | -34.9 dBc | extracted, settled bench |
+| settled delay, typical, acquired from reset (within +-100 ps) | -22.2 ps | | | | extracted, loop bench |
+| settled delay, 2 mismatch seeds (within +-200 ps) | -28.7, -56.9 ps | +37.7, +41.9 ps | +31.6, +18.1 ps | -31.5, -2.6 ps | extracted, loop bench |
+| settling from -8 / +8 LSB (at most 64 transitions) | 44 / 30 | 37 / 31 | 48 / 42 | 30 / 40 | extracted, loop bench |
+| acquisition from reset, nominal die: transitions; fo, q codes | 48; 28, 31 | 53; 52, 34 | 39; 47, 35 | 48; 13, 24 | extracted, loop bench |
+| fo code wander within the delay window, nominal from reset (project's own, at most 1 LSB) | 1 | 1 | 1 | 1 | extracted, loop bench |
+| fo code wander within the delay window, 2 seeds (project's own, at most 1 LSB) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted, loop bench |
+| delay against a strobe moved 100 ps late, then 100 ps early (project's own, within +-100 ps) | -36.4, -16.7 ps | | | | extracted, loop bench |
+| settled codes (fo, q): settled bench; seeds 1 and 2 | 29, 31; 23, 31; 26, 30 | 52, 34; 46, 33; 50, 34 | 48, 35; 38, 36; 42, 34 | 13, 24; 9, 25; 10, 23 | extracted, settled and loop benches |
+| response at 250 MHz below DC (at least 18 dB) | 21.9 dB | 22.4 dB | 22.2 dB | 22.4 dB | extracted, settled bench |
+| HD3 at 300 mVppd, 10 MHz (at most -34 dBc) | -44.8 dBc | -54.9 dBc | -42.7 dBc | -36.3 dBc | extracted, settled bench |
 | output noise, 1 kHz to 1 GHz (stretch, at most 0.8 mVrms) | 0.56 mV | 0.72 mV | 0.51 mV | 0.46 mV | extracted, .noise estimate |
-| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 82.7 MHz, 0.79 | 80.9 MHz, 0.82 | 81.4 MHz, 0.77 | 81.3 MHz, 0.76 | extracted, settled bench |
-| CMFB phase margin, worst node and code extreme (at least 50 deg) | 51.2 deg | 51.6 deg | 52.2 deg | 50.3 deg | extracted, cmfb bench |
+| settled filter: fo, Q (bare biquad, bandpass -3 dB points) | 83.4 MHz, 0.79 | 80.6 MHz, 0.81 | 82.3 MHz, 0.77 | 82.2 MHz, 0.77 | extracted, settled bench |
+| CMFB phase margin, return ratio by double injection, worst node and code extreme (at least 50 deg) | 54.3 deg | 57.6 deg | 56.6 deg | 54.2 deg | extracted, cmfb bench (at tt and ff_cold the output node's closest approach to -1; X1 and X2 hold 55.4 deg or more) |
 | headroom at codes 63, 63: PMOS loads, DAC sources | 296, 426 mV | 111, 223 mV | 238, 294 mV | 477, 598 mV | extracted, cmfb bench |
-| start-up, worst CM error (at most 50 mV) | 11.8 mV | 28.5 mV | 17.0 mV | 7.9 mV | extracted, startup bench |
-| supply current of the analog transistors and the code drivers (vdd and vddd) at codes 63, 63 (at most 2.2 mA); the adapt logic on vddd is not included, and its current is not measured (the flow's estimate is in the last row) | 2.17 mA | | | | extracted, idd bench |
-| output disturbance by the comparators (project's own, at most 5 mV) | 2.6, 2.6 mV | 1.5, 1.4 mV | 2.5, 2.4 mV | 4.6, 4.6 mV | extracted, loop bench |
-| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.14, 0.07 mV | 0.11, 0.11 mV | 0.19, 0.07 mV | 0.28, 0.17 mV | extracted, loop bench |
-| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | nominal: -65.3 and +89.4 ps; seed 1: +56.6 and -66.3 ps; seed 2: +48.3 and -79.7 ps (ss process) | | | extracted, drift bench |
-| the same, after the codes run free for 96 bits | | nominal: -10.1 and +19.9 ps; seed 1: -12.4 and -66.4 ps; seed 2: -15.0 and +23.8 ps | | | extracted, drift bench |
+| start-up, worst CM error (at most 50 mV) | 10.9 mV | 28.0 mV | 16.2 mV | 6.1 mV | extracted, startup bench |
+| supply current of the analog transistors and the code drivers (vdd and vddd) at codes 63, 63 (at most 2.2 mA); the adapt logic on vddd is not included, and its current is not measured (the flow's estimate is in the last row) | 2.18 mA | | | | extracted, idd bench |
+| output disturbance by the comparators (project's own, at most 5 mV) | 2.6, 2.7 mV | 1.5, 1.4 mV | 2.4, 2.5 mV | 4.5, 4.8 mV | extracted, loop bench |
+| X1 disturbance by the comparators (project's own, at most 5 mV) | 0.17, 0.10 mV | 0.12, 0.11 mV | 0.18, 0.16 mV | 0.27, 0.22 mV | extracted, loop bench |
+| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C (project's own, within +-200 ps) | | nominal: -75.7 and +60.9 ps; seed 1: +80.3 and -80.4 ps; seed 2: +39.0 and -26.2 ps (ss process) | | | extracted, drift bench |
+| the same, after the codes run free for 96 bits | | nominal: -16.7 and +22.5 ps; seed 1: -22.6 and -45.5 ps; seed 2: +54.9 and -45.6 ps | | | extracted, drift bench |
 | lowpass comparator lag from the strobe pin (project's own, within +-30 ps at tt, +-60 ps) | -2.9, -7.6 ps | +38.7, +29.2 ps | +42.0, +30.1 ps | -13.2, -15.7 ps | schematic, comparators bench |
 | bandpass comparator lag from the strobe pin (project's own, within +-60 ps) | -17.5, -22.9 ps | +23.4, +11.0 ps | +32.2, +17.8 ps | -30.0, -33.0 ps | schematic, comparators bench |
 | decision at 1 mV, lp / bp (project's own, at most 3.5 ns) | 0.58 / 0.62 ns | 0.97 / 1.04 ns | 0.84 / 0.90 ns | 0.39 / 0.41 ns | schematic, comparators bench |
@@ -77,13 +76,13 @@ seed 2".
 | the same within comp_lp 6 mV and comp_bp 8 mV (the budgets), of 126 | 1 | 6 | 4 | 2 | model, `make study` |
 | q span that comp_bp's 3-sigma offset (12.3 mV) opens | 13.3 LSB | 13.3 LSB | 13.3 LSB | 13.3 LSB | model, `make study` |
 | fo code wander after the park, 635 bits: cases at 0, 1, 2 LSB | 218, 52, 0 | 223, 47, 0 | 226, 44, 0 | 193, 76, 1 | model, `make study` |
-| settled fo code, the loop model less the transistors (within +-2 LSB) | +1 (30, 29) | 0 (53) | 0 (49) | 0 (14) | model and extracted, model bench |
-| settled q code, the loop model and the transistors (not a row) | 33, 31 | 40, 34 | 38, 35 | 22, 24 | model and extracted, model bench |
-| fo code wander after the park, 36 records of 20,000 transitions, offsets to 3 sigma (at most 2 LSB) | 2 | 1 | 1 | 2 | model, model bench |
+| settled fo code, the loop model less the transistors (within +-2 LSB) | +1 (29, 28) | 0 (53) | 0 (48) | 0 (13) | model and extracted, model bench |
+| settled q code, the loop model and the transistors (not a row) | 32, 31 | 40, 34 | 38, 35 | 22, 23 | model and extracted, model bench |
+| fo code wander after the park, 36 records of 20,000 transitions, offsets to 3 sigma (at most 2 LSB) | 1 | 2 | 1 | 2 | model, model bench |
 | offset sigma that the model's sweep covers three times of (goals: at least the comparators bench's 2.49 and 4.09 mV) | lp 2.6, bp 4.3 mV | | | | model, model bench |
-| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C, nominal and 3-sigma offsets (project's own, within +-200 ps) | +201.3 ps (unmet) | +187.8 ps | -168.1 ps | +314.2 ps (unmet) | model, model bench |
-| the same, nominal comparators alone | +201.3 ps | +155.0 ps | +151.8 ps | -283.1 ps | model, model bench |
-| model's large-signal speed (the factor on every rate that matches the frozen filter's delay on PRBS-7) | 1.012 | 0.999 | 1.017 | 1.031 | model and extracted, model bench |
+| delay while parked, drift between 1.08 V, -40 C and 1.32 V, 125 C, nominal and 3-sigma offsets (project's own, within +-200 ps) | -163.4 ps | +164.1 ps | -152.3 ps | +266.1 ps (unmet) | model, model bench |
+| the same, nominal comparators alone | +149.2 ps | +100.7 ps | +127.7 ps | +266.1 ps | model, model bench |
+| model's large-signal speed (the factor on every rate that matches the frozen filter's delay on PRBS-7) | 1.008 | 0.998 | 1.011 | 1.024 | model and extracted, model bench |
 | logic bench: mismatches against the park rule's reference traces (at most 0) | 0 of 23,695 strobe periods, 17 cases | | | | RTL in Icarus, logic bench |
 | reset test: output bits unknown after reset (at most 0) | 0 of 16 | | | | RTL in Icarus, logic bench |
 | stock OpenROAD flow on adapt: routing, DRC and antenna violations and unrouted nets (at most 0) | 0 | | | | flow, flow bench (reads 5_route_drc.rpt and 6_corners.rpt) |
@@ -92,21 +91,20 @@ seed 2".
 | the same: power at 100 MHz with OpenSTA's default switching activity, an estimate and not a measurement | 4.06 mW slow, 6.22 mW fast | | | | flow, flow bench |
 
 The settled bench's codes are those of its own acquisition from predicted
-codes, and at tt and ff_cold the nominal die dithers on a pair (29 and 30 at
-tt, 90 and 37 of the 127 strobes of the window; 13 and 14 at ff_cold). The
-comparators' alternating +-1 mV samples flipped every time at every corner.
-In the strobe-move run at tt the codes followed the late move in 25
-transitions (fo 29 to 27) and the early move, 200 ps back, in 35 (to 32).
-In the drift runs the held codes, once free, moved 1 to 4 LSB toward the
-other end and brought the delay to within 24 ps, except seed 1 from 1.32 V,
-125 C to 1.08 V, -40 C, whose -66 ps lies inside its span, so its codes held
-(fo 41, q 36), as a span park does.
+codes. The nominal die's fo code moves one LSB within the delay window at
+every corner, as a pair park does. The comparators' alternating +-1 mV
+samples flipped every time at every corner. In the strobe-move run at tt
+the codes followed the late move in 9 transitions (fo 29 to 26) and the
+early move, 200 ps back, in 32 (to 31). In the drift runs the codes, once
+free for 96 bits, brought the delay to within 55 ps of the target. The
+study's rows (model, `make study`) come from doc/park_study.txt, which was
+not run again after the CMFB change.
 
 What is not met stands in signoff/pending, with its figure and reason. Every
 transistor row of the specification and of the project's own holds at every
 corner in this CI run, and two rows do not: the flow's setup slack (a row of
-the specification) and the model's drift case (a row of the project's own),
-both below. Beyond the rows, the park study
+the specification) and the model's drift case at ff_cold (a row of the
+project's own), both below. Beyond the rows, the park study
 misses three of its own goals with offsets, each in signoff/pending with its
 attempts: settling from +-8 at p95 within 48 transitions and at most 64 holds
 without offset but not over the grid to 3 sigma (66.5 to 77 at p95, 52 to 63
@@ -118,20 +116,26 @@ taken while q still moves, and searching fo again at q's park, which mends
 that, takes more than the 64 transitions of the specification
 (doc/design_notes.rst, "fo searching beside q"); and fo moves one LSB after
 the park in 53 cases where a span exists, 50 of them a single step that
-completes the park. The loop runs used 609,770 accepted points, inside the
+completes the park. The loop runs used 623,246 accepted points, inside the
 660,000 that the architecture budgets for them (below). X2's CMFB margin
-misses at one of the specification's crossings (39.4 deg at ss, 1.08 V, 125
-C with bcs passives, fo 63, q 0; `make crossings`, schematic, not rerun
-here).
+misses at one of the specification's crossings: 45.0 deg at ss, 1.08 V, 125
+C with bcs passives, fo 63, q 0 (double injection, `make crossings` by hand
+on commit 567c116, schematic), where every other crossing holds 54.1 deg or
+more.
+
+The CMFB margins above are taken without mismatch, as the row is. With
+mismatch seeds 1 and 2 (`signoff sim signoff/riofil.toml cmfb --samples 2`,
+by hand) X2 fell to 46.6 deg at ss_cold with 8x8 um sense capacitors and
+the first 8.4 um CMFB pair, and the pair of 12.6 um holds X1 and X2 at 54.3
+deg or more at every corner (schematic, doc/design_notes.rst).
 
 The loop model agrees with the transistors on the settled fo code
 within 1 LSB at every corner and holds its code wander within 2 LSB over
 every record, but its drift case, a project's own row, holds the parked
-delay within 200 ps at ss_hot and ss_cold only: from the cold, low-supply
-end to the hot, high-supply one Q moves at a fixed q code (w_q falls 11.5%
-at tt and 14.5% at ff_cold), and at ss_hot the model's nominal figure is 1.7
-times the transistor drift bench's, with its q codes 2 to 6 LSB from the
-transistors'.
+delay within 200 ps at tt, ss_hot and ss_cold and not at ff_cold: from the
+cold, low-supply end to the hot, high-supply one Q moves at a fixed q code
+(w_q falls 11.6% at tt and 14.7% at ff_cold), and the model's q codes sit
+-1 to +6 LSB from the transistors'.
 
 The stock flow routes adapt clean and meets hold, and misses
 setup by 0.16 ns at the slow corner on one whole-period path through the
@@ -147,73 +151,64 @@ found that moves a figure of the model past its limit (doc/design_notes.rst,
 signoff/pending. doc/datasheet.rst is the datasheet of this CI run, written
 by doc/datasheet.py, and doc/model_sweep.txt holds `make model-sweep` on its
 model parameters. The comparators' offsets (2.49 and 4.09 mV sigma) are over
-the 2 and 2.67 mV of the architecture's budget, and Q settles at 0.76 to
-0.82 rather than 0.7 with VREF at 114 mV.
+the 2 and 2.67 mV of the architecture's budget, and Q settles at 0.77 to
+0.81 rather than 0.7 with VREF at 114 mV.
 
 ### The drawn integrator
 
 `signoff run signoff/integ.toml` in the same CI run: zero DRC errors in the
-kit's KLayout deck, an LVS match (Magic and netgen), 5,632 um2, and a CMFB
-phase margin of 51.2 deg (tt), 51.6 deg (ss_hot), 52.2 deg (ss_cold) and
-50.3 deg (ff_cold) (extracted, at X2 of the schematic biquad, fo and Q codes
-0 and 63). The integrating plates are 20 um since the comparators changed
-(doc/design_notes.rst). Its planted fault (a finger of the input pair wired
-to the other side) is caught by LVS. The kit's own KLayout LVS (`make
-lvs-kit`, run by hand on commit f30cbab, whose drawn cell is the same) also
-matches. It merges parallel
-fingers and drops the shorted dummies, where Magic keeps them, and neither
-flags the other's choice. doc/integ_layout.png is the
-layout, drawn by `make layout-png`.
+kit's KLayout deck, an LVS match (Magic and netgen), 6,418 um2, and a CMFB
+phase margin of 55.5 deg (tt), 57.6 deg (ss_hot), 56.6 deg (ss_cold) and
+55.4 deg (ff_cold) (extracted, at X2 of the schematic biquad, return ratio
+by double injection, fo and Q codes 0 and 63). The integrating plates are
+18.75 um, 20 um less the area that gm's 8x8 um sense capacitors add to the
+node (doc/design_notes.rst). Its planted fault (a finger of the input pair
+wired to the other side) is caught by LVS. The kit's own KLayout LVS (`make
+lvs-kit`, run by hand on commit 42826d2) also matches. It merges
+parallel fingers and drops the shorted dummies, where Magic keeps them, and
+neither flags the other's choice. doc/integ_layout.png is the layout, drawn
+by `make layout-png`.
 
 ### Simulation cost
 
-The CI run of f71d194 took 16.3 minutes of wall time for the whole of
-`.ci/run` (977 s for `make check`) and 115.3 CPU-minutes (user 6,818.4 s plus
-sys 97.9 s) on 8 cores. The model, logic and flow benches are new in it; the
-CI runs of cf875f2 and 9263178, which had every other bench, took 12.7 and
-12.4 minutes and 87.1 and 85.2 CPU-minutes, and the CI runs of e2343a6,
-7755425 and 01a4266 (xtrtol 1, 729,012 loop points) 14.3, 15.6 and 22.7
-minutes and 100.7, 108.8 and 136.7 CPU-minutes. All are inside the aims of
-30 minutes and 180 CPU-minutes, and a machine with 2 cores would need about
-60 to 90 of its 120 minutes for the run of f71d194. The CI run of 40dba5c,
-which adds the datasheet, the long sweeps and documents to f71d194 and
-shares two pieces of the model's code, gave every figure of values.csv
-again in 17.0 minutes (1,018 s for `make check`) and 119.0 CPU-minutes (user
-7,038.0 s plus sys 100.6 s), and the CI run of dcb90ed, which shares three
-more pieces of code and adds tests, gave them again in 16.7 minutes (999 s
-for `make check`) and 117.5 CPU-minutes (user 6,953.2 s plus sys 99.1 s). CPU time per point on this machine varies by a factor of 2 with
-the hour, so the loop runs are budgeted in accepted time points, which do
-not vary with the load. They used 609,770 points, against the 660,000 of the
-budget:
+The CI run of 42826d2 took 18.5 minutes of wall time for the whole of
+`.ci/run` (1,108 s for `make check`) and 128.7 CPU-minutes (user 7,644.9 s
+plus sys 74.3 s) on 8 cores. The CI run of 383c696, at the same points,
+took 21.3 minutes and 145.9 CPU-minutes (user 8,672.2 s plus sys 84.5 s),
+which is the machine's hour, since its loop runs took 4.6 to 5.0 ms a
+point. The CI run of dcb90ed, before the CMFB change, took 16.7 minutes and
+117.5 CPU-minutes. All are inside the aims of 30 minutes and 180
+CPU-minutes, and a machine with 2 cores would need about 65 to 95 of its
+120 minutes for the run of 42826d2. CPU time per point on this machine
+varies by a factor of 2 with the hour, so the loop runs are budgeted in
+accepted time points, which do not vary with the load. They used 623,246
+points, against the 660,000 of the budget (609,770 before the CMFB
+change):
 
 | loop runs | runs | accepted points | note |
 |---|---|---|---|
-| nominal die, acquired from reset, one delay window | 4 | 123,597 | 27,638 to 36,509 a run; 27 to 53 transitions to the park |
-| mismatch seeds, acquired from predicted codes, one delay window | 8 | 260,275 | 28,754 to 36,706; 30 to 55 transitions to the park |
-| restarts from -8 and +8 LSB | 8 | 144,501 | 14,343 to 20,463; 20 to 32 transitions to the first park, 28 to 38 to the second |
-| strobe moved late and then early at tt | 1 | 81,397 | 463 bits, two delay windows |
-| all | 21 | 609,770 | 137 to 176 points per bit |
+| nominal die, acquired from reset, one delay window | 4 | 134,000 | 31,680 to 35,273 a run; 39 to 53 transitions to the park |
+| mismatch seeds, acquired from predicted codes, one delay window | 8 | 242,707 | 26,477 to 34,410; 23 to 59 transitions to the park |
+| restarts from -8 and +8 LSB | 8 | 163,716 | 17,515 to 23,414; 23 to 30 transitions to the first park, 30 to 48 to the second |
+| strobe moved late and then early at tt | 1 | 82,823 | 474 bits, two delay windows |
+| all | 21 | 623,246 | 137 to 175 points per bit |
 
-At xtrtol 1 the same runs took 729,012 points: the 17 runs that CI had
-before the runs from reset (the tt run from reset, the seeds and the
-restarts) took 520,496, against 659,124 in the CI run of 22538c1, so the
-shorter search saved 138,628 points, and the three new runs from reset and
-the strobe move added 208,516. The shares of the run, as the sum over each
-bench's run folders of the time from the first file to the last (one ngspice
-a run, so about its CPU time; each drift run holds two, and the flow runs on
-three threads), in the run of f71d194:
+The shares of the run, as the sum over each bench's run folders of the time
+from the first file to the last (one ngspice a run, so about its CPU time;
+each drift run holds two, and the flow runs on three threads), in the run of
+42826d2:
 
 | bench | runs | minutes | note |
 |---|---|---|---|
-| loop | 21 | 41.4 | 609,770 accepted points, as in the runs of cf875f2 and 9263178 |
-| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 18.0 | |
-| model | 4 | 15.5 | 200.9 to 252.2 CPU-seconds a corner, of which 148 to 184 the block benches (90 s of them the frozen filter's PRBS-7 transient) and about 60 the transistor acquisition from the model's codes; the model's 36 records about 15 s |
-| comparators | 30 seeds at tt, 2 seeds at three more corners | 9.6 | |
-| flow | 1 | 9.1 | 545 s of wall time, 1,019 CPU-seconds (17.0 CPU-minutes) on three threads |
-| settled | 4 | 3.4 | acquisition, .ac, .noise, HD3 |
-| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 1.8 | |
+| loop | 21 | 45.8 | 623,246 accepted points |
+| drift | nominal and 2 seeds, each two acquisitions and two parked runs on two threads | 18.3 | |
+| model | 4 | 18.0 | 246.1 to 276.8 CPU-seconds a corner, of which 168.5 to 205.6 the block benches and the rest mostly the transistor acquisition from the model's codes; the model's 36 records about 15 s |
+| comparators | 30 seeds at tt, 2 seeds at three more corners | 10.1 | |
+| flow | 1 | 10.2 | 610 s of wall time, 1,161 CPU-seconds (19.4 CPU-minutes) on three threads |
+| settled | 4 | 4.6 | acquisition, .ac, .noise, HD3 |
+| cmfb, idd, startup and its planted fault | 4, 1, 4 and 4 | 2.8 | the cmfb bench runs two AC analyses a loop |
 | logic and its planted fault | 1 and 1 | 0.2 | Icarus on the RTL |
-| integ.toml, the build and the unit tests | 1, 1, 144 tests | about 2 | the unit tests take 50 s |
+| integ.toml, the build and the unit tests | 1, 1, 170 tests | about 2 | the unit tests take 61 s |
 
 ## Running it
 
