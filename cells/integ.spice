@@ -5,9 +5,9 @@
 xgm inp inn outp outn vcm vdd vss gm
 
 * one capacitor per side to vss, so each side also sets the CM pole
-* With the DAC base of 16, 20 um plates put the settled fo codes at 10
-* (ff_cold with mismatch) to 53 (ss_hot). These are 20 um less the area that
-* gm's 8x8 um sense caps add to the node.
+* 20 um less the area that gm's 8x8 um sense caps add to the node, so the
+* node keeps the capacitance that, with the DAC base of 16, puts the settled
+* fo codes at 9 (ff_cold, mismatch seed 1) to 53 (ss_hot).
 xcp outp vss cap_cmim w=18.75u l=18.75u
 xcn outn vss cap_cmim w=18.75u l=18.75u
 
